@@ -1,0 +1,9 @@
+* Output core
+
+.include output_array.spice
+.include bias.spice
+
+.subckt output_core in out vcc vbias iref trim0 trim1 trim2 trim3 idrv gnd
+xarray in out feed vcc gnd output_array
+xbias feed idrv vcc vbias iref trim0 trim1 trim2 trim3 gnd bias
+.ends output_core
