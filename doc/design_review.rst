@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. They worked concrete cases through it by hand
+arithmetic against the npn13G2 model card and its mismatch card, with no circuit
+simulation. Each finding below shows the failing case, its severity, the fix that
+is built into the circuits, and the row, bench or test that covers it. No limit of
+the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The driver collector was fed from VCC through L_is, so the driver idled at
+       1.9 to 2.1 V collector-emitter, above the 1.6 V that the npn13G2 card
+       allows, at every corner.
+     - Serious
+     - L_is returns to VCD, fed from VCC through R_drop and bypassed, so the driver
+       idles near 1.1 V. The Vce figure covers every npn13G2 instance.
+     - Row vce_max at every corner. The quiescent bench prints driver_vce_v.
+   * - R2
+     - With D1, D2 and QF single instances, each with 10 % sigma area mismatch, the
+       untrimmed spread was 11 to 15 % sigma and a 20-sample run had a 14 to 44 %
+       chance of a part that trim cannot reach.
+     - Serious
+     - D1, D2 and QF are each four separate Nx = 1 instances, and every output cell
+       has its own 25 ohm ballast.
+     - Rows iq_trimmed_mismatch and iq_untrimmed_spread, 20 samples.
+   * - R3
+     - Nx = 1 output cells have 132 ohm of internal resistance and saturate at the
+       2.8 mA peak of the swing, which put OP1dB near +3.7 dBm at slow_hot.
+     - Serious
+     - Each output transistor is one npn13G2 with Nx = 4.
+     - Rows op1db and model_op1db_error at every corner.
+   * - R4
+     - A shunt inductor at RFIN cannot match a driver base of 11 - j33 to 76 - j514
+       ohm within the loss budget. S11 reached only -0.2 to -11.6 dB.
+     - Serious
+     - C_in is in series at RFIN and L_in is the shunt element at the driver base,
+       returned to the bypassed node VBD. An rppd across the base sets the Q.
+     - Row s11 at every corner.
+   * - R5
+     - A fixed QF bleed against a code-dependent D1 current bends the trim line to
+       steps of 6 to 7 %.
+     - Minor
+     - The bleed is a quarter-size copy of the switched mirror, scaled up 1:4, so
+       QF tracks D1 at every code.
+     - The quiescent bench prints largest_step_pct.
+   * - R6
+     - The trim procedure could step from code 15 to 16, which wraps to 0, and
+       divided by zero with IREF missing.
+     - Minor
+     - Codes are clamped to 0 to 15, a slope outside 0.5 to 2 times the nominal
+       step is refused, and a step is re-read and the better code kept.
+     - The trim procedure's tests.
+   * - R7
+     - A 100 uA reference against a 30 uA unit is 3.33 units, and rounding moved
+       the stack current by +11 or -17 %.
+     - Minor
+     - IREF is 120 uA into a PMOS diode of four units.
+     - iq_untrimmed near 24.5 mA at typical.
+   * - R8
+     - An open TRIM pin could leave a bit half on.
+     - Minor
+     - Each TRIM pin has a weak pull-down, so an open pin reads 0.
+     - Row powerup_trim_open.
+   * - R9
+     - The gain budget was about 30 dB low, so the planned -20 dBm function tone
+       would read a compressed gain.
+     - Minor
+     - The budget names the raw gain and the damping that burns it. The function
+       tone is -40 dBm.
+     - Rows function and rollett_k at fast_cold.
+   * - R10
+     - The driver's diode mirror ignored the base-current drop across its feed,
+       leaving about 6 mA for a planned 8 mA.
+     - Minor
+     - The reference diode's base is tied through the matching resistor ratio.
+     - The quiescent bench prints driver_ma at every corner.
+   * - R11
+     - 6 % PAE at +6 dBm needs at most 66 mW of DC power, and the plan had 75 mW.
+     - Minor
+     - The driver runs at 3 to 4 mA and the bleed copy is quarter size.
+     - Stretch row pae and row dc_power.
+
+Second review
+-------------
+
+A second reading of the plan and the specification, again with no simulation,
+found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The RF rows (s21, op1db, s11, rollett_k, rollett_delta) sit only in the
+       configuration of kind models, which judges schematics. The drawn core's own
+       configuration has one DC row. A core with excess emitter or cascode-base
+       wiring, or collector-to-base coupling, could drop extracted K below 1 or
+       OP1dB below +5 dBm with DRC, LVS and every schematic row clean.
+     - Serious
+     - When the core is drawn, its configuration of kind analog carries the rows
+       s21, op1db, s11, rollett_k and rollett_delta at all five corners with the
+       specification's limits, run on the whole chain with the extracted core and
+       the other blocks at schematic.
+     - Not built yet. It stands in signoff/pending until the core is drawn.

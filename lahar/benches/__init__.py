@@ -1,0 +1,1 @@
+"""Testbenches that signoff runs."""

@@ -1,0 +1,232 @@
+"""Shared testbench parts."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from lahar import MeasurementError, trim, waves
+
+ROOT = Path(__file__).resolve().parents[2]
+FREQUENCY = 2.45e9
+SOURCE_OHMS = 50.0
+LOAD_OHMS = 50.0
+RAMP = 200e-9
+CODE_START = 250e-9
+CODE_HOLD = 150e-9
+CODE_WINDOW = 50e-9
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                    r"no such vector|unable to open|undefined parameter|could not find", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or gave nothing to measure."""
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vbias: float
+    temp: float
+    seed: str
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def corner():
+    """Read the corner that signoff sets in the environment."""
+    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VBIAS", "SIGNOFF_TEMP")
+    if missing := [name for name in needed if not os.environ.get(name)]:
+        raise BenchError(f"run this bench through signoff; {', '.join(missing)} not set")
+    return Corner(os.environ.get("SIGNOFF_CORNER", "unnamed"), float(os.environ["SIGNOFF_VDD"]),
+                  float(os.environ["SIGNOFF_VBIAS"]), float(os.environ["SIGNOFF_TEMP"]),
+                  os.environ.get("SIGNOFF_SEED", ""), Path(os.environ["SIGNOFF_HEADER"]),
+                  Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+
+
+def top_cell():
+    """The top cell's own text, without the includes that signoff's netlist replaces."""
+    text = (ROOT / "circuits" / "lahar_drive.spice").read_text()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def bits(code):
+    if not 0 <= code <= 15:
+        raise BenchError(f"trim code {code} is outside 0 to 15")
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves=None, trim_open=False):
+    """The circuit around the top cell: supplies, reference, trim pins, source and load.
+
+    Supplies ramp over RAMP, or start at their level where ramp is false so that an RF
+    transient starts from the operating point. They reach the pins through 1 nH and
+    0.5 ohm, and a zero-volt meter in each supply reads its current. With staircase,
+    TRIM steps through codes 0 to 15, one every CODE_HOLD after CODE_START, with 2 ns
+    edges. With ports, RFIN and RFOUT are the S-parameter ports of an sp analysis.
+    waves replaces the wave of a supply or of IREF by name (vcc, vccpa, vbias, iref), and
+    trim_open leaves the TRIM pins unconnected. The levels vdd and vbias come from the
+    corner's header.
+    """
+    def level(value):
+        return f"pwl(0 0 {RAMP} {{{value}}})" if ramp else f"dc {{{value}}}"
+
+    given = {"vcc": level("vdd"), "vccpa": level("vdd"), "vbias": level("vbias"), "iref": level("120u")} | (waves or {})
+    lines = ["* supplies"] + [f"vsupply_{rail} supply_{rail} 0 {given[rail]}" for rail in ("vcc", "vccpa", "vbias")]
+    for rail in ("vcc", "vccpa", "vbias"):
+        lines += [f"vmeter_{rail} supply_{rail} fed_{rail} 0",
+                  f"rfeed_{rail} fed_{rail} wire_{rail} 0.5",
+                  f"lfeed_{rail} wire_{rail} {rail} 1n"]
+    lines += ["* reference", f"iref iref 0 {given['iref']}", "* trim pins"]
+    for bit in range(4 * (not trim_open)):
+        if staircase:
+            points = ["0 0"]
+            for step in range(1, 16):
+                edge = CODE_START + (step - 1) * CODE_HOLD
+                before, after = ((step - 1) >> bit) & 1, (step >> bit) & 1
+                if before != after:
+                    points += [f"{edge:.4e} {{{before}*vbias}}", f"{edge + 2e-9:.4e} {{{after}*vbias}}"]
+            lines.append(f"vdrive_trim{bit} drive_trim{bit} 0 pwl(" + " ".join(points) + ")")
+        else:
+            lines.append(f"vdrive_trim{bit} drive_trim{bit} 0 {level(f'{bits(code)[bit]}*vbias')}")
+        lines.append(f"rtrim{bit} drive_trim{bit} trim{bit} 1k")
+    if ports:
+        lines += ["* ports", f"vport1 rfin 0 dc 0 ac 1 portnum 1 z0 {SOURCE_OHMS}",
+                  f"vport2 rfout 0 dc 0 ac 0 portnum 2 z0 {LOAD_OHMS}"]
+    else:
+        lines += ["* source and load", rf or "vsource source 0 0", f"rsource source rfin {SOURCE_OHMS}",
+                  f"rload rfout 0 {LOAD_OHMS}"]
+    lines += ["xdut rfin rfout vcc vccpa vbias iref trim0 trim1 trim2 trim3 0 lahar_drive"]
+    return "\n".join(lines)
+
+
+def deck(at, title, body, control):
+    """A whole deck: the corner's header, the cells, the top cell, the fixture and the control."""
+    return "\n".join([f"* {title}", f'.include "{at.header}"', f'.include "{at.netlist}"', top_cell(),
+                      body, ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""])
+
+
+def simulate(at, name, text):
+    """Run one deck in the corner's folder and return its log; any ngspice error raises."""
+    path = at.folder / f"{name}.sp"
+    path.write_text(text)
+    log = at.folder / f"{name}.log"
+    say(f"{at.name}: running {name}")
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=at.folder, stdout=stream, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if done.returncode != 0 or (found := ERRORS.search(output)):
+        where = found.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed in {name} ({where}); see {log}")
+    return output
+
+
+def code_window(code):
+    start = CODE_START + (code - 1) * CODE_HOLD if code else 0.0
+    end = CODE_START + code * CODE_HOLD
+    return end - CODE_WINDOW, end
+
+
+def staircase(at, name="staircase", temperature=None):
+    """Step TRIM through every code in one transient with no RF, and read each code's supply currents."""
+    control = [f"option temp={temperature}" if temperature is not None else "",
+               f"tran 1n {CODE_START + 15 * CODE_HOLD:.4e} 0 5n"]
+    for code in range(16):
+        start, end = code_window(code)
+        control.append(f"echo reading code {code}")
+        for rail, label in (("vccpa", "iccpa"), ("vcc", "icc"), ("vbias", "ibias")):
+            control.append(f"meas tran {label} avg i(vmeter_{rail}) from={start:.4e} to={end:.4e}")
+    log = simulate(at, name, deck(at, f"trim staircase at {at.name}", fixture(at, staircase=True), "\n".join(control)))
+    readings = {}
+    for chunk in re.split(r"(?m)^reading code ", log)[1:]:
+        number, _, rest = chunk.partition("\n")
+        readings[int(number)] = rest
+    if sorted(readings) != list(range(16)):
+        raise BenchError(f"the staircase log of {name} lacks some codes: {sorted(readings)}")
+    return readings
+
+
+def supply_currents(reading):
+    return {label: trim.parse_reading(reading, label) for label in ("iccpa", "icc", "ibias")}
+
+
+def trimmed(at, name="staircase", temperature=None):
+    """Trim one part at this corner and sample. Returns (result, readings by code)."""
+    readings = staircase(at, name, temperature)
+    result = trim.trim(lambda code: readings[code])
+    say(f"{at.name}: trimmed to code {result.code}, {result.current * 1e3:.3f} mA"
+        + ("" if result.in_range else ", out of range"))
+    return result, readings
+
+
+def power_mw(at, currents):
+    return 1e3 * (at.vdd * (currents["icc"] + currents["iccpa"]) + at.vbias * currents["ibias"])
+
+
+def sine(amplitude, frequency=FREQUENCY):
+    return f"vsource source 0 sin(0 {{amplitude}} {frequency}) \n.param amplitude={amplitude:.6e}"
+
+
+def read_record(at, name):
+    path = at.folder / name
+    try:
+        return waves.read_wrdata(path)
+    except MeasurementError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+def show(name, value):
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not a finite number")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(run):
+    """Run a bench body and turn any failure into a non-zero exit with one clear line."""
+    try:
+        run(corner())
+    except (BenchError, MeasurementError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def check_bias(result, current, tolerance=0.03):
+    """Refuse an RF run whose output current differs from the trim reading at the same code."""
+    if abs(current - result.current) > tolerance * result.current:
+        raise BenchError(f"the output current under RF is {current * 1e3:.3f} mA, against {result.current * 1e3:.3f} mA "
+                         f"read at code {result.code}; the operating point is not the trimmed one")
+
+
+def printed(log, name):
+    """The value of a line 'name = number' that ngspice's print wrote."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise BenchError(f"the log holds {len(found)} lines for {name}, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"{name} = {found[0]} is not a number") from None
+
+
+def flat_text(at, body):
+    """The cells, the top cell and the fixture as one text, for finding devices."""
+    return "\n".join([at.netlist.read_text(), top_cell(), body])
+
+
+def window_mean(time, values, start, stop):
+    """The time average of a record between two instants."""
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 2:
+        raise BenchError(f"the record holds fewer than two points between {start:.3e} and {stop:.3e} s")
+    return float(numpy.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))

@@ -1,0 +1,64 @@
+"""Compression testbench"""
+
+import numpy
+
+from lahar import netlist, rf
+from lahar.benches import common
+
+INPUT_DBM = numpy.arange(-30.0, 6.0, 2.0)
+CYCLES = 8
+STOP = 12e-9
+STEP = 1 / common.FREQUENCY / 64
+
+
+def run(at):
+    result, readings = common.trimmed(at)
+
+    # Save the output, the supplies and every npn13G2's collector and emitter
+    body = common.fixture(at, code=result.code, rf=common.sine(1e-3), ramp=False)
+    terminals = netlist.npn_terminals(common.flat_text(at, body), "xdut")
+    nodes = sorted({name for _, *pair in terminals for name in pair if name})
+    meters = [f"i(vmeter_{rail})" for rail in ("vcc", "vccpa", "vbias")]
+    saved = ["v(rfout)", *meters, *nodes]
+    body += "\n" + "\n".join(f".save {name}" for name in saved)
+
+    # Sweep the available input power, one transient each
+    control = []
+    for index, power in enumerate(INPUT_DBM):
+        control += [f"alterparam amplitude = {rf.source_peak(power, common.SOURCE_OHMS):.6e}", "reset",
+                    f"tran {STEP:.4e} {STOP:.4e} 0 {STEP:.4e}", f"wrdata point{index}.dat {' '.join(saved)}", "destroy all"]
+    common.simulate(at, "compression", common.deck(at, f"compression at {at.name}", body, "\n".join(control)))
+
+    # Measure output, DC power and Vce at each point
+    output_dbm, pae, vce = [], [], []
+    for index, power in enumerate(INPUT_DBM):
+        record = common.read_record(at, f"point{index}.dat")
+        time = record["time"]
+        output = abs(rf.phasor(time, record["v(rfout)"], common.FREQUENCY, CYCLES))
+        currents = {label: rf.mean(time, record[f"i(vmeter_{rail})"], common.FREQUENCY, CYCLES)
+                    for rail, label in (("vcc", "icc"), ("vccpa", "iccpa"), ("vbias", "ibias"))}
+        if index == 0:
+            common.check_bias(result, currents["iccpa"])
+        output_dbm.append(rf.dbm(output, common.LOAD_OHMS))
+        input_w = 10 ** (power / 10) * 1e-3
+        output_w = 10 ** (output_dbm[-1] / 10) * 1e-3
+        pae.append(rf.pae_pct(output_w, input_w, common.power_mw(at, currents) * 1e-3))
+        vce.append(rf.highest_vce(record, terminals))
+        common.say(f"{at.name}: {power:+.1f} dBm in, {output_dbm[-1]:+.2f} dBm out, "
+                   f"highest Vce {vce[-1][0]:.3f} V at {vce[-1][1]}")
+
+    # Take the 1 dB point, and Vce up to the first point past it
+    point = rf.op1db(INPUT_DBM, numpy.array(output_dbm))
+    past = int(numpy.argmax(INPUT_DBM >= point.ip1db_dbm))
+    highest = max(vce[:past + 1])
+    common.show("op1db_dbm", point.op1db_dbm)
+    common.show("ip1db_dbm", point.ip1db_dbm)
+    common.show("gain_db", point.small_signal_gain_db)
+    common.show("pae_pct", float(numpy.interp(point.ip1db_dbm, INPUT_DBM, pae)))
+    common.show("vce_max_v", highest[0])
+    common.say(f"{at.name}: highest Vce at compression in {highest[1]}")
+    common.show("code", result.code)
+
+
+if __name__ == "__main__":
+    common.main(run)

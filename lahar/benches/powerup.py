@@ -1,0 +1,64 @@
+"""Power-up testbench"""
+
+import numpy
+
+from lahar import rf, trim
+from lahar.benches import common
+
+EARLY = (0, 200e-9)
+LATE = (400e-9, 600e-9)
+STOP = 1.2e-6
+WINDOW = 100e-9
+
+
+def ramp(level, span):
+    return f"pwl(0 0 {span[0]:.4e} 0 {span[1]:.4e} {{{level}}})"
+
+
+def settled(at, name, code, **options):
+    """Run one start-up case and return its record and the settled output current."""
+    body = common.fixture(at, code=code, **options)
+    control = [f"tran 1n {STOP:.4e} 0 2n", f"wrdata {name}.dat v(rfout) i(vmeter_vcc) i(vmeter_vccpa)",
+               f"meas tran iccpa avg i(vmeter_vccpa) from={STOP - WINDOW:.4e} to={STOP:.4e}"]
+    log = common.simulate(at, name, common.deck(at, f"{name} at {at.name}", body, "\n".join(control)))
+    current = trim.parse_reading(log)
+    common.say(f"{at.name}: {name} settles at {current * 1e3:.3f} mA")
+    return common.read_record(at, f"{name}.dat"), current
+
+
+def run(at):
+    result, readings = common.trimmed(at)
+    target = result.current
+
+    # Start the rails in both orders
+    main_first = {"vcc": ramp("vdd", EARLY), "vccpa": ramp("vdd", EARLY), "vbias": ramp("vbias", LATE), "iref": ramp("120u", LATE)}
+    bias_first = {"vcc": ramp("vdd", LATE), "vccpa": ramp("vdd", LATE), "vbias": ramp("vbias", EARLY), "iref": ramp("120u", EARLY)}
+    _, first = settled(at, "main_first", result.code, waves=main_first)
+    record, second = settled(at, "bias_first", result.code, waves=bias_first)
+    errors = [abs(current - target) / target * 100 for current in (first, second)]
+
+    # Read the current pushed back into VCC before it is up
+    time = record["time"]
+    before = (time > EARLY[1]) & (time < LATE[0])
+    reverse = max(0.0, -float(numpy.min(record["i(vmeter_vcc)"][before]) - float(numpy.min(record["i(vmeter_vccpa)"][before])))
+
+    # Leave IREF out, then leave the TRIM pins open
+    _, missing = settled(at, "no_iref", result.code, waves={"iref": "dc 0"})
+    open_record, opened = settled(at, "trim_open", result.code, trim_open=True)
+    code_zero = trim.parse_reading(readings[0])
+
+    # Look for any output with no input. A record of exactly zero volts reads as -157 dBm.
+    time = open_record["time"]
+    quiet = time > STOP - WINDOW
+    peak = float(numpy.max(numpy.abs(open_record["v(rfout)"][quiet])))
+
+    common.show("settle_error_pct", max(errors))
+    common.show("vcc_reverse_ma", reverse * 1e3)
+    common.show("iq_no_iref_ma", missing * 1e3)
+    common.show("trim_open_error_pct", abs(opened - code_zero) / code_zero * 100)
+    common.show("idle_output_dbm", rf.dbm(max(peak, 1e-12), common.LOAD_OHMS))
+    common.show("code", result.code)
+
+
+if __name__ == "__main__":
+    common.main(run)

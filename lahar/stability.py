@@ -1,0 +1,60 @@
+"""Two-port stability figures."""
+
+import numpy
+import skrf
+
+from lahar import MeasurementError
+
+
+def rollett(frequency_hz, s):
+    """Return the Rollett factor K and |delta| at each frequency.
+
+    K comes from scikit-rf's Network.stability, which is the textbook
+    K = (1 - |S11|^2 - |S22|^2 + |delta|^2) / (2 |S12| |S21|). It is
+    infinite for a unilateral two-port.
+    """
+    frequency_hz = numpy.asarray(frequency_hz)
+    s = numpy.asarray(s)
+    if frequency_hz.ndim != 1 or len(frequency_hz) == 0 or numpy.iscomplexobj(frequency_hz):
+        raise MeasurementError("frequency must be a non-empty 1-D real array")
+    if s.shape != (len(frequency_hz), 2, 2):
+        raise MeasurementError(
+            f"S-parameters must have shape ({len(frequency_hz)}, 2, 2), got {s.shape}")
+    if not numpy.all(numpy.isfinite(frequency_hz)) or not numpy.all(numpy.isfinite(s)):
+        raise MeasurementError("frequency or S-parameters hold non-finite values")
+    if numpy.any(frequency_hz < 0):
+        raise MeasurementError("frequency must not be negative")
+
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency_hz, unit="Hz"), s=s, z0=50)
+    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    return numpy.asarray(network.stability), numpy.abs(delta)
+
+
+def in_band(frequency_hz, values, low_hz, high_hz):
+    """Return the values whose frequency lies in the closed band."""
+    frequency_hz = numpy.asarray(frequency_hz)
+    values = numpy.asarray(values)
+    if frequency_hz.ndim != 1 or values.ndim == 0 or len(values) != len(frequency_hz):
+        raise MeasurementError(
+            f"frequency and values differ in length: {frequency_hz.shape} and {values.shape}")
+    if not numpy.all(numpy.isfinite(frequency_hz)):
+        raise MeasurementError("frequency holds non-finite values")
+    try:
+        low_hz, high_hz = float(low_hz), float(high_hz)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"band {low_hz!r} to {high_hz!r} is not a pair of numbers") from None
+    if not (numpy.isfinite(low_hz) and numpy.isfinite(high_hz)) or low_hz > high_hz:
+        raise MeasurementError(f"band {low_hz} to {high_hz} Hz is not a valid band")
+    inside = (frequency_hz >= low_hz) & (frequency_hz <= high_hz)
+    if not numpy.any(inside):
+        raise MeasurementError(f"no frequency point lies between {low_hz:.6g} and {high_hz:.6g} Hz")
+    return values[inside]
+
+
+def s_db(s_parameter):
+    """Return 20 log10 |s|."""
+    s_parameter = numpy.asarray(s_parameter)
+    if not numpy.all(numpy.isfinite(s_parameter)):
+        raise MeasurementError("S-parameter holds non-finite values")
+    with numpy.errstate(divide="ignore"):
+        return 20.0 * numpy.log10(numpy.abs(s_parameter))

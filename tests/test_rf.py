@@ -1,0 +1,174 @@
+"""Tests of the RF measurements."""
+
+import math
+
+import numpy
+import pytest
+from scipy.optimize import brentq
+
+from lahar import MeasurementError
+from lahar import rf
+
+FREQUENCY = 2.45e9
+PERIOD = 1 / FREQUENCY
+
+
+def _uneven_time(periods, seed=7):
+    steps = numpy.random.default_rng(seed).uniform(0.2, 1.8, size=80 * periods)
+    time = numpy.concatenate(([0.0], numpy.cumsum(steps)))
+    return time * periods * PERIOD / time[-1]
+
+
+def _tone(time, offset, amplitude, phase):
+    return offset + amplitude * numpy.cos(2 * math.pi * FREQUENCY * time + phase)
+
+
+def test_phasor_of_cosine_with_offset_on_uneven_grid():
+    time = _uneven_time(6)
+    values = _tone(time, 0.3, 0.7, 0.4) + 0.05 * numpy.cos(4 * math.pi * FREQUENCY * time)
+    assert abs(rf.phasor(time, values, FREQUENCY, 4) - 0.7 * numpy.exp(0.4j)) < 1e-3
+
+
+def test_phasor_of_sine_lags_by_a_quarter_period():
+    time = _uneven_time(3)
+    values = 0.5 * numpy.sin(2 * math.pi * FREQUENCY * time)
+    assert abs(rf.phasor(time, values, FREQUENCY, 2) - (-0.5j)) < 1e-3
+
+
+def test_phasor_and_mean_use_only_the_last_periods():
+    time = _uneven_time(6)
+    late = time >= 1.5 * PERIOD
+    values = numpy.where(late, _tone(time, 0.3, 0.7, 0.0), _tone(time, 1.0, 2.0, 0.0))
+    assert abs(rf.phasor(time, values, FREQUENCY, 4) - 0.7) < 2e-3
+    assert rf.mean(time, values, FREQUENCY, 4) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_mean_of_square_wave_current():
+    time = numpy.array([0, 0.5, 0.5 + 1e-6, 1.0, 1.0 + 1e-6, 1.5, 1.5 + 1e-6, 2.0]) * PERIOD
+    values = numpy.array([3, 3, 1, 1, 3, 3, 1, 1]) * 1e-3
+    assert rf.mean(time, values, FREQUENCY, 2) == pytest.approx(2e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("time, values, cycles, message", [
+    (_uneven_time(3), numpy.zeros(241), 4, "shorter than 4 periods"),
+    (numpy.array([0, 2, 1, 3]) * PERIOD, numpy.zeros(4), 1, "strictly increasing"),
+    (_uneven_time(3), numpy.full(241, numpy.nan), 2, "non-finite"),
+    (_uneven_time(3), numpy.zeros(240), 2, "equal length"),
+    (_uneven_time(3), numpy.zeros(241), 1.5, "whole number"),
+])
+def test_bad_record_is_refused(time, values, cycles, message):
+    with pytest.raises(MeasurementError, match=message):
+        rf.phasor(time, values, FREQUENCY, cycles)
+    with pytest.raises(MeasurementError, match=message):
+        rf.mean(time, values, FREQUENCY, cycles)
+
+
+def test_power_conversions():
+    assert rf.dbm(0.316) == pytest.approx(0.0, abs=0.01)
+    assert rf.dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+    assert rf.dbm(1.0, 25.0) == pytest.approx(10 * math.log10(20), abs=1e-9)
+    assert rf.available_dbm(0.632) == pytest.approx(0.0, abs=0.01)
+    assert rf.source_peak(0.0) == pytest.approx(math.sqrt(0.4), rel=1e-12)
+    assert rf.available_dbm(rf.source_peak(-7.5, 25.0), 25.0) == pytest.approx(-7.5, abs=1e-9)
+
+
+def test_transducer_gain():
+    assert rf.transducer_gain_db(rf.source_peak(0.0), 1.0) == pytest.approx(10.0, abs=1e-9)
+    assert rf.transducer_gain_db(rf.source_peak(0.0), 1.0, load_resistance=25.0) == pytest.approx(
+        10 * math.log10(20), abs=1e-9)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: rf.dbm(0.0),
+    lambda: rf.dbm(-0.1),
+    lambda: rf.dbm(float("nan")),
+    lambda: rf.dbm(0.1j),
+    lambda: rf.dbm(1.0, 0.0),
+    lambda: rf.available_dbm(0.0),
+    lambda: rf.source_peak(float("inf")),
+    lambda: rf.transducer_gain_db(0.0, 1.0),
+])
+def test_bad_power_input_is_refused(call):
+    with pytest.raises(MeasurementError):
+        call()
+
+
+def test_op1db_of_hand_worked_points():
+    # Gain 10, 10, 9.5, 8 dB falls to 9 dB a third of the way into the last step
+    result = rf.op1db([-20, -10, 0, 10], [-10, 0, 9.5, 18])
+    assert result.small_signal_gain_db == pytest.approx(10.0)
+    assert result.ip1db_dbm == pytest.approx(10 / 3)
+    assert result.op1db_dbm == pytest.approx(9 + 10 / 3)
+
+
+def test_op1db_of_tanh_compression():
+    # Output voltage 10^(15/20) tanh(v), v the input peak in volts. The gain is
+    # 1 dB down where tanh(x)/x = 10^(-1/20), so the input there is dbm(x).
+    x = brentq(lambda v: math.tanh(v) / v - 10 ** (-1 / 20), 0.1, 2.0)
+    input_dbm = numpy.arange(-30.0, 15.0, 0.1)
+    volts = numpy.array([math.sqrt(0.1 * 10 ** (p / 10)) for p in input_dbm])
+    output_dbm = [rf.dbm(10 ** 0.75 * math.tanh(v)) for v in volts]
+    result = rf.op1db(input_dbm, output_dbm)
+    assert result.small_signal_gain_db == pytest.approx(15.0, abs=0.01)
+    assert result.ip1db_dbm == pytest.approx(rf.dbm(x), abs=0.02)
+    assert result.op1db_dbm == pytest.approx(rf.dbm(x) + 14.0, abs=0.02)
+
+
+@pytest.mark.parametrize("input_dbm, output_dbm, message", [
+    ([0, 1], [10, 10], "at least 3"),
+    ([0, 2, 1], [10, 11, 9], "ascending"),
+    ([0, 1, 2], [10, 11], "input and"),
+    ([0, 1, 2], [10, float("nan"), 11], "non-finite"),
+    ([0, 1, 2], [10, 10.8, 11.5], "never compresses"),
+])
+def test_bad_sweep_is_refused(input_dbm, output_dbm, message):
+    with pytest.raises(MeasurementError, match=message):
+        rf.op1db(input_dbm, output_dbm)
+
+
+def test_pae_sign_and_value():
+    assert rf.pae_pct(0.1, 0.01, 0.3) == pytest.approx(30.0)
+    assert rf.pae_pct(0.01, 0.02, 0.5) == pytest.approx(-2.0)
+    with pytest.raises(MeasurementError, match="DC power"):
+        rf.pae_pct(0.1, 0.01, 0.0)
+
+
+def test_oip3_returns_the_worse_side_in_either_order():
+    assert rf.oip3_dbm((-10, -11), (-50, -45)) == pytest.approx(6.0)
+    assert rf.oip3_dbm((-11, -10), (-45, -50)) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("fundamental, im3, message", [
+    ((-10, -11), (-50, -10), "not below"),
+    ((-10, -11), (-50,), "pair"),
+    ((-10, float("nan")), (-50, -45), "not finite"),
+])
+def test_bad_oip3_input_is_refused(fundamental, im3, message):
+    with pytest.raises(MeasurementError, match=message):
+        rf.oip3_dbm(fundamental, im3)
+
+
+def test_highest_vce_picks_the_highest_in_either_order():
+    waves = {
+        "time": numpy.array([0.0, 1.0, 2.0]),
+        "v(out)": numpy.array([1.0, 2.6, 1.2]),
+        "v(x.mid)": numpy.array([0.5, 0.4, 0.9]),
+        "v(x.emitter)": numpy.array([0.1, 0.1, 0.1]),
+    }
+    upper = ("x.xupper", "v(out)", "v(x.mid)")
+    lower = ("x.xlower", "v(x.mid)", "v(x.emitter)")
+    grounded = ("x.xcommon", "v(out)", None)
+    assert rf.highest_vce(waves, [upper, lower]) == (pytest.approx(2.2), "x.xupper")
+    assert rf.highest_vce(waves, [lower, upper]) == (pytest.approx(2.2), "x.xupper")
+    assert rf.highest_vce(waves, [lower, upper, grounded]) == (pytest.approx(2.6), "x.xcommon")
+    assert rf.highest_vce(waves, [lower]) == (pytest.approx(0.8), "x.xlower")
+
+
+def test_highest_vce_refuses_missing_vectors():
+    waves = {"v(out)": numpy.array([1.0, 2.0])}
+    with pytest.raises(MeasurementError, match="v\\(x.mid\\) is missing"):
+        rf.highest_vce(waves, [("x.xupper", "v(out)", "v(x.mid)")])
+    with pytest.raises(MeasurementError, match="no transistors"):
+        rf.highest_vce(waves, [])
+    with pytest.raises(MeasurementError, match="differ in length"):
+        rf.highest_vce({"v(a)": numpy.ones(2), "v(b)": numpy.ones(3)}, [("x", "v(a)", "v(b)")])

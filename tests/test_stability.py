@@ -1,0 +1,75 @@
+"""Tests of the stability figures."""
+
+import numpy
+import pytest
+
+from lahar import MeasurementError
+from lahar.stability import in_band, rollett, s_db
+
+
+def _two_port(s11, s12, s21, s22):
+    return numpy.array([[[s11, s12], [s21, s22]]], dtype=complex)
+
+
+def test_rollett_of_hand_worked_stable_two_port():
+    # delta = 0.6 * 0.5 - 0.04 * 4 = 0.14
+    # K = (1 - 0.36 - 0.25 + 0.0196) / (2 * 0.04 * 4) = 0.4096 / 0.32 = 1.28
+    k, delta = rollett([2.45e9], _two_port(0.6, 0.04, 4.0, 0.5))
+    assert k == pytest.approx([1.28])
+    assert delta == pytest.approx([0.14])
+
+
+def test_rollett_uses_the_complex_product():
+    # S12 S21 = 0.05j * 3j = -0.15, so delta = 0.56 + 0.15 = 0.71
+    # K = (1 - 0.64 - 0.49 + 0.5041) / (2 * 0.05 * 3) = 0.3741 / 0.3 = 1.247
+    k, delta = rollett([2.45e9], _two_port(0.8, 0.05j, 3j, 0.7))
+    assert k == pytest.approx([1.247])
+    assert delta == pytest.approx([0.71])
+
+
+def test_rollett_of_conditionally_stable_two_port():
+    # delta = 0.56 - 0.15 = 0.41
+    # K = (1 - 0.64 - 0.49 + 0.1681) / 0.3 = 0.0381 / 0.3 = 0.127
+    k, delta = rollett([2.45e9], _two_port(0.8, 0.05, 3.0, 0.7))
+    assert k == pytest.approx([0.127])
+    assert delta == pytest.approx([0.41])
+
+
+def test_rollett_of_unilateral_two_port_is_infinite():
+    k, delta = rollett([2.45e9], _two_port(0.3, 0.0, 5.0, -0.2j))
+    assert numpy.isinf(k).all()
+    assert delta == pytest.approx([0.06])
+
+
+def test_rollett_keeps_each_frequency():
+    s = numpy.concatenate([_two_port(0.6, 0.04, 4.0, 0.5), _two_port(0.8, 0.05, 3.0, 0.7)])
+    k, delta = rollett([2.4e9, 2.5e9], s)
+    assert k == pytest.approx([1.28, 0.127])
+    assert delta == pytest.approx([0.14, 0.41])
+
+
+@pytest.mark.parametrize("frequency, s, message", [
+    ([1e9, 2e9], _two_port(0.1, 0.0, 1.0, 0.1), "shape"),
+    ([1e9], numpy.zeros((1, 3, 3)), "shape"),
+    ([1e9], _two_port(numpy.nan, 0.0, 1.0, 0.1), "non-finite"),
+    ([], numpy.zeros((0, 2, 2)), "non-empty"),
+])
+def test_bad_two_port_is_refused(frequency, s, message):
+    with pytest.raises(MeasurementError, match=message):
+        rollett(frequency, s)
+
+
+def test_in_band_keeps_the_closed_band():
+    frequency = numpy.array([2.3e9, 2.4e9, 2.45e9, 2.5e9, 2.6e9])
+    values = numpy.arange(5.0)
+    assert list(in_band(frequency, values, 2.4e9, 2.5e9)) == [1.0, 2.0, 3.0]
+    with pytest.raises(MeasurementError, match="no frequency point"):
+        in_band(frequency, values, 2.41e9, 2.44e9)
+    with pytest.raises(MeasurementError, match="differ in length"):
+        in_band(frequency, values[:4], 2.4e9, 2.5e9)
+
+
+def test_s_db():
+    assert s_db(numpy.array([0.1, 1.0, -2.0, 0.5j])) == pytest.approx([-20.0, 0.0, 6.0206, -6.0206], abs=1e-4)
+    with pytest.raises(MeasurementError):
+        s_db(numpy.array([numpy.nan]))
