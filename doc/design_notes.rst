@@ -16,3 +16,40 @@ drive, so the swing kept growing past the planned +6 dBm. The cause was the uppe
 devices' idle Vce of about 0.94 V. The fix raises the cascode base to about 50 mV
 under VCC (R_top of 140 ohm in place of 370 ohm), which brings the idle Vce to about
 0.88 V. The same run then read 1.53 V at the 1 dB point, at +11.3 dBm out.
+
+Inductor model defined twice
+----------------------------
+
+Three block files include the inductor model, so the top cell defines it three
+times. While the model computed its loss in a ``.param`` inside the subcircuit,
+ngspice 45 stopped on the repeated definition with "Undefined parameter [rloss]".
+The fix writes the loss expressions inline in the element values. ngspice then
+warns of the redefinition and keeps the first, which is the same text.
+
+Input match centred near 3 GHz
+------------------------------
+
+The first input match (R_in 86 ohm, L_in 6 nH, C_in 1.8 pF) was centred near
+3 GHz, and S11 read -11.5 dB at 2.4 GHz at fast_cold in a scratch sp run of the
+chain with an ideal feed. The driver input is about 195 ohm, lower than assumed,
+so the base node sat near 56 ohm. R_in of 109 ohm with L_in of 5.8 nH and C_in of
+2.4 pF bring the base node to about 67 ohm and centre the match.
+
+Driver idle Vce below 1.0 V at the slow corners
+-----------------------------------------------
+
+IDRV is fixed, while R_drop is an rppd that follows the resistor corner and drops
+0.8 V from a supply that moves by 0.1 V. In scratch runs with an ideal IDRV the
+driver idled at 1.19 V at the fast corners and 0.83 V at the slow corners, below
+the planned 1.0 V. R_drop is set so that the fast corners keep under 1.2 V. This
+is still open. A driver current that follows 1/R of an rppd would cancel the
+resistor part of the spread.
+
+Damping element modelled as a large resistor
+--------------------------------------------
+
+In a scratch run, removing the interstage damping by making it a 1 Mohm rppd added
+about 35 pF of resistor body capacitance and made the collector node look like
+5 ohm. The element must be taken out instead. Without damping the chain has 38 dB
+of gain and K of only 1.5. The 55 ohm damping resistor burns about 18 dB and the
+driver's emitter resistors about 12 dB.

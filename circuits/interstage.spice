@@ -1,0 +1,24 @@
+* Interstage
+
+.include inductor.spice
+
+.subckt interstage in out vcc gnd
+
+* L_is, 9 nH, feeds the collector and cancels most of its 0.42 pF (driver
+* output, wire and array input through C_is)
+xlis in vcd lumped_inductor l=9n
+
+* 55 ohm damping burns about 18 dB of gain and holds the collector node at
+* a Q near 0.3. Without it the chain has 38 dB of gain and K falls to 1.5.
+xdamp in vcd gnd rppd w=10u l=1.85u
+
+* R_drop, 214 ohm, drops 0.8 V at 3.8 mA so that the driver idles near
+* 1.0 V collector-emitter at VCC = 2.0 V
+xdrop vcc vcd gnd rppd w=10u l=7.97u
+
+* 4 pF VCD bypass, 16 ohm at 2.45 GHz
+xbypass vcd gnd cap_cmim w=51.6u l=51.6u
+
+* C_is, 2 pF, 32 ohm at 2.45 GHz against the 50 - j147 ohm array input
+xcis in out cap_cmim w=36.5u l=36.5u
+.ends interstage
