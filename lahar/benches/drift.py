@@ -4,7 +4,7 @@ from lahar import dc, trim
 from lahar.benches import common
 
 TEMPERATURES = (27, 0, 70)
-STOP = 600e-9
+STOP = 800e-9
 WINDOW = 100e-9
 
 
@@ -12,7 +12,7 @@ def run(at):
     result, readings = common.trimmed(at, temperature=27)
 
     # Hold the code trimmed at 27 C and read the output current at each temperature
-    body = common.fixture(at, code=result.code)
+    body = common.fixture(at, code=result.code) + "\n" + common.DC_OPTIONS
     control = []
     for temperature in TEMPERATURES:
         control += [f"option temp={temperature}", f"tran 1n {STOP:.4e} 0 5n", f"echo reading at {temperature} C",

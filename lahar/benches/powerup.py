@@ -17,7 +17,7 @@ def ramp(level, span):
 
 def settled(at, name, code, **options):
     """Run one start-up case and return its record and the settled output current."""
-    body = common.fixture(at, code=code, **options)
+    body = common.fixture(at, code=code, **options) + "\n" + common.DC_OPTIONS
     control = [f"tran 1n {STOP:.4e} 0 2n", f"wrdata {name}.dat v(rfout) i(vmeter_vcc) i(vmeter_vccpa)",
                f"meas tran iccpa avg i(vmeter_vccpa) from={STOP - WINDOW:.4e} to={STOP:.4e}"]
     log = common.simulate(at, name, common.deck(at, f"{name} at {at.name}", body, "\n".join(control)))

@@ -5,7 +5,7 @@ import numpy
 from lahar import dc, netlist, trim
 from lahar.benches import common
 
-STOP = 600e-9
+STOP = 800e-9
 WINDOW = 100e-9
 
 
@@ -14,7 +14,7 @@ def run(at):
     steps = [trim.parse_reading(readings[code]) for code in range(16)]
 
     # Find the driver's amplifying devices, whose collectors are the driver output
-    body = common.fixture(at, code=result.code)
+    body = common.fixture(at, code=result.code) + "\n" + common.DC_OPTIONS
     terminals = netlist.npn_terminals(common.flat_text(at, body), "xdut")
     driver = [(path, emitter) for path, collector, emitter in terminals
               if path.startswith("xdut.xdriver.") and collector == "v(xdut.collector)"]
