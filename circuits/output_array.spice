@@ -34,10 +34,10 @@ xcell14 in out casb gnd output_cell
 xcell15 in out casb gnd output_cell
 xcell16 in out casb gnd output_cell
 
-* Hold the cascode base about 50 mV under VCC, so that the upper devices
-* idle near 0.88 V whatever the supply, and the swing adds to that alone.
-xbase_top vcc casb gnd rppd w=4u l=2.05u
-xbase_bottom casb gnd gnd rppd w=1u l=23.6u
+* Feed the cascode base from VCC through 33 ohm alone, so that the upper
+* devices idle at one VBE whatever the supply, and the swing adds to that.
+* The resistor and the bypass keep supply ripple off the base.
+xbase_feed vcc casb gnd rppd w=10u l=1u
 * cascode base bypass, 4 x 1.35 pF
 xbypass1 casb gnd cap_cmim w=30u l=30u
 xbypass2 casb gnd cap_cmim w=30u l=30u

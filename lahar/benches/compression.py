@@ -5,9 +5,9 @@ import numpy
 from lahar import netlist, rf
 from lahar.benches import common
 
-INPUT_DBM = numpy.arange(-30.0, 6.0, 2.0)
+INPUT_DBM = numpy.array([-30.0, -24, -20, -17, -15, -13.5, -12, -11, -10, -9, -8, -7, -6, -5, -4, -2, 0])
 CYCLES = 8
-STOP = 12e-9
+STOP = 9e-9
 STEP = 1 / common.FREQUENCY / 64
 
 

@@ -40,7 +40,7 @@ def run(at):
     # Read the current pushed back into VCC before it is up
     time = record["time"]
     before = (time > EARLY[1]) & (time < LATE[0])
-    reverse = max(0.0, -float(numpy.min(record["i(vmeter_vcc)"][before]) - float(numpy.min(record["i(vmeter_vccpa)"][before])))
+    reverse = sum(max(0.0, -float(numpy.min(record[f"i(vmeter_{rail})"][before]))) for rail in ("vcc", "vccpa"))
 
     # Leave IREF out, then leave the TRIM pins open
     _, missing = settled(at, "no_iref", result.code, waves={"iref": "dc 0"})

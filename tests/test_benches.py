@@ -1,0 +1,70 @@
+"""Tests of the testbench fixtures."""
+
+import importlib
+import re
+from pathlib import Path
+
+import pytest
+
+from lahar.benches import common
+
+BENCHES = ["function", "sparam", "compression", "quiescent", "drift", "twotone", "powerup"]
+
+
+def corner():
+    return common.Corner("typical", 2.0, 3.0, 27.0, "", Path("header.spice"), Path("cells.spice"), Path("."))
+
+
+def level(points, time):
+    """The value of a PWL wave of (time, value) pairs at one instant."""
+    before = [value for when, value in points if when <= time]
+    return before[-1]
+
+
+def pwl_points(line):
+    words = re.search(r"pwl\((.*)\)", line).group(1).split()
+    pairs = zip(words[0::2], words[1::2])
+    return [(float(when), 1 if value.startswith("{1*") else 0 if value in ("0", "{0*vbias}") else None)
+            for when, value in pairs]
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_bench_imports(name):
+    module = importlib.import_module(f"lahar.benches.{name}")
+    assert callable(module.run)
+
+
+def test_staircase_holds_each_code_in_its_window():
+    text = common.fixture(corner(), staircase=True)
+    waves = {bit: pwl_points(next(line for line in text.splitlines() if line.startswith(f"vdrive_trim{bit} ")))
+             for bit in range(4)}
+    for code in range(16):
+        start, end = common.code_window(code)
+        assert end - start == pytest.approx(common.CODE_WINDOW)
+        read = sum(level(waves[bit], (start + end) / 2) << bit for bit in range(4))
+        assert read == code
+
+
+def test_static_code_drives_its_bits():
+    text = common.fixture(corner(), code=10, ramp=False)
+    driven = [re.search(rf"^vdrive_trim{bit} .*", text, re.M).group(0) for bit in range(4)]
+    assert ["{1*vbias}" in line for line in driven] == [False, True, False, True]
+
+
+def test_code_outside_range_fails():
+    with pytest.raises(common.BenchError):
+        common.fixture(corner(), code=16)
+
+
+def test_bench_needs_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(common.BenchError, match="SIGNOFF_HEADER"):
+        common.corner()
+
+
+def test_printed_value_must_be_single():
+    assert common.printed("i(vmeter_vccpa) = 2.4e-02\n", "i(vmeter_vccpa)") == pytest.approx(0.024)
+    with pytest.raises(common.BenchError):
+        common.printed("i(vmeter_vccpa) = 2.4e-02\ni(vmeter_vccpa) = 2.5e-02\n", "i(vmeter_vccpa)")
+    with pytest.raises(common.BenchError):
+        common.printed("nothing here\n", "i(vmeter_vccpa)")

@@ -1,0 +1,116 @@
+# LAHAR-DRIVE
+
+LAHAR-DRIVE is a 2.45 GHz class-A driver amplifier hard macro on IHP SG13G2 for a
+wearable medical patch radio. A common-emitter driver feeds a sixteen-cell cascode
+output stage, and both run from the 1.9 to 2.1 V main supply. The output stage runs
+backed off, with a quiescent current that is trimmed in production. A diode-stack
+mirror sets that current, so that it holds over temperature, and a 4-bit PMOS mirror
+on a separate 2.7 to 3.3 V bias rail trims it from 70 to 130 % of nominal in 4 %
+steps.
+
+```
+        input_match         driver            interstage          output_core            output_match
+RFIN ── C_in ──┬── 4 x npn13G2 CE ──┬── C_is ──┬── 16 cascode cells ──┬── C_out ──┬── RFOUT
+               L_in, R_in           L_is       │   + diode-stack bias  L_ch        L_out
+               │                    │          │   + trim mirror       │           │
+            VBD (bypassed)      VCD (bypassed) │                     VCCPA        GND
+               ▲                    ▲          │
+         diode mirror        R_drop from VCC   └── R_B from QF
+               ▲
+               └──────────── IDRV ◄──── bias ◄── IREF, TRIM[3:0], VBIAS
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| RFIN | input | AC, 50 ohm | RF input, DC-blocked by C_in |
+| RFOUT | output | AC, 50 ohm | RF output, DC-grounded by L_out |
+| VCC | supply | 1.9 to 2.1 V | driver feed, emitter follower, cascode base network |
+| VCCPA | supply | same rail as VCC | output choke only, so that trim reads the output current alone |
+| VBIAS | supply | 2.7 to 3.3 V | trim mirror and diode stack |
+| IREF | input | about VBIAS minus 1 V | 120 uA sunk by the test system from a PMOS diode |
+| TRIM0 to TRIM3 | input | 0 V or VBIAS, static | trim code, TRIM3 the most significant bit. An open pin reads 0 |
+| GND | ground | | one ground for RF and DC |
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `circuits/`, with the reason for
+each size beside the device.
+
+| File | Contents |
+|---|---|
+| `input_match.spice` | C_in in series at RFIN, L_in from the driver base to VBD, R_in across the base |
+| `driver.spice` | four Nx = 4 npn13G2 cells in common emitter with 150 ohm degeneration, and the diode mirror that sets VBD from IDRV |
+| `interstage.spice` | L_is to VCD with its damping resistor, R_drop from VCC, and C_is to the output bases |
+| `output_array.spice` | sixteen cascode cells of Nx = 4 npn13G2 with 25 ohm ballast, the 625 ohm base feed R_B, and the cascode base network |
+| `bias.spice` | the trim mirror, the diode stack D1 over D2, the follower QF with its tracking bleed, and the IDRV branch |
+| `output_core.spice` | the output array and its bias, the cell that will be drawn |
+| `output_match.spice` | the choke L_ch from VCCPA, C_out in series and L_out at RFOUT |
+| `inductor.spice` | the lumped inductor with a Q of 10 at 2.45 GHz, and the choke with at most 1 ohm DC resistance |
+| `lahar_drive.spice` | the top cell, which only wires the blocks |
+
+## Trim
+
+The trim procedure in `lahar/trim.py` reads the VCCPA current at codes 4 and 11,
+fits a line, and reads the code nearest 24 mA on it. Where that reading lies more
+than half a fitted step from 24 mA, it reads the next code toward 24 mA and keeps
+the better of the two. Codes are clamped to 0 to 15. A reading that is missing, not
+a number or negative stops the trim with an error, and so does a slope outside 0.5
+to 2 times the nominal 0.96 mA step, which is what a dead reference gives. A part
+whose best code still misses 24 mA by more than 5 % is reported as out of range.
+
+In simulation, each bench reads every code in one transient with no RF, stepping
+TRIM through codes 0 to 15, and the trim procedure reads from that record only the
+codes that it asks for.
+
+## Getting started
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 and Python 3.11 with pip.
+You also need `signoff`, the project's sign-off command, which is a required tool.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
+means that every failing item is on the list in `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make` | installs the Python packages, runs the unit tests, and runs every bench at the typical corner with its figures printed |
+| `make check` | runs what CI runs: the unit tests, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+
+`make check` is the test command, and `.ci/run` calls it after installing what it
+needs. While you work on one bench, run it alone at one corner, for example
+`signoff sim signoff/lahar_drive.toml function --corner typical`.
+
+## Testbenches
+
+Every bench drives RFIN from a 50 ohm sine source and loads RFOUT with 50 ohm. The
+supplies reach the pins through 1 nH and 0.5 ohm, and TRIM is driven through 1 kohm.
+Each bench trims first at its own corner and mismatch sample.
+
+| Bench | Prints | Rows |
+|---|---|---|
+| function | gain_db of a -40 dBm tone in transient | function_typical, function |
+| sparam | s21_db, s11_db, k_min and delta_max from ngspice's sp analysis | s21, s11, rollett_k, rollett_delta |
+| compression | op1db_dbm, pae_pct and vce_max_v from a power sweep in transient | op1db, vce_max, pae |
+| quiescent | iq_ma, iq_untrimmed_ma, pdc_mw, driver_ma, driver_vce_v and largest_step_pct | iq_trimmed, iq_trimmed_mismatch, dc_power, iq_untrimmed, iq_untrimmed_spread |
+| drift | drift_pct with the code trimmed at 27 C held at 0 and 70 C | iq_drift |
+| twotone | oip3_dbm from two tones 24.5 MHz apart | oip3 |
+| powerup | settling after both rail orders, IREF missing, TRIM open, and output with no input | powerup rows of the project |
+
+The measurements that the benches use are in `lahar/`, with unit tests in `tests/`.
+vce_max_v is the highest collector-emitter voltage of every npn13G2 instance in the
+circuit, driver and bias included, over the sweep up to the first point at or past
+the 1 dB compression point. PAE counts the DC power of all three rails and the
+available input power.
+
+## Design documents
+
+- `doc/design_review.rst` keeps the findings of the design review and the row,
+  bench or test that covers each one.
+- `doc/design_notes.rst` keeps each design failure met while building, with its
+  cause and fix.
