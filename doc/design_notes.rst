@@ -69,4 +69,6 @@ followed, each checked by the same bench:
   moved fast_cold to 1.575 V, OP1dB to +9.9 dBm there and +8.3 dBm at slow_hot,
   and S21 at typical from 19.7 to 19.0 dB.
 - The cascode base is fed from VCC through 33 ohm alone, without the divider that
-  held it 50 mV lower, so the upper devices idle at one VBE.
+  held it 50 mV lower, so the upper devices idle at one VBE. The highest Vce then
+  read 1.450 V at typical, 1.502 V at fast_cold and 1.343 V at slow_hot, with OP1dB
+  of +9.1, +9.6 and +8.3 dBm.

@@ -9,6 +9,9 @@ EARLY = (0, 200e-9)
 LATE = (400e-9, 600e-9)
 STOP = 1.2e-6
 WINDOW = 100e-9
+KICK_STEP = 10e-12
+KICK_STOP = 30e-9
+KICK_WINDOW = 5e-9
 
 
 def ramp(level, span):
@@ -44,19 +47,26 @@ def run(at):
 
     # Leave IREF out, then leave the TRIM pins open
     _, missing = settled(at, "no_iref", result.code, waves={"iref": "dc 0"})
-    open_record, opened = settled(at, "trim_open", result.code, trim_open=True)
+    _, opened = settled(at, "trim_open", result.code, trim_open=True)
     code_zero = trim.parse_reading(readings[0])
 
-    # Look for any output with no input. A record of exactly zero volts reads as -157 dBm.
-    time = open_record["time"]
-    quiet = time > STOP - WINDOW
-    peak = float(numpy.max(numpy.abs(open_record["v(rfout)"][quiet])))
+    # Kick VCCPA by 20 mV from the operating point and watch the output ring down
+    kick = {"vccpa": "pwl(0 {vdd} 1n {vdd} 1.02n {vdd+0.02})"}
+    body = common.fixture(at, code=result.code, ramp=False, waves=kick)
+    control = [f"tran {KICK_STEP:.4e} {KICK_STOP:.4e} 0 {KICK_STEP:.4e}", "wrdata idle.dat v(rfout)"]
+    common.simulate(at, "idle", common.deck(at, f"idle at {at.name}", body, "\n".join(control)))
+    idle = common.read_record(at, "idle.dat")
+    time, output = idle["time"], numpy.abs(idle["v(rfout)"])
+    kicked = float(numpy.max(output[(time > 1e-9) & (time < 1e-9 + KICK_WINDOW)]))
+    rest = float(numpy.max(output[time > KICK_STOP - KICK_WINDOW]))
+    common.say(f"{at.name}: output peak {kicked:.3e} V after the kick, {rest:.3e} V at the end")
 
     common.show("settle_error_pct", max(errors))
     common.show("vcc_reverse_ma", reverse * 1e3)
     common.show("iq_no_iref_ma", missing * 1e3)
     common.show("trim_open_error_pct", abs(opened - code_zero) / code_zero * 100)
-    common.show("idle_output_dbm", rf.dbm(max(peak, 1e-12), common.LOAD_OHMS))
+    common.show("idle_output_dbm", rf.dbm(rest, common.LOAD_OHMS))
+    common.show("idle_decay_db", 20 * numpy.log10(rest / kicked))
     common.show("code", result.code)
 
 
