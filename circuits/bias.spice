@@ -158,6 +158,12 @@ xfollower2 vcc top feed gnd npn13G2 Nx=1 le=0.9u we=0.07u
 xfollower3 vcc top feed gnd npn13G2 Nx=1 le=0.9u we=0.07u
 xfollower4 vcc top feed gnd npn13G2 Nx=1 le=0.9u we=0.07u
 
+* Feed pull-down
+* Give the array bases a DC path while VBIAS is down. Without it a 10 V/us
+* VCC ramp couples about 20 uA through C_is into floating bases and the
+* array draws up to 33 mA. 20 kohm takes 45 uA from QF, about 1 % of Iq.
+xfeed_pulldown feed gnd gnd rppd w=0.5u l=39u
+
 * Bleed copy, 35 fixed quarter units
 * A quarter unit is one finger of a mirror unit, 10/2 um and 7.5 uA.
 xbleed1 bleed_gate iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u

@@ -35,8 +35,8 @@ xcell15 in out casb gnd output_cell
 xcell16 in out casb gnd output_cell
 
 * Feed the cascode base from VCC through 33 ohm alone, so that the upper
-* devices idle at one VBE whatever the supply, and the swing adds to that.
-* The resistor and the bypass keep supply ripple off the base.
+* devices idle at one VBE whatever the supply. They reach their knee at the
+* 1 dB point, so their highest Vce follows this idle point.
 xbase_feed vcc casb gnd rppd w=10u l=1u
 * cascode base bypass, 4 x 1.35 pF
 xbypass1 casb gnd cap_cmim w=30u l=30u

@@ -72,3 +72,36 @@ followed, each checked by the same bench:
   held it 50 mV lower, so the upper devices idle at one VBE. The highest Vce then
   read 1.450 V at typical, 1.502 V at fast_cold and 1.343 V at slow_hot, with OP1dB
   of +9.1, +9.6 and +8.3 dBm.
+
+Output array on while VBIAS is down
+-----------------------------------
+
+With VCC up first and VBIAS still at 0 V, the powerup bench read the VCCPA current
+during the wait at 16 mA at typical and 33 mA at fast_cold (schematic, ``signoff
+sim`` of the powerup bench at every corner). A scratch trace showed a transient
+that peaks at the end of the 200 ns VCC ramp and decays to 0.3 mA by 500 ns. With
+the bias off, the array bases have no DC path, and the ramp of the driver
+collector couples about 20 uA through C_is into bases with a current gain near
+750. The fix is a 20 kohm rppd from the follower's emitter to ground in the bias
+block, which costs QF about 45 uA and moves Iq by about 1 %, within reach of trim.
+
+Upper devices at their knee at compression
+------------------------------------------
+
+An independent reading of the changed plan found that the upper cascode devices
+swing down to 0.15 to 0.21 V collector-emitter at the 1 dB point, under the 0.3 V
+knee of the plan and the 0.4 to 2.0 V range that the npn13G2 card was fitted over.
+It proposed a lower load line and a cascode base held about 0.17 V under VCC. A
+run with 20 ohm and the base 0.1 V under VCC (``signoff sim`` of the compression
+bench at every corner) read the highest Vce at 1.605 V at fast_cold, where the
+vce_max row failed, and the lowest at 0.12 to 0.23 V. The stage compresses on
+voltage, because its average current rises with drive, so the upper devices reach
+their knee at the 1 dB point whatever the load line, and their highest Vce follows
+their idle point. The cascode base went back to VCC through 33 ohm.
+
+Two scratch copies then compared the load line with the cascode base back at VCC
+(compression bench at typical, fast_cold and slow_hot). At 23 ohm the highest Vce
+read 1.520 V at fast_cold and OP1dB was at least +8.3 dBm. At 20 ohm the highest
+Vce read 1.474 V and OP1dB was at least +7.6 dBm, so 20 ohm was kept. The lowest
+Vce stayed at 0.09 to 0.16 V in both, so the knee at the 1 dB point is still under
+the card's fitted range. This stays open in signoff/pending.

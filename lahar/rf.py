@@ -140,6 +140,15 @@ def highest_vce(waves, terminals):
     terminals is the list that lahar.netlist.npn_terminals returns. A
     terminal of None is ground.
     """
+    return _vce_extreme(waves, terminals, highest=True)
+
+
+def lowest_vce(waves, terminals):
+    """Return the lowest collector-emitter voltage over time and its instance."""
+    return _vce_extreme(waves, terminals, highest=False)
+
+
+def _vce_extreme(waves, terminals, highest):
     if not terminals:
         raise MeasurementError("no transistors given for the VCE check")
 
@@ -150,14 +159,15 @@ def highest_vce(waves, terminals):
     if len(lengths) > 1:
         raise MeasurementError(f"terminal vectors differ in length: {sorted(lengths)}")
 
-    # Find the highest VCE
-    highest = None
+    # Find the extreme VCE
+    sign = 1.0 if highest else -1.0
+    found = None
     for path, collector, emitter in terminals:
         vce = vectors.get(collector, 0.0) - vectors.get(emitter, 0.0)
-        peak = float(numpy.max(vce))
-        if highest is None or peak > highest[0]:
-            highest = (peak, path)
-    return highest
+        peak = float(numpy.max(sign * vce))
+        if found is None or peak > found[0]:
+            found = (peak, path)
+    return sign * found[0], found[1]
 
 
 def _node(waves, name):

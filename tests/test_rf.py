@@ -164,6 +164,21 @@ def test_highest_vce_picks_the_highest_in_either_order():
     assert rf.highest_vce(waves, [lower]) == (pytest.approx(0.8), "x.xlower")
 
 
+def test_lowest_vce_picks_the_lowest_in_either_order():
+    waves = {
+        "v(out)": numpy.array([1.0, 2.6, 0.7]),
+        "v(x.mid)": numpy.array([0.5, 0.4, 0.5]),
+        "v(x.emitter)": numpy.array([0.1, 0.1, 0.1]),
+    }
+    upper = ("x.xupper", "v(out)", "v(x.mid)")
+    lower = ("x.xlower", "v(x.mid)", "v(x.emitter)")
+    assert rf.lowest_vce(waves, [upper, lower]) == (pytest.approx(0.2), "x.xupper")
+    assert rf.lowest_vce(waves, [lower, upper]) == (pytest.approx(0.2), "x.xupper")
+    assert rf.lowest_vce(waves, [lower]) == (pytest.approx(0.3), "x.xlower")
+    with pytest.raises(MeasurementError, match="no transistors"):
+        rf.lowest_vce(waves, [])
+
+
 def test_highest_vce_refuses_missing_vectors():
     waves = {"v(out)": numpy.array([1.0, 2.0])}
     with pytest.raises(MeasurementError, match="v\\(x.mid\\) is missing"):

@@ -30,7 +30,7 @@ def run(at):
     common.simulate(at, "compression", common.deck(at, f"compression at {at.name}", body, "\n".join(control)))
 
     # Measure output, DC power and Vce at each point
-    output_dbm, pae, vce = [], [], []
+    output_dbm, pae, vce, knee = [], [], [], []
     for index, power in enumerate(INPUT_DBM):
         record = common.read_record(at, f"point{index}.dat")
         time = record["time"]
@@ -44,6 +44,7 @@ def run(at):
         output_w = 10 ** (output_dbm[-1] / 10) * 1e-3
         pae.append(rf.pae_pct(output_w, input_w, common.power_mw(at, currents) * 1e-3))
         vce.append(rf.highest_vce(record, terminals))
+        knee.append(rf.lowest_vce(record, terminals))
         common.say(f"{at.name}: {power:+.1f} dBm in, {output_dbm[-1]:+.2f} dBm out, "
                    f"highest Vce {vce[-1][0]:.3f} V at {vce[-1][1]}")
 
@@ -51,12 +52,14 @@ def run(at):
     point = rf.op1db(INPUT_DBM, numpy.array(output_dbm))
     past = int(numpy.argmax(INPUT_DBM >= point.ip1db_dbm))
     highest = max(vce[:past + 1])
+    lowest = min(knee[:past + 1])
     common.show("op1db_dbm", point.op1db_dbm)
     common.show("ip1db_dbm", point.ip1db_dbm)
     common.show("gain_db", point.small_signal_gain_db)
     common.show("pae_pct", float(numpy.interp(point.ip1db_dbm, INPUT_DBM, pae)))
     common.show("vce_max_v", highest[0])
-    common.say(f"{at.name}: highest Vce at compression in {highest[1]}")
+    common.show("vce_min_v", lowest[0])
+    common.say(f"{at.name}: highest Vce at compression in {highest[1]}, lowest in {lowest[1]}")
     common.show("code", result.code)
 
 

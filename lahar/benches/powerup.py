@@ -36,9 +36,14 @@ def run(at):
     # Start the rails in both orders
     main_first = {"vcc": ramp("vdd", EARLY), "vccpa": ramp("vdd", EARLY), "vbias": ramp("vbias", LATE), "iref": ramp("120u", LATE)}
     bias_first = {"vcc": ramp("vdd", LATE), "vccpa": ramp("vdd", LATE), "vbias": ramp("vbias", EARLY), "iref": ramp("120u", EARLY)}
-    _, first = settled(at, "main_first", result.code, waves=main_first)
+    early, first = settled(at, "main_first", result.code, waves=main_first)
     record, second = settled(at, "bias_first", result.code, waves=bias_first)
     errors = [abs(current - target) / target * 100 for current in (first, second)]
+
+    # Read the output current while VBIAS is still down
+    time = early["time"]
+    waiting = (time > EARLY[1]) & (time < LATE[0])
+    unbiased = float(numpy.max(early["i(vmeter_vccpa)"][waiting]))
 
     # Read the current pushed back into VCC before it is up
     time = record["time"]
@@ -64,6 +69,7 @@ def run(at):
     common.show("settle_error_pct", max(errors))
     common.show("vcc_reverse_ma", reverse * 1e3)
     common.show("iq_no_iref_ma", missing * 1e3)
+    common.show("iq_unbiased_ma", unbiased * 1e3)
     common.show("trim_open_error_pct", abs(opened - code_zero) / code_zero * 100)
     common.show("idle_output_dbm", rf.dbm(rest, common.LOAD_OHMS))
     common.show("idle_decay_db", 20 * numpy.log10(rest / kicked))
