@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := function sparam compression quiescent drift twotone powerup
 
-.PHONY: all setup test typical check signoff pending clean
+.PHONY: all setup test typical check signoff pending plots clean
 
 all: setup test typical
 
@@ -32,6 +32,10 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Redraw the datasheet plots from the last whole signoff run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/lahar_drive/spec doc/figures
 
 clean:
 	rm -rf build

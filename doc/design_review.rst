@@ -117,3 +117,49 @@ found the case below.
        specification's limits, run on the whole chain with the extracted core and
        the other blocks at schematic.
      - Not built yet. It stands in signoff/pending until the core is drawn.
+
+Review of the changes
+---------------------
+
+The first whole-chain runs moved three things away from the plan. The output match
+presents about 20 ohm in place of 25 to 30 ohm, the cascode base is fed from VCC
+through 33 ohm in place of a divider, and the bias block draws about 10 mW in place
+of under 8 mW. A reviewer who had no part in the design read the specification,
+the plan, the first review and these changes, and worked cases by hand against the
+kit's model cards with no simulation. Its findings were then run on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At the 1 dB point the upper cascode devices swing down to 0.15 to 0.21 V
+       collector-emitter at the current peak, under the plan's 0.3 V knee and the
+       0.4 to 2.0 V range that the npn13G2 card was fitted over, so OP1dB rests on
+       the card outside that range.
+     - Serious
+     - The proposed fix (a lower load line and the cascode base 0.17 V under VCC)
+       was simulated and raised the highest Vce at fast_cold to 1.605 V. The stage
+       compresses on voltage, so no bias point keeps the upper devices inside the
+       fitted range up to the 1 dB point. The load line went to 20 ohm and the
+       cascode base back to VCC. Still open.
+     - The compression bench prints vce_min_v. The case stands in
+       signoff/pending.
+   * - C2
+     - With the bias off, the array bases float. At fast_hot the reviewer
+       expected an avalanche latch near 1.9 mA. The powerup bench then read 16 to
+       33 mA during the VCC ramp with VBIAS down, from the ramp coupled through
+       C_is into the floating bases.
+     - Minor
+     - A 20 kohm pull-down from the follower's emitter to ground. The same case
+       then read 0.03 mA.
+     - Row powerup_unbiased at every corner.
+
+The reviewer found the load line itself, the stability of the cascode base through
+33 ohm and the 1 nH supply feed (a Q of 0.41 at its 2.17 GHz resonance), the
+16:1 mirror ratio, the rail order with VBIAS first, and the DC power holding.

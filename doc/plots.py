@@ -64,7 +64,7 @@ def compression_curve(folder, out):
     axes.plot(compression.INPUT_DBM, outputs - compression.INPUT_DBM, marker="s", label="gain (dB)")
     axes.axvline(point.ip1db_dbm, color="gray", linestyle=":")
     axes.set_xlabel("available input power (dBm)")
-    axes.legend(loc="upper left")
+    axes.legend(loc="center left")
     save(axes, out / "compression.png")
 
 

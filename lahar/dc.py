@@ -1,8 +1,6 @@
 """DC current checks."""
 
-import math
-
-from lahar import MeasurementError
+from lahar import MeasurementError, real_number
 
 
 def drift_pct(reference, others):
@@ -38,14 +36,7 @@ def _sequence(values, what):
 
 
 def _current(value, what):
-    if isinstance(value, (str, bytes, complex)):
-        raise MeasurementError(f"{what} is not a real number: {value!r}")
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise MeasurementError(f"{what} is not a number: {value!r}") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{what} is not finite: {value!r}")
+    value = real_number(value, what)
     if value < 0:
         raise MeasurementError(f"{what} is negative: {value!r}")
     return value

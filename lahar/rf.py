@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from lahar import MeasurementError
+from lahar import MeasurementError, real_number
 
 MIN_POINTS_PER_PERIOD = 64
 
@@ -61,7 +61,7 @@ def available_dbm(source_peak, resistance=50.0):
 
 def source_peak(available_dbm, resistance=50.0):
     """Return the open-circuit peak voltage that gives this available power."""
-    available_dbm = _finite(available_dbm, "available power")
+    available_dbm = real_number(available_dbm, "available power")
     resistance = _positive(resistance, "resistance")
     watts = 1e-3 * 10.0 ** (available_dbm / 10.0)
     return math.sqrt(8.0 * resistance * watts)
@@ -222,27 +222,15 @@ def _watts_to_dbm(watts):
     return 10.0 * math.log10(watts / 1e-3)
 
 
-def _finite(value, what):
-    if isinstance(value, complex) or numpy.iscomplexobj(value):
-        raise MeasurementError(f"{what} must be real, got {value!r}")
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise MeasurementError(f"{what} is not a number: {value!r}") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{what} is not finite: {value!r}")
-    return value
-
-
 def _positive(value, what):
-    value = _finite(value, what)
+    value = real_number(value, what)
     if value <= 0:
         raise MeasurementError(f"{what} must be positive, got {value!r}")
     return value
 
 
 def _non_negative(value, what):
-    value = _finite(value, what)
+    value = real_number(value, what)
     if value < 0:
         raise MeasurementError(f"{what} must not be negative, got {value!r}")
     return value
@@ -268,4 +256,4 @@ def _pair(values, what):
         raise MeasurementError(f"{what} must be a (lower, upper) pair, got {values!r}") from None
     if len(values) != 2:
         raise MeasurementError(f"{what} must be a (lower, upper) pair, got {len(values)} values")
-    return tuple(_finite(value, what) for value in values)
+    return tuple(real_number(value, what) for value in values)

@@ -22,7 +22,43 @@ RFIN ── C_in ──┬── 4 x npn13G2 CE ──┬── C_is ──┬�
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (all five blocks as SPICE netlists, no
+layout extracted), from one whole `signoff run signoff/lahar_drive.toml` as
+`make check` runs it. Each bench trims first at its own corner. The worst value
+over the five corners is given, with the corner where it lies.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_typical, gain of a -40 dBm tone | at least 14 dB | 18.26 dB | typical | met |
+| function, the same at every corner | at least 14 dB | 17.14 dB | slow_hot | met |
+| s21 at 2.45 GHz | at least 14 dB | 17.12 dB | slow_hot | met |
+| s11 from 2.4 to 2.5 GHz | at most -10 dB | -19.19 dB | slow_hot | met |
+| rollett_k from 0.1 to 10 GHz | above 1 | 29.5 | slow_cold | met |
+| rollett_delta from 0.1 to 10 GHz | below 1 | 0.837 | slow_hot | met |
+| op1db | at least +5 dBm | +7.62 dBm | slow_hot | met |
+| vce_max, every npn13G2 up to compression | at most 1.6 V | 1.474 V | fast_cold | met |
+| dc_power, no RF | at most 130 mW | 64.5 mW | typical | met |
+| iq_trimmed | 22.8 to 25.2 mA | 23.58 to 24.42 mA | fast_cold, fast_hot | met |
+| iq_trimmed_mismatch, 20 samples | 22.8 to 25.2 mA | 23.50 to 24.45 mA | typical | met |
+| iq_drift, 0 to 70 C at a fixed code | at most 8 % | 0.64 % | fast_cold | met |
+| model_op1db_error | at most 1 dB | none | | not built |
+| iq_untrimmed, code 8 | reported | 23.94 to 25.45 mA | | measured |
+| iq_untrimmed_spread, 20 samples | reported | 2.97 % sigma/mean | typical | measured |
+| pae at OP1dB (stretch) | at least 6 % | 9.71 % | typical | met |
+| oip3 (stretch) | at least +14 dBm | +18.67 dBm | typical | met |
+
+The same run gives these figures that no row limits. The upper cascode devices
+reach 0.10 to 0.16 V collector-emitter at the 1 dB point (vce_min_v), which is
+under the range that the npn13G2 card was fitted over and is listed as open in
+`signoff/pending`. The driver draws 3.66 to 3.85 mA at the five corners and idles at 0.83 to 1.18 V
+collector-emitter, under the planned 1.0 V at the slow corners.
+
+![S-parameters](doc/figures/sparameters.png)
+![Compression](doc/figures/compression.png)
+![Trim line](doc/figures/trim.png)
+
+`doc/plots.py` makes these three plots from the typical corner's records of a
+signoff run (`make plots` after `make check`).
 
 ## Pins
 
@@ -107,6 +143,17 @@ vce_max_v is the highest collector-emitter voltage of every npn13G2 instance in 
 circuit, driver and bias included, over the sweep up to the first point at or past
 the 1 dB compression point. PAE counts the DC power of all three rails and the
 available input power.
+
+## Layout
+
+The output array and its bias form one drawn core, output_core, which is not
+drawn yet. When it is, it gets its own sign-off configuration of kind analog. That
+configuration judges the core's DC current alone, and also runs the rows s21,
+op1db, s11, rollett_k and rollett_delta at all five corners, with the
+specification's limits, on the whole chain with the extracted core and the other
+blocks at schematic. A core whose wiring adds emitter or cascode-base impedance, or
+collector-to-base coupling, must fail there even when DRC, LVS and its DC current
+are clean.
 
 ## Design documents
 
