@@ -41,9 +41,13 @@ Driver idle Vce below 1.0 V at the slow corners
 IDRV is fixed, while R_drop is an rppd that follows the resistor corner and drops
 0.8 V from a supply that moves by 0.1 V. In scratch runs with an ideal IDRV the
 driver idled at 1.19 V at the fast corners and 0.83 V at the slow corners, below
-the planned 1.0 V. R_drop is set so that the fast corners keep under 1.2 V. This
-is still open. A driver current that follows 1/R of an rppd would cancel the
-resistor part of the spread.
+the planned 1.0 V. With the whole chain (``signoff sim`` of the quiescent bench at
+every corner) the driver read 0.83 to 1.18 V. R_drop then went from 214 to 185 ohm,
+which centres the spread on 1.1 V, and the same bench read 0.95 to 1.28 V. The
+supply alone moves the drop by 0.2 V, the width of the window, so a resistive drop
+fed by a fixed IDRV cannot hold 1.0 to 1.2 V. An IDRV that follows (VCC - VBE)/R of
+an rppd matched to R_drop would cancel both the supply and the resistor corner.
+That changes the bias plan, so it is listed in signoff/pending.
 
 Damping element modelled as a large resistor
 --------------------------------------------
