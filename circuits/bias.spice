@@ -254,14 +254,26 @@ xbleed_sink2 feed bleed_gate gnd gnd sg13_hv_nmos w=160u l=2u ng=16 as=33.4p ad=
 xbleed_sink3 feed bleed_gate gnd gnd sg13_hv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
 xbleed_sink4 feed bleed_gate gnd gnd sg13_hv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
 
-* Driver reference, 8 units
-xdrive1 idrv iref vbias vbias sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xdrive2 idrv iref vbias vbias sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xdrive3 idrv iref vbias vbias sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xdrive4 idrv iref vbias vbias sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xdrive5 idrv iref vbias vbias sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xdrive6 idrv iref vbias vbias sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xdrive7 idrv iref vbias vbias sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xdrive8 idrv iref vbias vbias sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* Driver reference
+* Feed IDRV from VCC through 17 copies of the R_drop unit, so that the
+* drop across R_drop follows (VCC - VBE) and the rppd corner cancels. The
+* driver then idles near 1.1 V whatever the supply.
+xdrive1 vcc drive1 gnd rppd w=10u l=7.47u
+xdrive2 drive1 drive2 gnd rppd w=10u l=7.47u
+xdrive3 drive2 drive3 gnd rppd w=10u l=7.47u
+xdrive4 drive3 drive4 gnd rppd w=10u l=7.47u
+xdrive5 drive4 drive5 gnd rppd w=10u l=7.47u
+xdrive6 drive5 drive6 gnd rppd w=10u l=7.47u
+xdrive7 drive6 drive7 gnd rppd w=10u l=7.47u
+xdrive8 drive7 drive8 gnd rppd w=10u l=7.47u
+xdrive9 drive8 drive9 gnd rppd w=10u l=7.47u
+xdrive10 drive9 drive10 gnd rppd w=10u l=7.47u
+xdrive11 drive10 drive11 gnd rppd w=10u l=7.47u
+xdrive12 drive11 drive12 gnd rppd w=10u l=7.47u
+xdrive13 drive12 drive13 gnd rppd w=10u l=7.47u
+xdrive14 drive13 drive14 gnd rppd w=10u l=7.47u
+xdrive15 drive14 drive15 gnd rppd w=10u l=7.47u
+xdrive16 drive15 drive16 gnd rppd w=10u l=7.47u
+xdrive17 drive16 idrv gnd rppd w=10u l=7.47u
 
 .ends bias

@@ -3,8 +3,8 @@
 .subckt driver in out vbd idrv gnd
 
 * Each Nx = 4 cell runs at 4 times the Nx = 1 mirror current, so the four
-* cells draw 3.8 mA from the 240 uA IDRV. The 150 ohm emitter resistors
-* burn about 12 dB of gain and drop 0.14 V.
+* cells draw 3.7 mA from the 230 uA IDRV at typical. The 150 ohm emitter
+* resistors burn about 12 dB of gain and drop 0.14 V.
 
 * cell 1
 xcell1 out in emitter1 gnd npn13G2 Nx=4 le=0.9u we=0.07u

@@ -12,10 +12,10 @@ xlis in vcd lumped_inductor l=9n
 * a Q near 0.3. Without it the chain has 38 dB of gain and K falls to 1.5.
 xdamp in vcd gnd rppd w=10u l=1.85u
 
-* R_drop, 185 ohm, drops 0.7 V at 3.8 mA so that the driver idles near
-* 1.1 V collector-emitter at VCC = 2.0 V. The supply and the rppd corner
-* move that by about 0.18 V either way, since IDRV is fixed.
-xdrop vcc vcd gnd rppd w=10u l=6.85u
+* R_drop, 201 ohm, one unit of the 17 that feed IDRV from VCC. The drop
+* across it then follows VCC - VBE, and the driver idles near 1.1 V
+* collector-emitter at every supply and rppd corner.
+xdrop vcc vcd gnd rppd w=10u l=7.47u
 
 * 4 pF VCD bypass, 16 ohm at 2.45 GHz
 xbypass vcd gnd cap_cmim w=51.6u l=51.6u

@@ -47,7 +47,11 @@ which centres the spread on 1.1 V, and the same bench read 0.95 to 1.28 V. The
 supply alone moves the drop by 0.2 V, the width of the window, so a resistive drop
 fed by a fixed IDRV cannot hold 1.0 to 1.2 V. An IDRV that follows (VCC - VBE)/R of
 an rppd matched to R_drop would cancel both the supply and the resistor corner.
-That changes the bias plan, so it is listed in signoff/pending.
+IDRV now comes from VCC through 17 copies of the R_drop unit, in place of the
+PMOS branch on VBIAS. The same bench then read 1.045 to 1.095 V at the five
+corners, and the driver current 3.0 mA at slow_cold to 4.6 mA at fast_hot, so the
+current now follows the supply and the resistor corner in place of the idle
+point.
 
 Damping element modelled as a large resistor
 --------------------------------------------

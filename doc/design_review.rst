@@ -163,3 +163,38 @@ kit's model cards with no simulation. Its findings were then run on the schemati
 The reviewer found the load line itself, the stability of the cascode base through
 33 ohm and the 1 nH supply feed (a Q of 0.41 at its 2.17 GHz resonance), the
 16:1 mirror ratio, the rail order with VBIAS first, and the DC power holding.
+
+A later change feeds IDRV from VCC through 17 copies of the R_drop unit in place of
+the PMOS branch on VBIAS, because with a fixed IDRV the supply alone moved the
+driver's idle point across the whole 1.0 to 1.2 V window (finding R1). A second
+reviewer with no part in the design read it the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C3
+     - The driver current now follows the supply and the rppd corner, from
+       3.0 mA at slow_cold to 4.65 mA at fast_hot, outside the plan's 3 to 4 mA.
+       No row of the specification fails, since DC power and PAE are judged at
+       typical, where it is 3.7 mA.
+     - Minor
+     - The driver's budget is 3.7 mA at typical and 2.9 to 4.8 mA over the
+       corners. No choice of resistor brings this bias inside 3 to 4 mA.
+     - Row driver_current at every corner.
+   * - C4
+     - With IREF missing, or with VCC up and VBIAS down, the driver stays at its
+       idle point and draws about 4 mA from VCC while the output stage is off.
+     - Minor
+     - Accepted. The output stage, which the trim and the rows judge, stays off.
+       A power-down will need a switch at the top of the IDRV string.
+     - Rows powerup_no_iref and powerup_unbiased, on VCCPA.
+
+The reviewer found the driver's Vce under its swing (at most 1.16 V), its gain
+spread (1.7 dB), the supply ripple that reaches the driver bias, the mismatch of
+the 17-unit ratio and the 16:1 mirror, and both rail orders holding.

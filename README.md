@@ -15,9 +15,9 @@ RFIN ── C_in ──┬── 4 x npn13G2 CE ──┬── C_is ──┬�
                │                    │          │   + trim mirror       │           │
             VBD (bypassed)      VCD (bypassed) │                     VCCPA        GND
                ▲                    ▲          │
-         diode mirror        R_drop from VCC   └── R_B from QF
+         diode mirror        R_drop from VCC   └── R_B from QF ◄── bias ◄── IREF, TRIM[3:0], VBIAS
                ▲
-               └──────────── IDRV ◄──── bias ◄── IREF, TRIM[3:0], VBIAS
+               └──────────── IDRV ◄── 17 x R_drop from VCC
 ```
 
 ## Results
@@ -84,7 +84,7 @@ each size beside the device.
 | `driver.spice` | four Nx = 4 npn13G2 cells in common emitter with 150 ohm degeneration, and the diode mirror that sets VBD from IDRV |
 | `interstage.spice` | L_is to VCD with its damping resistor, R_drop from VCC, and C_is to the output bases |
 | `output_array.spice` | sixteen cascode cells of Nx = 4 npn13G2 with 25 ohm ballast, the 625 ohm base feed R_B, and the cascode base network |
-| `bias.spice` | the trim mirror, the diode stack D1 over D2, the follower QF with its tracking bleed, and the IDRV branch |
+| `bias.spice` | the trim mirror, the diode stack D1 over D2, the follower QF with its tracking bleed, and the IDRV resistor from VCC |
 | `output_core.spice` | the output array and its bias, the cell that will be drawn |
 | `output_match.spice` | the choke L_ch from VCCPA, C_out in series and L_out at RFOUT |
 | `inductor.spice` | the lumped inductor with a Q of 10 at 2.45 GHz, and the choke with at most 1 ohm DC resistance |
