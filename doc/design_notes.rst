@@ -68,10 +68,10 @@ Upper cascode device past 1.6 V at fast_cold
 The first whole-chain compression runs (``signoff sim`` of the compression bench,
 schematic) read the highest Vce at 1.560 V at typical and 1.647 V at fast_cold,
 where the vce_max row failed. OP1dB was +9.6 and +10.3 dBm, twice the margin that
-its row asks for. The output match presented about 28.5 ohm, and the stage
-compresses on current with an average current that rises from 24 to about 27 mA at
-the 1 dB point, so the collector swung further than the plan's 0.55 V. Two changes
-followed, each checked by the same bench:
+its row asks for. The output match presented about 28.5 ohm, and the stage's
+average current rises from 24 to about 27 mA at the 1 dB point, so the collector
+swung further than the plan's 0.55 V. Two changes followed, each checked by the
+same bench:
 
 - The output match now presents about 23 ohm (C_out 2.6 pF, L_out 3.0 nH). This
   moved fast_cold to 1.575 V, OP1dB to +9.9 dBm there and +8.3 dBm at slow_hot,

@@ -23,8 +23,9 @@ the specification was eased.
        allows, at every corner.
      - Serious
      - L_is returns to VCD, fed from VCC through R_drop and bypassed, so the driver
-       idles near 1.1 V. The Vce figure covers every npn13G2 instance.
-     - Row vce_max at every corner. The quiescent bench prints driver_vce_v.
+       idles near 1.1 V. IDRV comes from VCC through 17 copies of the R_drop unit
+       (change C3 below). The Vce figure covers every npn13G2 instance.
+     - Row vce_max at every corner, and the project's row driver_idle_vce.
    * - R2
      - With D1, D2 and QF single instances, each with 10 % sigma area mismatch, the
        untrimmed spread was 11 to 15 % sigma and a 20-sample run had a 14 to 44 %

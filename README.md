@@ -29,29 +29,41 @@ over the five corners is given, with the corner where it lies.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical, gain of a -40 dBm tone | at least 14 dB | 18.26 dB | typical | met |
-| function, the same at every corner | at least 14 dB | 17.14 dB | slow_hot | met |
-| s21 at 2.45 GHz | at least 14 dB | 17.12 dB | slow_hot | met |
-| s11 from 2.4 to 2.5 GHz | at most -10 dB | -19.19 dB | slow_hot | met |
-| rollett_k from 0.1 to 10 GHz | above 1 | 29.5 | slow_cold | met |
-| rollett_delta from 0.1 to 10 GHz | below 1 | 0.837 | slow_hot | met |
-| op1db | at least +5 dBm | +7.62 dBm | slow_hot | met |
-| vce_max, every npn13G2 up to compression | at most 1.6 V | 1.474 V | fast_cold | met |
-| dc_power, no RF | at most 130 mW | 64.5 mW | typical | met |
-| iq_trimmed | 22.8 to 25.2 mA | 23.58 to 24.42 mA | fast_cold, fast_hot | met |
-| iq_trimmed_mismatch, 20 samples | 22.8 to 25.2 mA | 23.50 to 24.45 mA | typical | met |
+| function_typical, gain of a -40 dBm tone | at least 14 dB | 18.24 dB | typical | met |
+| function, the same at every corner | at least 14 dB | 16.90 dB | slow_hot | met |
+| s21 at 2.45 GHz | at least 14 dB | 16.88 dB | slow_hot | met |
+| s11 from 2.4 to 2.5 GHz | at most -10 dB | -19.17 dB | slow_hot | met |
+| rollett_k from 0.1 to 10 GHz | above 1 | 31.0 | slow_cold | met |
+| rollett_delta from 0.1 to 10 GHz | below 1 | 0.835 | slow_hot | met |
+| op1db | at least +5 dBm | +7.15 dBm | slow_hot | met |
+| vce_max, every npn13G2 up to compression | at most 1.6 V | 1.502 V | fast_cold | met |
+| dc_power, no RF | at most 130 mW | 64.1 mW | typical | met |
+| iq_trimmed | 22.8 to 25.2 mA | 23.58 to 24.42 mA | typical, fast_hot | met |
+| iq_trimmed_mismatch, 20 samples | 22.8 to 25.2 mA | 23.55 to 24.48 mA | typical | met |
 | iq_drift, 0 to 70 C at a fixed code | at most 8 % | 0.64 % | fast_cold | met |
 | model_op1db_error | at most 1 dB | none | | not built |
-| iq_untrimmed, code 8 | reported | 23.94 to 25.45 mA | | measured |
+| iq_untrimmed, code 8 | reported | 23.94 to 25.43 mA | | measured |
 | iq_untrimmed_spread, 20 samples | reported | 2.97 % sigma/mean | typical | measured |
-| pae at OP1dB (stretch) | at least 6 % | 9.71 % | typical | met |
-| oip3 (stretch) | at least +14 dBm | +18.67 dBm | typical | met |
+| pae at OP1dB (stretch) | at least 6 % | 9.66 % | typical | met |
+| oip3 (stretch) | at least +14 dBm | +18.64 dBm | typical | met |
 
-The same run gives these figures that no row limits. The upper cascode devices
-reach 0.10 to 0.16 V collector-emitter at the 1 dB point (vce_min_v), which is
-under the range that the npn13G2 card was fitted over and is listed as open in
-`signoff/pending`. The driver draws 3.66 to 3.85 mA at the five corners and idles at 0.83 to 1.18 V
-collector-emitter, under the planned 1.0 V at the slow corners.
+The project adds rows of its own for start-up and for the driver's idle point.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| driver_idle_vce | 1.0 to 1.2 V | 1.045 to 1.095 V | slow_hot, fast_cold | met |
+| driver_current | 2.9 to 4.8 mA | 3.01 to 4.60 mA | slow_cold, fast_hot | met |
+| powerup_settle, after either rail order | at most 1 % | 0.08 % | fast_hot | met |
+| powerup_unbiased, VCC up and VBIAS down | at most 0.5 mA | 0.029 mA | slow_cold | met |
+| powerup_no_iref | at most 0.5 mA | 0.00002 mA | slow_hot | met |
+| powerup_trim_open, against code 0 | at most 1 % | 0.11 % | slow_hot | met |
+| powerup_idle_output, after a 20 mV VCCPA step | at most -60 dBm | -105.8 dBm | slow_hot | met |
+| powerup_vcc_reverse, VBIAS up first | at most 2 mA | 1.15 mA | slow_cold | met |
+
+The same run prints vce_min_v, which no row limits. The upper cascode devices reach
+0.09 to 0.19 V collector-emitter at the 1 dB point, which is under the range that
+the npn13G2 card was fitted over, so this case is listed as open in
+`signoff/pending`.
 
 ![S-parameters](doc/figures/sparameters.png)
 ![Compression](doc/figures/compression.png)
