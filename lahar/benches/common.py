@@ -20,6 +20,7 @@ RAMP = 200e-9
 CODE_START = 500e-9
 CODE_HOLD = 150e-9
 CODE_WINDOW = 50e-9
+RAILS = {"vcc": "icc", "vccpa": "iccpa", "vbias": "ibias"}
 # Loosen the step control for DC records alone. Against the corner's reltol of 1e-4 the
 # staircase readings moved by under 0.01 % and the run took a fifth of the time.
 DC_OPTIONS = ".option reltol=1e-3 trtol=20"
@@ -86,8 +87,8 @@ def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves
         return f"pwl(0 0 {RAMP} {{{value}}})" if ramp else f"dc {{{value}}}"
 
     given = {"vcc": level("vdd"), "vccpa": level("vdd"), "vbias": level("vbias"), "iref": level("120u")} | (waves or {})
-    lines = ["* supplies"] + [f"vsupply_{rail} supply_{rail} 0 {given[rail]}" for rail in ("vcc", "vccpa", "vbias")]
-    for rail in ("vcc", "vccpa", "vbias"):
+    lines = ["* supplies"] + [f"vsupply_{rail} supply_{rail} 0 {given[rail]}" for rail in RAILS]
+    for rail in RAILS:
         lines += [f"vmeter_{rail} supply_{rail} fed_{rail} 0",
                   f"rfeed_{rail} fed_{rail} wire_{rail} 0.5",
                   f"lfeed_{rail} wire_{rail} {rail} 1n"]
@@ -142,15 +143,13 @@ def code_window(code):
 
 
 def staircase(at, name="staircase", temperature=None):
-    """Step TRIM through every code in one transient with no RF, and read each code's supply currents."""
+    """Step TRIM through every code in one transient with no RF, and read each code's VCCPA current."""
     control = [f"option temp={temperature}" if temperature is not None else "",
                f"tran 1n {CODE_START + 15 * CODE_HOLD:.4e} 0 5n"]
     body = fixture(at, staircase=True) + "\n" + DC_OPTIONS
     for code in range(16):
         start, end = code_window(code)
-        control.append(f"echo reading code {code}")
-        for rail, label in (("vccpa", "iccpa"), ("vcc", "icc"), ("vbias", "ibias")):
-            control.append(f"meas tran {label} avg i(vmeter_{rail}) from={start:.4e} to={end:.4e}")
+        control += [f"echo reading code {code}", f"meas tran iccpa avg i(vmeter_vccpa) from={start:.4e} to={end:.4e}"]
     log = simulate(at, name, deck(at, f"trim staircase at {at.name}", body, "\n".join(control)))
     readings = {}
     for chunk in re.split(r"(?m)^reading code ", log)[1:]:
@@ -159,10 +158,6 @@ def staircase(at, name="staircase", temperature=None):
     if sorted(readings) != list(range(16)):
         raise BenchError(f"the staircase log of {name} lacks some codes: {sorted(readings)}")
     return readings
-
-
-def supply_currents(reading):
-    return {label: trim.parse_reading(reading, label) for label in ("iccpa", "icc", "ibias")}
 
 
 def trimmed(at, name="staircase", temperature=None):
@@ -179,7 +174,7 @@ def power_mw(at, currents):
 
 
 def sine(amplitude, frequency=FREQUENCY):
-    return f"vsource source 0 sin(0 {{amplitude}} {frequency}) \n.param amplitude={amplitude:.6e}"
+    return f"vsource source 0 sin(0 {{amplitude}} {frequency})\n.param amplitude={amplitude:.6e}"
 
 
 def read_record(at, name):

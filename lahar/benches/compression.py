@@ -18,7 +18,7 @@ def run(at):
     body = common.fixture(at, code=result.code, rf=common.sine(1e-3), ramp=False)
     terminals = netlist.npn_terminals(common.flat_text(at, body), "xdut")
     nodes = sorted({name for _, *pair in terminals for name in pair if name})
-    meters = [f"i(vmeter_{rail})" for rail in ("vcc", "vccpa", "vbias")]
+    meters = [f"i(vmeter_{rail})" for rail in common.RAILS]
     saved = ["v(rfout)", *meters, *nodes]
     body += "\n" + "\n".join(f".save {name}" for name in saved)
 
@@ -36,7 +36,7 @@ def run(at):
         time = record["time"]
         output = abs(rf.phasor(time, record["v(rfout)"], common.FREQUENCY, CYCLES))
         currents = {label: rf.mean(time, record[f"i(vmeter_{rail})"], common.FREQUENCY, CYCLES)
-                    for rail, label in (("vcc", "icc"), ("vccpa", "iccpa"), ("vbias", "ibias"))}
+                    for rail, label in common.RAILS.items()}
         if index == 0:
             common.check_bias(result, currents["iccpa"])
         output_dbm.append(rf.dbm(output, common.LOAD_OHMS))

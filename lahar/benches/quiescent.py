@@ -32,7 +32,7 @@ def run(at):
     def settled(name):
         return common.window_mean(record["time"], record[name], STOP - WINDOW, STOP)
 
-    supplies = {label: settled(f"i(vmeter_{rail})") for rail, label in (("vcc", "icc"), ("vccpa", "iccpa"), ("vbias", "ibias"))}
+    supplies = {label: settled(f"i(vmeter_{rail})") for rail, label in common.RAILS.items()}
     common.check_bias(result, supplies["iccpa"], tolerance=0.01)
     driver_current = sum(settled(name.lower()) for name in currents)
     driver_vce = max(settled("v(xdut.collector)") - (settled(emitter) if emitter else 0.0) for _, emitter in driver)
