@@ -53,6 +53,57 @@ corners, and the driver current 3.0 mA at slow_cold to 4.6 mA at fast_hot, so th
 current now follows the supply and the resistor corner in place of the idle
 point.
 
+Trim mirror unit without headroom
+---------------------------------
+
+The first hv PMOS mirror unit, 8/4 um, needed 1.7 V of gate-source voltage at
+30 uA in a scratch DC run at typical, which leaves no headroom on a 2.7 V bias
+rail. Units of 40/2 um need 0.97 V and saturate at 0.15 V, and the same kind of
+run then left about 0.5 V of headroom at slow_cold and code 15.
+
+Bleed sink out of saturation
+----------------------------
+
+A 40/1 um hv NMOS needed 0.47 V to reach 95 % of its current at 400 uA in a
+scratch DC run, while the follower's emitter falls to 0.81 V at fast_hot. Sink
+units of 160/2 um need 0.29 V, so the 1:4 ratio holds without a cascode.
+
+Bias power over its budget
+--------------------------
+
+The bias block as planned draws 9.96 mW at typical and code 8 in a scratch
+transient run, against the plan's 8 mW: 6.83 mW from VBIAS and 3.13 mW for the
+follower's bleed from VCC. A scratch variant with a single follower device and a
+1:1 sink gave 7.66 mW, but 5.3 % mismatch spread and 1 % drift, so the planned
+block was kept. The whole circuit draws 64.1 mW at typical in the signoff run,
+within the 66 mW that 6 % PAE needs.
+
+First trim code read before the bias settled
+--------------------------------------------
+
+The first staircase read code 0 at 7.45 mA in place of about 17 mA, in the
+function bench at typical. The reference mirror's gate line carries about 14 pF
+of PMOS gates and charges from 120 uA, so the bias was still starting 50 ns after
+the supply ramp. The first code is now held until 500 ns, and the same bench then
+read 16.8 mA.
+
+Staircase run too slow for CI
+-----------------------------
+
+The staircase took 115 s at typical with the corner's reltol of 1e-4, most of it
+in loading the 196 PSP devices at about 3,000 time points per 600 ns. The DC
+records now run with reltol of 1e-3 and trtol of 20. A scratch rerun of the same
+deck gave readings within 0.01 % in 20 s.
+
+Idle output that could not show an oscillation
+----------------------------------------------
+
+The first powerup bench read the output with no input from the DC start-up
+record, whose 2 ns time steps cannot show a 2.45 GHz oscillation, and the peak
+fell under the 1e-12 V floor that the bench then applied. The bench now kicks
+VCCPA by 20 mV from the operating point and reads the output over 30 ns at 10 ps
+steps. At fast_cold it read 3.5 mV after the kick and 0.34 uV at the end.
+
 Damping element modelled as a large resistor
 --------------------------------------------
 

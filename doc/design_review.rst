@@ -181,7 +181,8 @@ reviewer with no part in the design read it the same way.
      - Covered by
    * - C3
      - The driver current now follows the supply and the rppd corner, from
-       3.0 mA at slow_cold to 4.65 mA at fast_hot, outside the plan's 3 to 4 mA.
+       3.0 mA at slow_cold to 4.6 mA at fast_hot in the quiescent bench
+       (schematic), outside the plan's 3 to 4 mA.
        No row of the specification fails, since DC power and PAE are judged at
        typical, where it is 3.7 mA.
      - Minor

@@ -1,7 +1,6 @@
 """Datasheet plots from a signoff run."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -70,8 +69,7 @@ def compression_curve(folder, out):
 
 def trim_line(folder, out):
     log = (folder / "quiescent" / "typical" / "staircase.log").read_text()
-    chunks = dict((int(number), rest) for number, rest in
-                  (chunk.split("\n", 1) for chunk in re.split(r"(?m)^reading code ", log)[1:]))
+    chunks = {int(label): text for label, text in common.split_readings(log).items()}
     codes = numpy.arange(16)
     currents = numpy.array([trim.parse_reading(chunks[code]) for code in codes]) * 1e3
     axes = figure("Output quiescent current against trim code")

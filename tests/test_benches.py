@@ -12,7 +12,7 @@ BENCHES = ["function", "sparam", "compression", "quiescent", "drift", "twotone",
 
 
 def corner():
-    return common.Corner("typical", 2.0, 3.0, 27.0, "", Path("header.spice"), Path("cells.spice"), Path("."))
+    return common.Corner("typical", 2.0, 3.0, Path("header.spice"), Path("cells.spice"), Path("."))
 
 
 def level(points, time):
@@ -60,6 +60,14 @@ def test_bench_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(common.BenchError, match="SIGNOFF_HEADER"):
         common.corner()
+
+
+def test_readings_are_cut_at_their_labels():
+    log = "title\nreading 0\niccpa = 1.7e-02 from= 4.5e-07 to= 5.0e-07\nreading 27\niccpa = 2.4e-02\n"
+    readings = common.split_readings(log)
+    assert list(readings) == ["0", "27"]
+    assert "1.7e-02" in readings["0"] and "2.4e-02" not in readings["0"]
+    assert common.split_readings("no markers here\n") == {}
 
 
 def test_printed_value_must_be_single():

@@ -21,6 +21,7 @@ CODE_START = 500e-9
 CODE_HOLD = 150e-9
 CODE_WINDOW = 50e-9
 RAILS = {"vcc": "icc", "vccpa": "iccpa", "vbias": "ibias"}
+RF_STEP = 1 / FREQUENCY / 64
 # Loosen the step control for DC records alone. Against the corner's reltol of 1e-4 the
 # staircase readings moved by under 0.01 % and the run took a fifth of the time.
 DC_OPTIONS = ".option reltol=1e-3 trtol=20"
@@ -37,8 +38,6 @@ class Corner:
     name: str
     vdd: float
     vbias: float
-    temp: float
-    seed: str
     header: Path
     netlist: Path
     folder: Path
@@ -50,12 +49,11 @@ def say(text):
 
 def corner():
     """Read the corner that signoff sets in the environment."""
-    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VBIAS", "SIGNOFF_TEMP")
+    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VBIAS")
     if missing := [name for name in needed if not os.environ.get(name)]:
         raise BenchError(f"run this bench through signoff; {', '.join(missing)} not set")
     return Corner(os.environ.get("SIGNOFF_CORNER", "unnamed"), float(os.environ["SIGNOFF_VDD"]),
-                  float(os.environ["SIGNOFF_VBIAS"]), float(os.environ["SIGNOFF_TEMP"]),
-                  os.environ.get("SIGNOFF_SEED", ""), Path(os.environ["SIGNOFF_HEADER"]),
+                  float(os.environ["SIGNOFF_VBIAS"]), Path(os.environ["SIGNOFF_HEADER"]),
                   Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
 
 
@@ -149,14 +147,20 @@ def staircase(at, name="staircase", temperature=None):
     body = fixture(at, staircase=True) + "\n" + DC_OPTIONS
     for code in range(16):
         start, end = code_window(code)
-        control += [f"echo reading code {code}", f"meas tran iccpa avg i(vmeter_vccpa) from={start:.4e} to={end:.4e}"]
+        control += [f"echo reading {code}", f"meas tran iccpa avg i(vmeter_vccpa) from={start:.4e} to={end:.4e}"]
     log = simulate(at, name, deck(at, f"trim staircase at {at.name}", body, "\n".join(control)))
-    readings = {}
-    for chunk in re.split(r"(?m)^reading code ", log)[1:]:
-        number, _, rest = chunk.partition("\n")
-        readings[int(number)] = rest
+    readings = {int(label): text for label, text in split_readings(log).items()}
     if sorted(readings) != list(range(16)):
         raise BenchError(f"the staircase log of {name} lacks some codes: {sorted(readings)}")
+    return readings
+
+
+def split_readings(log):
+    """Cut a log at the lines 'reading LABEL' that the deck echoes, into {LABEL: the text after it}."""
+    readings = {}
+    for chunk in re.split(r"(?m)^reading ", log)[1:]:
+        label, _, text = chunk.partition("\n")
+        readings[label.strip()] = text
     return readings
 
 

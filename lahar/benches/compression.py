@@ -8,7 +8,6 @@ from lahar.benches import common
 INPUT_DBM = numpy.array([-30.0, -24, -20, -17, -15, -13.5, -12, -11, -10, -9, -8, -7, -6, -5, -4, -2, 0])
 CYCLES = 8
 STOP = 9e-9
-STEP = 1 / common.FREQUENCY / 64
 
 
 def run(at):
@@ -26,7 +25,7 @@ def run(at):
     control = []
     for index, power in enumerate(INPUT_DBM):
         control += [f"alterparam amplitude = {rf.source_peak(power, common.SOURCE_OHMS):.6e}", "reset",
-                    f"tran {STEP:.4e} {STOP:.4e} 0 {STEP:.4e}", f"wrdata point{index}.dat {' '.join(saved)}", "destroy all"]
+                    f"tran {common.RF_STEP:.4e} {STOP:.4e} 0 {common.RF_STEP:.4e}", f"wrdata point{index}.dat {' '.join(saved)}", "destroy all"]
     common.simulate(at, "compression", common.deck(at, f"compression at {at.name}", body, "\n".join(control)))
 
     # Measure output, DC power and Vce at each point

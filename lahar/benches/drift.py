@@ -15,15 +15,15 @@ def run(at):
     body = common.fixture(at, code=result.code) + "\n" + common.DC_OPTIONS
     control = []
     for temperature in TEMPERATURES:
-        control += [f"option temp={temperature}", f"tran 1n {STOP:.4e} 0 5n", f"echo reading at {temperature} C",
+        control += [f"option temp={temperature}", f"tran 1n {STOP:.4e} 0 5n", f"echo reading {temperature}",
                     f"meas tran iccpa avg i(vmeter_vccpa) from={STOP - WINDOW:.4e} to={STOP:.4e}"]
     log = common.simulate(at, "drift", common.deck(at, f"drift at {at.name}", body, "\n".join(control)))
+    readings = common.split_readings(log)
     current = {}
     for temperature in TEMPERATURES:
-        chunk = log.split(f"reading at {temperature} C", 1)
-        if len(chunk) != 2:
+        if str(temperature) not in readings:
             raise common.BenchError(f"the drift log has no reading at {temperature} C")
-        current[temperature] = trim.parse_reading(chunk[1].split("reading at", 1)[0])
+        current[temperature] = trim.parse_reading(readings[str(temperature)])
         common.say(f"{at.name}: {current[temperature] * 1e3:.3f} mA at {temperature} C, code {result.code}")
 
     common.show("drift_pct", dc.drift_pct(current[27], [current[0], current[70]]))

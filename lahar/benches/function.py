@@ -6,7 +6,6 @@ from lahar.benches import common
 INPUT_DBM = -40.0
 CYCLES = 12
 STOP = 15e-9
-STEP = 1 / common.FREQUENCY / 64
 
 
 def run(at):
@@ -15,7 +14,7 @@ def run(at):
     # Drive a small tone at the trimmed code
     amplitude = rf.source_peak(INPUT_DBM, common.SOURCE_OHMS)
     body = common.fixture(at, code=result.code, rf=common.sine(amplitude), ramp=False)
-    control = [f"tran {STEP:.4e} {STOP:.4e} 0 {STEP:.4e}",
+    control = [f"tran {common.RF_STEP:.4e} {STOP:.4e} 0 {common.RF_STEP:.4e}",
                "wrdata function.dat v(rfout) i(vmeter_vccpa)"]
     common.simulate(at, "function", common.deck(at, f"function at {at.name}", body, "\n".join(control)))
 
