@@ -1,13 +1,15 @@
 # LAHAR-DRIVE
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+LAYOUT := build/layout/output_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := function sparam compression quiescent drift twotone powerup
 
-.PHONY: all setup test typical check signoff pending plots clean
+.PHONY: all setup test layout typical check signoff pending plots picture crossings clean
 
-all: setup test typical
+all: setup test layout typical
 
 # Install the Python packages that the benches and tests import
 setup:
@@ -16,12 +18,18 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Draw the output core with the kit's PCells
+layout: $(LAYOUT)
+
+$(LAYOUT): $(wildcard layout/*.py)
+	$(PYTHON_EXE) layout/output_core.py $@
+
 # Run the whole chain at the typical corner and print its figures
 typical:
 	signoff sim signoff/lahar_drive.toml $(BENCHES) --corner typical --samples 0
 
 # Run what CI runs
-check: setup test signoff pending
+check: setup test layout signoff pending
 
 signoff:
 	@for config in $(CONFIGS); do \
@@ -32,6 +40,14 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Redraw the layout picture from the GDS
+picture: $(LAYOUT)
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/figures/output_core.png
+
+# Run the crossings outside CI and write doc/crossings.rst
+crossings:
+	$(PYTHON) -m lahar.crossings
 
 # Redraw the datasheet plots from the last whole signoff run
 plots:

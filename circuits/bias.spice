@@ -115,21 +115,32 @@ xstack_switch3 top bit3_n stack_bit3 vbias sg13_hv_pmos w=160u l=0.45u ng=16 as=
 
 * Diode stack
 * D1 and D2 have four Nx = 1 devices each, the emitter area of one output
-* cell. D2 repeats the cell's 25 ohm ballast, and its base runs through
-* 16 copies of R_B so that its base drop equals the array's.
+* cell. Each of the twelve devices of D1, D2 and QF has its own 100 ohm
+* emitter resistor, a quarter-width copy of the cell's 25 ohm ballast.
+* Extraction would otherwise merge each group of four into one device with
+* one mismatch draw. D2's four in parallel repeat the cell's ballast, D1's
+* and QF's drops cancel, and D2's base runs through 16 copies of R_B so that
+* its base drop equals the array's.
 
 * D1
-xupper1 top top middle gnd npn13G2 Nx=1 le=0.9u we=0.07u
-xupper2 top top middle gnd npn13G2 Nx=1 le=0.9u we=0.07u
-xupper3 top top middle gnd npn13G2 Nx=1 le=0.9u we=0.07u
-xupper4 top top middle gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xupper1 top top upper_emitter1 gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xupper2 top top upper_emitter2 gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xupper3 top top upper_emitter3 gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xupper4 top top upper_emitter4 gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xupper_resistor1 upper_emitter1 middle gnd rppd w=2.5u l=0.7u
+xupper_resistor2 upper_emitter2 middle gnd rppd w=2.5u l=0.7u
+xupper_resistor3 upper_emitter3 middle gnd rppd w=2.5u l=0.7u
+xupper_resistor4 upper_emitter4 middle gnd rppd w=2.5u l=0.7u
 
 * D2 and its ballast
-xlower1 middle lower_base lower_emitter gnd npn13G2 Nx=1 le=0.9u we=0.07u
-xlower2 middle lower_base lower_emitter gnd npn13G2 Nx=1 le=0.9u we=0.07u
-xlower3 middle lower_base lower_emitter gnd npn13G2 Nx=1 le=0.9u we=0.07u
-xlower4 middle lower_base lower_emitter gnd npn13G2 Nx=1 le=0.9u we=0.07u
-xballast lower_emitter gnd gnd rppd w=10u l=0.7u
+xlower1 middle lower_base lower_emitter1 gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xlower2 middle lower_base lower_emitter2 gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xlower3 middle lower_base lower_emitter3 gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xlower4 middle lower_base lower_emitter4 gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xballast1 lower_emitter1 gnd gnd rppd w=2.5u l=0.7u
+xballast2 lower_emitter2 gnd gnd rppd w=2.5u l=0.7u
+xballast3 lower_emitter3 gnd gnd rppd w=2.5u l=0.7u
+xballast4 lower_emitter4 gnd gnd rppd w=2.5u l=0.7u
 
 * D2 base feed, 16 x R_B
 xbase1 middle base_tap1 gnd rppd w=1u l=2.2u
@@ -153,10 +164,14 @@ xbase16 base_tap15 lower_base gnd rppd w=1u l=2.2u
 * Four Nx = 1 devices and a bleed equal to the stack current hold QF at
 * D1's current density, so VBE(QF) cancels VBE(D1) over code and
 * temperature.
-xfollower1 vcc top feed gnd npn13G2 Nx=1 le=0.9u we=0.07u
-xfollower2 vcc top feed gnd npn13G2 Nx=1 le=0.9u we=0.07u
-xfollower3 vcc top feed gnd npn13G2 Nx=1 le=0.9u we=0.07u
-xfollower4 vcc top feed gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xfollower1 vcc top follower_emitter1 gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xfollower2 vcc top follower_emitter2 gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xfollower3 vcc top follower_emitter3 gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xfollower4 vcc top follower_emitter4 gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xfollower_resistor1 follower_emitter1 feed gnd rppd w=2.5u l=0.7u
+xfollower_resistor2 follower_emitter2 feed gnd rppd w=2.5u l=0.7u
+xfollower_resistor3 follower_emitter3 feed gnd rppd w=2.5u l=0.7u
+xfollower_resistor4 follower_emitter4 feed gnd rppd w=2.5u l=0.7u
 
 * Feed pull-down
 * Give the array bases a DC path while VBIAS is down. Without it a 10 V/us

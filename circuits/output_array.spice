@@ -44,8 +44,4 @@ xbypass2 casb gnd cap_cmim w=30u l=30u
 xbypass3 casb gnd cap_cmim w=30u l=30u
 xbypass4 casb gnd cap_cmim w=30u l=30u
 
-* estimated wire loads
-xwire_in in gnd cparasitic c=30f
-xwire_out out gnd cparasitic c=60f
-xwire_casb casb gnd cparasitic c=30f
 .ends output_array

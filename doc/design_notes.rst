@@ -149,7 +149,9 @@ Upper devices at their knee at compression
 
 An independent reading of the changed plan found that the upper cascode devices
 swing down to 0.15 to 0.21 V collector-emitter at the 1 dB point, under the 0.3 V
-knee of the plan and the 0.4 to 2.0 V range that the npn13G2 card was fitted over.
+knee of the plan and the 0.4 to 2.0 V collector-emitter range that the header of
+the kit's npn13G2 model card ("SPICE-Parameter HBT-Transistor (nom.)", its "Valid
+range for model") gives.
 It proposed a lower load line and a cascode base held about 0.17 V under VCC. A
 run with 20 ohm and the base 0.1 V under VCC (``signoff sim`` of the compression
 bench at every corner) read the highest Vce at 1.605 V at fast_cold, where the
@@ -163,4 +165,60 @@ Two scratch copies then compared the load line with the cascode base back at VCC
 read 1.520 V at fast_cold and OP1dB was at least +8.3 dBm. At 20 ohm the highest
 Vce read 1.474 V and OP1dB was at least +7.6 dBm, so 20 ohm was kept. The lowest
 Vce stayed at 0.09 to 0.16 V in both, so the knee at the 1 dB point is still under
-the card's fitted range. This stays open in signoff/pending.
+the card's valid range. This stays open in signoff/pending.
+
+Vce read at the onset of the tone
+---------------------------------
+
+The compression bench took vce_max_v over the whole 9 ns record of each power
+step, and the highest value comes from the first cycle after the tone starts.
+After the onset, the choke rings with C_out near 0.8 GHz for several nanoseconds.
+vce_max_v is kept as it is, since a burst starts the same way. The bench now also
+prints vce_steady_max_v and vce_steady_min_v, read from the last eight cycles that
+the output phasor is measured over. In ``signoff sim signoff/lahar_drive.toml
+compression --corner typical`` (schematic) the onset read 1.414 V and the steady
+state 1.278 V at the highest, and 0.126 V against 0.183 V at the lowest.
+
+Record length of the compression sweep
+--------------------------------------
+
+A rerun of the compression bench at slow_hot with records of 30 ns in place of
+9 ns, made for the review of the first circuit (schematic), moved OP1dB from
++7.153 to +7.202 dBm and PAE from 8.04 to 8.11 %. The 9 ns records were kept.
+
+Output current at the first compression step
+--------------------------------------------
+
+The review of the first circuit read the output current at the first compression
+step (-30 dBm) 1.5 % under the trim reading at typical (23.24 mA against 23.58 mA at
+code 7). Both candidate causes were run on the decks of ``signoff sim`` of the
+compression bench at typical, at the landed design and after the change that gives
+D1, D2 and QF their own emitter resistors (schematic). The staircase with its
+loosened step control and the same staircase at the corner's reltol of 1e-4 agree
+within 0.006 % at every code. At the landed design the operating point read
+23.583 mA, the trim reading 23.597 mA at code 7, and the -30 dBm record 23.604 mA
+over the eight measured cycles and 23.41 mA over its first nanosecond, which is the
+tone's onset. A 30 ns record read 23.602 mA over its last 10 ns. With the emitter
+resistors the same readings are 23.983, 23.983 and 24.003 mA. Neither reading is
+off, and the 1.5 % was not reproduced. The check against the trim reading stays
+at 3 %.
+
+Instability through the ground return
+-------------------------------------
+
+The sparam bench now sweeps to 30 GHz and prints the mu factor twice, with the
+fixture's ideal ground and with an estimated 0.2 nH between the macro's ground
+and the board. The first version returned every source, the RF source included,
+to the board. In ``signoff sim signoff/lahar_drive.toml sparam --corner typical``
+(schematic) mu then read 1.074 at 29.5 GHz with the ideal ground, and -0.71 at
+7.2 GHz with the return inductance, with S11 at +17 dB near 10 GHz. Scratch runs
+of the same deck put mu under 1 for any return inductance from 25 pH up (0.97 at
+25 pH, 0.72 at 50 pH, 0.13 at 100 pH). The output current returns to the load
+through that inductance, and with the RF source on the board side the bounce of
+the macro's ground drives the input of a chain with about 20 dB of gain out to
+10 GHz. RFIN is driven by the transmitter on the same die, whose ground is the
+macro's, so the bench now returns the RF source to the macro's ground and the
+supplies, trim drivers, reference and load to the board. The same scratch deck
+then read mu at 1.084 with 50 pH, 1.063 with 200 pH (lowest at 0.98 GHz, the
+choke's resonance with C_out) and 0.996 with 500 pH. A part driven at RFIN from
+the board, as on a probe station, must have a ground return well under 25 pH.

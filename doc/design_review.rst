@@ -113,11 +113,12 @@ found the case below.
        wiring, or collector-to-base coupling, could drop extracted K below 1 or
        OP1dB below +5 dBm with DRC, LVS and every schematic row clean.
      - Serious
-     - When the core is drawn, its configuration of kind analog carries the rows
-       s21, op1db, s11, rollett_k and rollett_delta at all five corners with the
-       specification's limits, run on the whole chain with the extracted core and
-       the other blocks at schematic.
-     - Not built yet. It stands in signoff/pending until the core is drawn.
+     - The core is drawn, and signoff/lahar_drive.toml gives output_core its
+       layout, so every row there, the RF rows included, runs on the whole chain
+       with the extracted core and the other blocks at schematic, at all five
+       corners and with the specification's limits.
+     - Rows s21, op1db, s11, rollett_k and rollett_delta in the whole signoff
+       run, on the extracted core.
 
 Review of the changes
 ---------------------
@@ -141,13 +142,14 @@ kit's model cards with no simulation. Its findings were then run on the schemati
    * - C1
      - At the 1 dB point the upper cascode devices swing down to 0.15 to 0.21 V
        collector-emitter at the current peak, under the plan's 0.3 V knee and the
-       0.4 to 2.0 V range that the npn13G2 card was fitted over, so OP1dB rests on
-       the card outside that range.
+       0.4 to 2.0 V collector-emitter range that the header of the kit's npn13G2
+       model card ("SPICE-Parameter HBT-Transistor (nom.)", its "Valid range for
+       model") gives, so OP1dB rests on the card outside that range.
      - Serious
      - The proposed fix (a lower load line and the cascode base 0.17 V under VCC)
        was simulated and raised the highest Vce at fast_cold to 1.605 V. The stage
        compresses on voltage, so no bias point keeps the upper devices inside the
-       fitted range up to the 1 dB point. The load line went to 20 ohm and the
+       card's valid range up to the 1 dB point. The load line went to 20 ohm and the
        cascode base back to VCC. Still open.
      - The compression bench prints vce_min_v. The case stands in
        signoff/pending.
@@ -200,3 +202,119 @@ reviewer with no part in the design read it the same way.
 The reviewer found the driver's Vce under its swing (at most 1.16 V), its gain
 spread (1.7 dB), the supply ripple that reaches the driver bias, the mismatch of
 the 17-unit ratio and the 16:1 mirror, and both rail orders holding.
+
+Review of the first circuit
+---------------------------
+
+A review read every circuit and bench, the configuration, signoff/pending and the
+CI script, read the compression records at typical and fast_cold cycle by cycle,
+and reran compression at slow_hot with 30 ns records. Its cases and what was done
+with each are below. doc/design_notes.rst keeps the runs behind each answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The Vce figures come from the first cycle after the tone starts, where the
+       upper devices read 1.402 V at typical against 1.24 V in steady state, and
+       a ring near 0.8 GHz lasts for several nanoseconds.
+     - Minor
+     - vce_max_v is kept, since a burst starts the same way. The compression bench
+       also prints vce_steady_max_v and vce_steady_min_v from the measured window.
+     - Row vce_max, and the compression bench's steady figures. The case
+       upper_device_knee in signoff/pending gives the steady figures.
+   * - F2
+     - Whether 9 ns records are long enough for OP1dB and PAE.
+     - Minor
+     - None. Records of 30 ns moved OP1dB at slow_hot by 0.05 dB and PAE by
+       0.07 points.
+     - doc/design_notes.rst.
+   * - F3
+     - The docs said that the npn13G2 card was fitted over 0.4 to 2.0 V, with no
+       source.
+     - Minor
+     - The docs cite the valid range in the header of the kit's npn13G2 model
+       card.
+     - doc/design_notes.rst and signoff/pending.
+   * - F4
+     - K is lowest at the 10 GHz end of its sweep at every corner and falls with
+       frequency, so the sweep may stop short of the weakest point.
+     - Serious
+     - The sparam bench sweeps to 30 GHz and prints mu twice, with the fixture's
+       ideal ground and with an estimated ground return inductance. With the RF
+       source on the board side, mu fell under 1 for any return over 25 pH. RFIN
+       is driven on the same die, so the RF source now returns to the macro's
+       ground.
+     - Project rows mu_30ghz and mu_30ghz_return at every corner, on the
+       extracted core.
+   * - F5
+     - At typical the first compression step read the output current 1.5 % under
+       the trim reading.
+     - Minor
+     - Not reproduced. The staircase agrees with a run at the corner's reltol
+       within 0.006 %, and the -30 dBm record with the trim reading within 0.03 %.
+     - check_bias in every RF bench, at 3 %.
+
+Review of the plan for drawing the core
+---------------------------------------
+
+One reviewer read the specification, the plan, the built circuits and benches,
+and the plan for drawing and signing off output_core, and worked each case against
+signoff's documented behaviour and the kit, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A core_trim bench that lists the neighbours as cells finds them without
+       layout in a configuration of kind analog, and one that reuses the
+       whole-chain fixture instantiates blocks that the core's netlist lacks.
+     - Serious
+     - core_trim lists only output_core and includes the neighbours' files from
+       circuits/ in its own decks.
+     - Row core_iq_trimmed at every corner, in signoff/output_core.toml.
+   * - D2
+     - signoff's extraction merges npn13G2 devices whose emitters share a net, so
+       D1, D2 and QF would each come out as one Nx = 4 device with one mismatch
+       draw where the design has four.
+     - Serious
+     - Each of the twelve devices has its own 100 ohm emitter resistor, a
+       quarter-width copy of the cell's 25 ohm ballast. The extracted netlist of
+       the whole signoff run holds the twelve as separate devices.
+     - Rows iq_trimmed_mismatch and iq_untrimmed_spread, on the extracted core.
+   * - D3
+     - ``--at`` moves only supply, temperature and parameters, so the crossings
+       cannot cross passives against transistors, and parallel runs of one bench
+       share one output folder.
+     - Minor
+     - ``make crossings`` writes its own configuration outside signoff/ with
+       explicit corners, and runs each crossing with its own ``--out`` and one
+       job.
+     - doc/crossings.rst.
+   * - D4
+     - A capacitance-only extraction with lumped inductors and an ideal ground
+       leaves out the loop that a common-base array usually oscillates through.
+     - Serious
+     - The sparam bench computes mu to 30 GHz with and without an estimated
+       inductance in the macro's ground return, and the README says that the
+       figures come from a capacitance-only extraction.
+     - Project rows mu_30ghz and mu_30ghz_return.
+   * - D5
+     - A layout slip inside the trim range, such as one cascode base left open,
+       is absorbed by trim, so core_iq_trimmed cannot catch it.
+     - Minor
+     - The planted layout fault leaves the cascode bases of two cells open, and
+       LVS must catch it.
+     - The fault cascode_base_open in signoff/output_core.toml.

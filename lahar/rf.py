@@ -134,6 +134,22 @@ def oip3_dbm(fundamental_dbm, im3_dbm):
     return min(intercepts)
 
 
+def steady(waves, frequency, cycles):
+    """Return the record cut to its last `cycles` whole periods, the window that phasor reads."""
+    if "time" not in waves:
+        raise MeasurementError("the record has no time vector")
+    time, _ = _record(waves["time"], waves["time"])
+    start, _ = _window(time, frequency, cycles)
+    inside = time >= start - 1e-9 / frequency
+    cut = {}
+    for name, values in waves.items():
+        values = numpy.asarray(values)
+        if values.shape != time.shape:
+            raise MeasurementError(f"vector {name} has {values.size} points where time has {time.size}")
+        cut[name] = values[inside]
+    return cut
+
+
 def highest_vce(waves, terminals):
     """Return the highest collector-emitter voltage over time and its instance.
 

@@ -30,6 +30,20 @@ def rollett(frequency_hz, s):
     return numpy.asarray(network.stability), numpy.abs(delta)
 
 
+def mu(frequency_hz, s):
+    """Return Edwards and Sinsky's mu factor at each frequency.
+
+    mu = (1 - |S11|^2) / (|S22 - conj(S11) delta| + |S12 S21|). A two-port is
+    unconditionally stable where mu exceeds 1, with no second condition.
+    """
+    rollett(frequency_hz, s)
+    s = numpy.asarray(s)
+    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    with numpy.errstate(divide="ignore"):
+        return (1 - numpy.abs(s[:, 0, 0]) ** 2) / (numpy.abs(s[:, 1, 1] - numpy.conj(s[:, 0, 0]) * delta)
+                                                   + numpy.abs(s[:, 0, 1] * s[:, 1, 0]))
+
+
 def in_band(frequency_hz, values, low_hz, high_hz):
     """Return the values whose frequency lies in the closed band."""
     frequency_hz = numpy.asarray(frequency_hz)

@@ -8,7 +8,7 @@ import pytest
 
 from lahar.benches import common
 
-BENCHES = ["function", "sparam", "compression", "quiescent", "drift", "twotone", "powerup"]
+BENCHES = ["function", "sparam", "compression", "quiescent", "drift", "twotone", "powerup", "core_trim"]
 
 
 def corner():
@@ -49,6 +49,29 @@ def test_static_code_drives_its_bits():
     text = common.fixture(corner(), code=10, ramp=False)
     driven = [re.search(rf"^vdrive_trim{bit} .*", text, re.M).group(0) for bit in range(4)]
     assert ["{1*vbias}" in line for line in driven] == [False, True, False, True]
+
+
+def test_ground_return_separates_board_and_macro():
+    def source(text, name):
+        return re.search(rf"^{name} \S+ (\S+)", text, re.M).group(1)
+
+    plain = common.fixture(corner(), code=8, ramp=False, ports=True)
+    returned = common.fixture(corner(), code=8, ramp=False, ports=True, return_henry=0.2e-9)
+    assert "lreturn" not in plain
+    assert re.search(r"^lreturn 0 board 2\.0+e-10$", returned, re.M)
+    for name in ("vsupply_vcc", "vsupply_vccpa", "vsupply_vbias", "iref", "vdrive_trim0", "vport2"):
+        assert (source(plain, name), source(returned, name)) == ("0", "board")
+    assert (source(plain, "vport1"), source(returned, "vport1")) == ("0", "0")
+    assert re.search(r"^rload rfout board ", common.fixture(corner(), code=8, return_henry=1e-10), re.M)
+
+
+def test_neighbours_are_included_from_circuits():
+    text = common.top_cell(("driver", "output_match"))
+    includes = re.findall(r'^\.include "(.*)"$', text, re.M)
+    assert [Path(path).name for path in includes] == ["driver.spice", "output_match.spice"]
+    assert all(Path(path).is_file() for path in includes)
+    assert ".subckt lahar_drive" in text
+    assert not re.search(r"^\.include \S*output_core", text, re.M)
 
 
 def test_code_outside_range_fails():

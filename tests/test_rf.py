@@ -187,3 +187,23 @@ def test_highest_vce_refuses_missing_vectors():
         rf.highest_vce(waves, [])
     with pytest.raises(MeasurementError, match="differ in length"):
         rf.highest_vce({"v(a)": numpy.ones(2), "v(b)": numpy.ones(3)}, [("x", "v(a)", "v(b)")])
+
+
+def test_steady_keeps_only_the_last_periods():
+    time = numpy.linspace(0.0, 4.0, 41)
+    waves = {"time": time, "v(out)": numpy.where(time < 2.0, 3.0, 1.0)}
+    cut = rf.steady(waves, 1.0, 2)
+    assert cut["time"][0] == pytest.approx(2.0)
+    assert cut["time"][-1] == pytest.approx(4.0)
+    assert rf.highest_vce(cut, [("x.xupper", "v(out)", None)]) == (pytest.approx(1.0), "x.xupper")
+    assert rf.highest_vce(waves, [("x.xupper", "v(out)", None)]) == (pytest.approx(3.0), "x.xupper")
+
+
+def test_steady_refuses_a_bad_record():
+    time = numpy.linspace(0.0, 4.0, 41)
+    with pytest.raises(MeasurementError, match="no time vector"):
+        rf.steady({"v(out)": time}, 1.0, 2)
+    with pytest.raises(MeasurementError, match="shorter than 8 periods"):
+        rf.steady({"time": time, "v(out)": time}, 1.0, 8)
+    with pytest.raises(MeasurementError, match="has 3 points"):
+        rf.steady({"time": time, "v(out)": numpy.ones(3)}, 1.0, 2)

@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from lahar import MeasurementError
-from lahar.stability import in_band, rollett, s_db
+from lahar.stability import in_band, mu, rollett, s_db
 
 
 def _two_port(s11, s12, s21, s22):
@@ -73,3 +73,28 @@ def test_s_db():
     assert s_db(numpy.array([0.1, 1.0, -2.0, 0.5j])) == pytest.approx([-20.0, 0.0, 6.0206, -6.0206], abs=1e-4)
     with pytest.raises(MeasurementError):
         s_db(numpy.array([numpy.nan]))
+
+
+def test_mu_of_hand_worked_stable_two_port():
+    # delta = 0.14, |S22 - conj(S11) delta| = |0.5 - 0.084| = 0.416, |S12 S21| = 0.16
+    # mu = (1 - 0.36) / (0.416 + 0.16) = 1.1111, where S11 and S22 swapped would give 1.087
+    assert mu([2.45e9], _two_port(0.6, 0.04, 4.0, 0.5)) == pytest.approx([1.1111], abs=1e-4)
+    assert mu([2.45e9], _two_port(0.5, 0.04, 4.0, 0.6)) == pytest.approx([1.0870], abs=1e-4)
+
+
+def test_mu_of_conditionally_stable_two_port_is_under_one():
+    # mu = 0.36 / (|0.7 - 0.8 * 0.41| + 0.15) = 0.36 / 0.522 = 0.6897
+    assert mu([2.45e9], _two_port(0.8, 0.05, 3.0, 0.7)) == pytest.approx([0.6897], abs=1e-4)
+
+
+def test_mu_uses_the_conjugate_of_s11():
+    # delta = 0.3j * 0.5 - 0.04 * 4 = -0.16 + 0.15j, conj(S11) delta = -0.3j * delta = 0.045 + 0.048j
+    # mu = (1 - 0.09) / (|0.455 - 0.048j| + 0.16) = 0.91 / 0.61752 = 1.4736
+    assert mu([2.45e9], _two_port(0.3j, 0.04, 4.0, 0.5)) == pytest.approx([1.4736], abs=1e-4)
+
+
+def test_mu_refuses_a_bad_two_port():
+    with pytest.raises(MeasurementError, match="shape"):
+        mu([1e9, 2e9], _two_port(0.6, 0.04, 4.0, 0.5))
+    with pytest.raises(MeasurementError, match="non-finite"):
+        mu([1e9], _two_port(numpy.nan, 0.04, 4.0, 0.5))

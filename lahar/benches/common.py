@@ -41,6 +41,7 @@ class Corner:
     header: Path
     netlist: Path
     folder: Path
+    top: str = ""
 
 
 def say(text):
@@ -54,13 +55,18 @@ def corner():
         raise BenchError(f"run this bench through signoff; {', '.join(missing)} not set")
     return Corner(os.environ.get("SIGNOFF_CORNER", "unnamed"), float(os.environ["SIGNOFF_VDD"]),
                   float(os.environ["SIGNOFF_VBIAS"]), Path(os.environ["SIGNOFF_HEADER"]),
-                  Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+                  Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]), top_cell())
 
 
-def top_cell():
-    """The top cell's own text, without the includes that signoff's netlist replaces."""
+def top_cell(neighbours=()):
+    """The top cell's own text, without the includes that signoff's netlist replaces.
+
+    neighbours names blocks that signoff's netlist lacks, whose files in circuits/ are
+    included here instead.
+    """
     text = (ROOT / "circuits" / "lahar_drive.spice").read_text()
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+    own = [f'.include "{ROOT / "circuits" / f"{name}.spice"}"' for name in neighbours]
+    return "\n".join(own + [line for line in text.splitlines() if not line.lower().startswith(".include")])
 
 
 def bits(code):
@@ -69,7 +75,8 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves=None, trim_open=False):
+def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves=None, trim_open=False,
+            return_henry=None):
     """The circuit around the top cell: supplies, reference, trim pins, source and load.
 
     Supplies ramp over RAMP, or start at their level where ramp is false so that an RF
@@ -78,19 +85,25 @@ def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves
     TRIM steps through codes 0 to 15, one every CODE_HOLD after CODE_START, with 2 ns
     edges. With ports, RFIN and RFOUT are the S-parameter ports of an sp analysis.
     waves replaces the wave of a supply or of IREF by name (vcc, vccpa, vbias, iref), and
-    trim_open leaves the TRIM pins unconnected. The levels vdd and vbias come from the
-    corner's header.
+    trim_open leaves the TRIM pins unconnected. With return_henry, the macro's ground
+    reaches the board ground through that inductance. The supplies, the reference, the
+    trim drivers and the load return to the board, and the RF source to the macro's
+    ground, as the transmitter that drives RFIN on the same die does. The levels vdd and
+    vbias come from the corner's header.
     """
     def level(value):
         return f"pwl(0 0 {RAMP} {{{value}}})" if ramp else f"dc {{{value}}}"
 
     given = {"vcc": level("vdd"), "vccpa": level("vdd"), "vbias": level("vbias"), "iref": level("120u")} | (waves or {})
-    lines = ["* supplies"] + [f"vsupply_{rail} supply_{rail} 0 {given[rail]}" for rail in RAILS]
+    # Return every source to the board, which ngspice's node 0 is unless a return inductance is given.
+    # The macro's own ground stays node 0, because ngspice joins every node named gnd to it.
+    board = "board" if return_henry else "0"
+    lines = ["* supplies"] + [f"vsupply_{rail} supply_{rail} {board} {given[rail]}" for rail in RAILS]
     for rail in RAILS:
         lines += [f"vmeter_{rail} supply_{rail} fed_{rail} 0",
                   f"rfeed_{rail} fed_{rail} wire_{rail} 0.5",
                   f"lfeed_{rail} wire_{rail} {rail} 1n"]
-    lines += ["* reference", f"iref iref 0 {given['iref']}", "* trim pins"]
+    lines += ["* reference", f"iref iref {board} {given['iref']}", "* trim pins"]
     for bit in range(4 * (not trim_open)):
         if staircase:
             points = ["0 0"]
@@ -99,23 +112,25 @@ def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves
                 before, after = ((step - 1) >> bit) & 1, (step >> bit) & 1
                 if before != after:
                     points += [f"{edge:.4e} {{{before}*vbias}}", f"{edge + 2e-9:.4e} {{{after}*vbias}}"]
-            lines.append(f"vdrive_trim{bit} drive_trim{bit} 0 pwl(" + " ".join(points) + ")")
+            lines.append(f"vdrive_trim{bit} drive_trim{bit} {board} pwl(" + " ".join(points) + ")")
         else:
-            lines.append(f"vdrive_trim{bit} drive_trim{bit} 0 {level(f'{bits(code)[bit]}*vbias')}")
+            lines.append(f"vdrive_trim{bit} drive_trim{bit} {board} {level(f'{bits(code)[bit]}*vbias')}")
         lines.append(f"rtrim{bit} drive_trim{bit} trim{bit} 1k")
     if ports:
         lines += ["* ports", f"vport1 rfin 0 dc 0 ac 1 portnum 1 z0 {SOURCE_OHMS}",
-                  f"vport2 rfout 0 dc 0 ac 0 portnum 2 z0 {LOAD_OHMS}"]
+                  f"vport2 rfout {board} dc 0 ac 0 portnum 2 z0 {LOAD_OHMS}"]
     else:
         lines += ["* source and load", rf or "vsource source 0 0", f"rsource source rfin {SOURCE_OHMS}",
-                  f"rload rfout 0 {LOAD_OHMS}"]
+                  f"rload rfout {board} {LOAD_OHMS}"]
+    if return_henry:
+        lines += ["* ground return", f"lreturn 0 board {return_henry:.4e}"]
     lines += ["xdut rfin rfout vcc vccpa vbias iref trim0 trim1 trim2 trim3 0 lahar_drive"]
     return "\n".join(lines)
 
 
 def deck(at, title, body, control):
     """A whole deck: the corner's header, the cells, the top cell, the fixture and the control."""
-    return "\n".join([f"* {title}", f'.include "{at.header}"', f'.include "{at.netlist}"', top_cell(),
+    return "\n".join([f"* {title}", f'.include "{at.header}"', f'.include "{at.netlist}"', at.top,
                       body, ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""])
 
 
@@ -224,7 +239,7 @@ def printed(log, name):
 
 def flat_text(at, body):
     """The cells, the top cell and the fixture as one text, for finding devices."""
-    return "\n".join([at.netlist.read_text(), top_cell(), body])
+    return "\n".join([at.netlist.read_text(), at.top, body])
 
 
 def window_mean(time, values, start, stop):

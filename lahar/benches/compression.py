@@ -29,7 +29,7 @@ def run(at):
     common.simulate(at, "compression", common.deck(at, f"compression at {at.name}", body, "\n".join(control)))
 
     # Measure output, DC power and Vce at each point
-    output_dbm, pae, vce, knee = [], [], [], []
+    output_dbm, pae, vce, knee, steady_high, steady_low = [], [], [], [], [], []
     for index, power in enumerate(INPUT_DBM):
         record = common.read_record(at, f"point{index}.dat")
         time = record["time"]
@@ -44,6 +44,9 @@ def run(at):
         pae.append(rf.pae_pct(output_w, input_w, common.power_mw(at, currents) * 1e-3))
         vce.append(rf.highest_vce(record, terminals))
         knee.append(rf.lowest_vce(record, terminals))
+        window = rf.steady(record, common.FREQUENCY, CYCLES)
+        steady_high.append(rf.highest_vce(window, terminals))
+        steady_low.append(rf.lowest_vce(window, terminals))
         common.say(f"{at.name}: {power:+.1f} dBm in, {output_dbm[-1]:+.2f} dBm out, "
                    f"highest Vce {vce[-1][0]:.3f} V at {vce[-1][1]}")
 
@@ -58,6 +61,8 @@ def run(at):
     common.show("pae_pct", float(numpy.interp(point.ip1db_dbm, INPUT_DBM, pae)))
     common.show("vce_max_v", highest[0])
     common.show("vce_min_v", lowest[0])
+    common.show("vce_steady_max_v", max(steady_high[:past + 1])[0])
+    common.show("vce_steady_min_v", min(steady_low[:past + 1])[0])
     common.say(f"{at.name}: highest Vce at compression in {highest[1]}, lowest in {lowest[1]}")
     common.show("code", result.code)
 

@@ -7,6 +7,13 @@ from lahar.benches import common
 
 BAND = (2.4e9, 2.5e9)
 WIDE = (1e8, 1e10)
+HIGHEST = 3e10
+VECTORS = "s_1_1 s_2_1 s_1_2 s_2_2"
+
+# The macro's ground reaches the board through its package. Take 0.2 nH, about four
+# parallel 1 mm bond wires to an exposed paddle, since a common-base array usually
+# oscillates through its ground return and the fixture's ground is ideal.
+RETURN_HENRY = 0.2e-9
 
 
 def matrix(record):
@@ -14,19 +21,31 @@ def matrix(record):
                         numpy.stack([record["s_2_1"], record["s_2_2"]], axis=-1)], axis=-2)
 
 
+def lowest_mu(at, record, label):
+    frequency = record["frequency"]
+    values = stability.mu(frequency, matrix(record))
+    common.say(f"{at.name}: lowest mu {label} is {numpy.min(values):.3f} at {frequency[numpy.argmin(values)] / 1e9:.2f} GHz")
+    return values, frequency
+
+
 def run(at):
     result, readings = common.trimmed(at)
 
-    # Check the operating point, then sweep the band and the wide range
+    # Check the operating point, then sweep the band and up to 30 GHz
     body = common.fixture(at, code=result.code, ramp=False, ports=True)
-    vectors = "s_1_1 s_2_1 s_1_2 s_2_2"
     control = ["op", "print i(vmeter_vccpa)",
-               f"sp lin 21 {BAND[0]:.4e} {BAND[1]:.4e}", f"wrdata band.dat {vectors}",
-               f"sp dec 100 {WIDE[0]:.4e} {WIDE[1]:.4e}", f"wrdata wide.dat {vectors}"]
+               f"sp lin 21 {BAND[0]:.4e} {BAND[1]:.4e}", f"wrdata band.dat {VECTORS}",
+               f"sp dec 100 {WIDE[0]:.4e} {HIGHEST:.4e}", f"wrdata wide.dat {VECTORS}"]
     log = common.simulate(at, "sparam", common.deck(at, f"sparam at {at.name}", body, "\n".join(control)))
     common.check_bias(result, common.printed(log, "i(vmeter_vccpa)"))
 
-    # Judge match and gain in the band, stability over the wide range
+    # Sweep again with the ground return inductance
+    body = common.fixture(at, code=result.code, ramp=False, ports=True, return_henry=RETURN_HENRY)
+    control = [f"sp dec 100 {WIDE[0]:.4e} {HIGHEST:.4e}", f"wrdata returned.dat {VECTORS}"]
+    common.simulate(at, "sparam_return", common.deck(at, f"sparam with ground return at {at.name}", body,
+                                                      "\n".join(control)))
+
+    # Judge match and gain in the band, K to 10 GHz and mu to 30 GHz
     band = common.read_record(at, "band.dat")
     s = matrix(band)
     frequency = band["frequency"]
@@ -35,12 +54,22 @@ def run(at):
         raise common.BenchError("the band sweep has no point at 2.45 GHz")
     wide = common.read_record(at, "wide.dat")
     k, delta = stability.rollett(wide["frequency"], matrix(wide))
+    k = stability.in_band(wide["frequency"], k, *WIDE)
+    delta = stability.in_band(wide["frequency"], delta, *WIDE)
+    k_frequency = stability.in_band(wide["frequency"], wide["frequency"], *WIDE)
+    mu, mu_frequency = lowest_mu(at, wide, "as fixtured")
+    returned_mu, returned_frequency = lowest_mu(at, common.read_record(at, "returned.dat"), "with the ground return")
+
     common.show("s21_db", float(stability.s_db(s[centre, 1, 0])))
     common.show("s11_db", float(numpy.max(stability.s_db(s[:, 0, 0]))))
     common.show("s22_db", float(stability.s_db(s[centre, 1, 1])))
     common.show("k_min", float(numpy.min(k)))
-    common.show("k_min_ghz", float(wide["frequency"][numpy.argmin(k)] / 1e9))
+    common.show("k_min_ghz", float(k_frequency[numpy.argmin(k)] / 1e9))
     common.show("delta_max", float(numpy.max(delta)))
+    common.show("mu_min_30ghz", float(numpy.min(mu)))
+    common.show("mu_min_30ghz_at_ghz", float(mu_frequency[numpy.argmin(mu)] / 1e9))
+    common.show("mu_min_30ghz_return", float(numpy.min(returned_mu)))
+    common.show("mu_min_30ghz_return_at_ghz", float(returned_frequency[numpy.argmin(returned_mu)] / 1e9))
     common.show("code", result.code)
 
 

@@ -1,0 +1,131 @@
+"""Crossings of process, supply, bias rail and temperature"""
+
+import argparse
+import itertools
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FOLDER = Path("build/crossings")
+CONFIG = FOLDER / "lahar_drive_crossings.toml"
+REPORT = Path("doc/crossings.rst")
+BENCHES = ["quiescent", "compression", "sparam"]
+
+# Transistor process against res, cap and hbt, named by both
+PROCESSES = [("tt", None), ("ss", "wcs"), ("ff", "bcs"), ("ss", "bcs"), ("ff", "wcs")]
+SUPPLIES = [1.9, 2.1]
+BIAS_RAILS = [2.7, 3.3]
+TEMPERATURES = [0, 70]
+
+ROW = re.compile(r"^row (\S+), (met|missed|measured)", re.M)
+FIGURES = re.compile(r"^(\w+) [\w.-]+: (\w+=.*)$", re.M)
+
+
+def crossings():
+    for (process, passives), vdd, vbias, temperature in itertools.product(PROCESSES, SUPPLIES, BIAS_RAILS, TEMPERATURES):
+        name = f"{process}_{passives or 'typ'}_vcc{vdd:.1f}_vbias{vbias:.1f}_{temperature}c".replace(".", "v")
+        yield name, process, passives, vdd, vbias, temperature
+
+
+def write_config():
+    lines = ["# Crossings outside CI, written by lahar/crossings.py", 'include = "signoff/lahar_drive.toml"',
+             'name = "lahar_drive_crossings"', ""]
+    for name, process, passives, vdd, vbias, temperature in crossings():
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temperature}"]
+        if passives:
+            lines += [f'res = "{passives}"', f'cap = "{passives}"', f'hbt = "{passives}"']
+        lines += [f"params = {{vbias = {vbias}}}", ""]
+    (ROOT / FOLDER).mkdir(parents=True, exist_ok=True)
+    (ROOT / CONFIG).write_text("\n".join(lines))
+
+
+def command(name):
+    return ["signoff", "sim", str(CONFIG), *BENCHES, "--corner", name, "--samples", "0", "-j", "1",
+            "--out", str(FOLDER / name)]
+
+
+def run_one(name):
+    print(f"crossing {name}: started", flush=True)
+    done = subprocess.run(command(name), cwd=ROOT, capture_output=True, text=True)
+    (ROOT / FOLDER / f"{name}.log").write_text(done.stdout + done.stderr)
+    figures = {}
+    for bench, pairs in FIGURES.findall(done.stdout):
+        for pair in pairs.split(", "):
+            figure, _, value = pair.partition("=")
+            figures[f"{bench}.{figure}"] = value
+    missed = sorted(row for row, status in ROW.findall(done.stdout) if status == "missed")
+    state = "failed to run" if done.returncode and not figures else f"{len(missed)} rows missed"
+    print(f"crossing {name}: {state}", flush=True)
+    return name, done.returncode, figures, missed
+
+
+def row_figures():
+    """Map each row of the configuration to the figure it judges."""
+    rows = {}
+    for path in ("signoff/lahar_drive.limits.toml", "signoff/lahar_drive.toml"):
+        for spec in tomllib.loads((ROOT / path).read_text()).get("spec", []):
+            rows[spec["name"]] = spec["figure"]
+    return rows
+
+
+COLUMNS = ["sparam.s21_db", "sparam.s11_db", "sparam.k_min", "sparam.delta_max", "sparam.mu_min_30ghz",
+           "sparam.mu_min_30ghz_return", "compression.op1db_dbm", "compression.vce_max_v",
+           "compression.vce_steady_max_v", "compression.vce_steady_min_v", "quiescent.iq_ma",
+           "quiescent.pdc_mw", "quiescent.driver_vce_v", "quiescent.driver_ma"]
+
+
+def write_report(results):
+    rows = row_figures()
+    lines = [".. Written by lahar/crossings.py (make crossings). Do not edit by hand.", "",
+             "Crossings", "=========", "",
+             "The five sign-off corners move process, passives, supply, bias rail and temperature together.",
+             "This campaign runs the quiescent, compression and sparam benches at every other crossing",
+             "that the specification's ranges allow, on the netlists that ``signoff/lahar_drive.toml``",
+             "simulates. The transistor process runs with its own passives and against the other",
+             "extreme of res, cap and hbt. Each crossing trims first, as every bench does. The",
+             "campaign is not part of CI.", "",
+             "You rerun it with ``make crossings``, which runs every crossing as",
+             "``" + " ".join(command("NAME")) + "``", "",
+             "A figure in bold missed a row of the configuration at that crossing. The last column",
+             "names every row missed there.", ""]
+    header = ["Crossing"] + [column.split(".")[1] for column in COLUMNS] + ["Rows missed"]
+    table = []
+    for name, code, figures, missed in results:
+        if code and not figures:
+            table.append([name] + ["not run"] * len(COLUMNS) + [f"run failed, exit {code}"])
+            continue
+        bold = {rows.get(row) for row in missed}
+        cells = []
+        for column in COLUMNS:
+            text = f"{float(figures[column]):.4g}" if column in figures else "no figure"
+            cells.append(f"**{text}**" if column in bold else text)
+        table.append([name] + cells + [", ".join(missed) or "none"])
+    widths = [max(len(row[index]) for row in [header] + table) for index in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    lines += [rule, " ".join(text.ljust(width) for text, width in zip(header, widths)), rule]
+    lines += [" ".join(text.ljust(width) for text, width in zip(row, widths)) for row in table]
+    lines += [rule, ""]
+    (ROOT / REPORT).write_text("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--workers", type=int, default=8)
+    parser.add_argument("--only", nargs="*", help="crossing names to run")
+    options = parser.parse_args()
+    write_config()
+    names = [name for name, *_ in crossings() if not options.only or name in options.only]
+    with ThreadPoolExecutor(options.workers) as pool:
+        results = list(pool.map(run_one, names))
+    write_report(results)
+    failed = [name for name, code, figures, _ in results if code and not figures]
+    print(f"crossings: {len(results)} run, {len(failed)} failed to run; see {REPORT}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

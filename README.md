@@ -118,8 +118,10 @@ codes that it asks for.
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 and Python 3.11 with pip.
-You also need `signoff`, the project's sign-off command, which is a required tool.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3.11 with pip,
+Magic and Netgen, and a Python with the klayout module named by `$PYTHON_EXE`, which
+draws the layout. You also need `signoff`, the project's sign-off command, which is a
+required tool.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 means that every failing item is on the list in `signoff/pending`.
 
@@ -127,8 +129,8 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, runs the unit tests, and runs every bench at the typical corner with its figures printed |
-| `make check` | runs what CI runs: the unit tests, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make` | installs the Python packages, runs the unit tests, draws the core, and runs every bench at the typical corner with its figures printed |
+| `make check` | runs what CI runs: the unit tests, the core's drawing, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `make check` is the test command, and `.ci/run` calls it after installing what it
 needs. While you work on one bench, run it alone at one corner, for example
@@ -143,29 +145,74 @@ Each bench trims first at its own corner and mismatch sample.
 | Bench | Prints | Rows |
 |---|---|---|
 | function | gain_db of a -40 dBm tone in transient | function_typical, function |
-| sparam | s21_db, s11_db, k_min and delta_max from ngspice's sp analysis | s21, s11, rollett_k, rollett_delta |
-| compression | op1db_dbm, pae_pct and vce_max_v from a power sweep in transient | op1db, vce_max, pae |
+| sparam | s21_db, s11_db, s22_db, k_min and delta_max from ngspice's sp analysis, and mu to 30 GHz with and without the ground return | s21, s11, rollett_k, rollett_delta, mu_30ghz, mu_30ghz_return |
+| compression | op1db_dbm, pae_pct, vce_max_v and the steady vce_steady_max_v and vce_steady_min_v from a power sweep in transient | op1db, vce_max, pae |
 | quiescent | iq_ma, iq_untrimmed_ma, pdc_mw, driver_ma, driver_vce_v and largest_step_pct | iq_trimmed, iq_trimmed_mismatch, dc_power, iq_untrimmed, iq_untrimmed_spread |
 | drift | drift_pct with the code trimmed at 27 C held at 0 and 70 C | iq_drift |
 | twotone | oip3_dbm from two tones 24.5 MHz apart | oip3 |
 | powerup | settling after both rail orders, IREF missing, TRIM open, and output with no input | powerup rows of the project |
+| core_trim | iq_ma of the extracted core, trimmed, in `signoff/output_core.toml` | core_iq_trimmed |
+
+The sparam bench prints mu twice. mu_min_30ghz uses the fixture as it is, with an
+ideal ground. mu_min_30ghz_return puts 0.2 nH between the macro's ground and the
+board ground, to which the supplies, the trim drivers, the reference and the load
+return. The RF source returns to the macro's ground, as the transmitter that drives
+RFIN on the same die does. Driven from the board, as on a probe station, the macro
+needs a ground return well under 25 pH (see `doc/design_notes.rst`).
 
 The measurements that the benches use are in `lahar/`, with unit tests in `tests/`.
 vce_max_v is the highest collector-emitter voltage of every npn13G2 instance in the
 circuit, driver and bias included, over the sweep up to the first point at or past
-the 1 dB compression point. PAE counts the DC power of all three rails and the
+the 1 dB compression point. It is read over the whole record of each step, and so
+comes from the onset of the tone. vce_steady_max_v and vce_steady_min_v are read
+from the last eight cycles, the steady state that the output power is measured
+over. PAE counts the DC power of all three rails and the
 available input power.
 
 ## Layout
 
-The output array and its bias form one drawn core, output_core, which is not
-drawn yet. When it is, it gets its own sign-off configuration of kind analog. That
-configuration judges the core's DC current alone, and also runs the rows s21,
-op1db, s11, rollett_k and rollett_delta at all five corners, with the
-specification's limits, on the whole chain with the extracted core and the other
-blocks at schematic. A core whose wiring adds emitter or cascode-base impedance, or
-collector-to-base coupling, must fail there even when DRC, LVS and its DC current
-are clean.
+The output array and its bias form one drawn core, output_core. `layout/output_core.py`
+is a klayout.db script that draws it with the kit's PCells, one device at a time,
+and writes `build/layout/output_core.gds` (`make layout`). The GDS is never committed.
+Three parts are drawn as subcells and joined by the top script.
+
+| File | Subcell | Contents |
+|---|---|---|
+| `layout/cascode_array.py` | cascode_array | the sixteen cascode cells in two rows of eight, D2, D1 and QF at the centre of the common-emitter rows, a dummy at each row end, R_B and its sixteen copies side by side, and the ballasts at one orientation |
+| `layout/trim_mirror.py` | trim_mirror | the stack mirror and the bleed copy as two common-centroid arrays of unit PMOS devices with the reference at the centre and dummies round the edge, the switches, inverters and pull-downs |
+| `layout/sink_passives.py` | sink_passives | the 1 to 4 bleed sink with the diode at its centre, the IDRV string, the feed pull-down, the cascode base feed and the four bypass capacitors |
+| `layout/output_core.py` | output_core | the three parts, a channel of TopMetal1 tracks that joins the nets they share, and the port labels |
+| `layout/kit.py` | | PCell placement, vias and labels |
+
+Each part keeps to Metal1 to Metal4 outside the bypass capacitors, and the top
+script joins the parts on Metal5 and TopMetal1. The core has one ground, which
+ties the substrate.
+
+![Layout](doc/figures/output_core.png)
+
+`make picture` redraws this picture from the GDS with `layout/picture.py`.
+
+The core has its own configuration, `signoff/output_core.toml`, of kind analog. It
+requires zero DRC errors in the kit's KLayout deck and an LVS match, and holds the
+core's trimmed DC current (row core_iq_trimmed) at every corner. Its bench,
+core_trim, trims the extracted core with the input match, driver, interstage and
+output match included from `circuits/` in its own decks, since they are not cells
+of that configuration. A planted layout fault, `tests/faults/cascode_base_open.patch`,
+leaves two cascode bases open, and LVS must catch it, because trim would absorb it.
+
+In `signoff/lahar_drive.toml`, output_core has its layout, so every row there runs on
+the whole chain with the extracted core and the other four blocks at schematic.
+Extraction gives capacitance only, and the inductors are lumped models outside the
+core, so the stability figures come from a capacitance-only extraction with lumped
+inductors and leave out the inductance of the core's own wiring.
+
+## Crossings
+
+The five corners move process, passives, supply, bias rail and temperature together.
+`make crossings` runs the quiescent, compression and sparam benches at the other 40
+crossings that the specification's ranges allow, each transistor process with its
+own passives and against the other extreme, and writes `doc/crossings.rst`. It takes
+about an hour on 8 cores and is not part of CI.
 
 ## Design documents
 
@@ -173,3 +220,4 @@ are clean.
   bench or test that covers each one.
 - `doc/design_notes.rst` keeps each design failure met while building, with its
   cause and fix.
+- `doc/crossings.rst` keeps the figures of the last crossings campaign.
