@@ -222,3 +222,36 @@ supplies, trim drivers, reference and load to the board. The same scratch deck
 then read mu at 1.084 with 50 pH, 1.063 with 200 pH (lowest at 0.98 GHz, the
 choke's resonance with C_out) and 0.996 with 500 pH. A part driven at RFIN from
 the board, as on a probe station, must have a ground return well under 25 pH.
+
+Overlapping vias where two ground stubs meet
+--------------------------------------------
+
+The first assembly of the core dropped a TopVia1 array at every stub's crossing
+with its track. Where the array's wide ground pin and a ground pin of a part above
+overlapped in x, two arrays overlapped, and the kit's DRC deck reported TopVia1
+spacing errors (rule TV1.a) in a scratch run of the drc check. The top script now
+merges the stubs of each net along its track and draws one array over each merged
+run. The same script placed each track's port label at the channel's left end,
+off the track's own metal, which broke rule Pin.g. The label now sits at the left
+end of its own track.
+
+Simulation time of the extracted core
+-------------------------------------
+
+The extracted core holds 860 devices where the schematic holds about 270, because
+each finger of a MOS unit is extracted as its own device and the dummy units round
+the mirror arrays and the sink row stay in the netlist (244 PMOS and 32 NMOS
+fingers with every terminal on one net). In ``signoff sim`` at typical, one trim
+staircase took about 75 s on the extracted core against 16 s on the schematic,
+and one compression step about 50 s. The dummies are kept, since the arrays need
+them for matching, and the whole signoff run takes correspondingly longer.
+
+Lowest Vce taken from a dummy
+-----------------------------
+
+On the extracted core the compression bench printed vce_min_v and
+vce_steady_min_v as 0 V at typical (``signoff sim`` of the compression bench).
+Extraction merges the four shorted dummies at the row ends of the cascode array
+into one npn13G2 with every terminal on ground, and its Vce is always zero. The
+bench's device list now leaves out every npn13G2 whose collector and emitter share
+one node.

@@ -40,7 +40,8 @@ def npn_terminals(text, instance):
     """Return (path, collector, emitter) for every npn13G2 below a top-level instance.
 
     collector and emitter are ngspice vector names such as
-    v(xdut.xcore.mid), or None for ground.
+    v(xdut.xcore.mid), or None for ground. A device whose collector and emitter
+    share one node is left out.
     """
     if not isinstance(text, str) or not isinstance(instance, str):
         raise MeasurementError("netlist text and instance name must be strings")
@@ -67,7 +68,9 @@ def _walk(instance, nodes, parent, subcircuits, global_nodes, stack, terminals):
     if instance.cell == DEVICE:
         if len(nodes) != 4:
             raise MeasurementError(f"{path} has {len(nodes)} nodes, npn13G2 needs 4 (c b e bn)")
-        terminals.append((path, nodes[0], nodes[2]))
+        # Skip a device whose collector and emitter share one node, such as a dummy, since its Vce is always zero
+        if nodes[0] != nodes[2]:
+            terminals.append((path, nodes[0], nodes[2]))
         return
 
     if instance.cell not in subcircuits:

@@ -76,3 +76,15 @@ x1 vcc gnd cell
 def test_bad_netlist_is_refused(deck, instance, message):
     with pytest.raises(MeasurementError, match=message):
         npn_terminals(deck, instance)
+
+
+def test_devices_with_collector_on_emitter_are_left_out():
+    deck = """* dummies
+.subckt core in out gnd
+xreal out in mid gnd npn13g2 nx=4
+xdummy gnd gnd gnd gnd npn13g2 nx=4
+xtied mid in mid gnd npn13g2
+.ends core
+xdut a b 0 core
+"""
+    assert npn_terminals(deck, "xdut") == [("xdut.xreal", "v(b)", "v(xdut.mid)")]
