@@ -244,7 +244,12 @@ the mirror arrays and the sink row stay in the netlist (244 PMOS and 32 NMOS
 fingers with every terminal on one net). In ``signoff sim`` at typical, one trim
 staircase took about 75 s on the extracted core against 16 s on the schematic,
 and one compression step about 50 s. The dummies are kept, since the arrays need
-them for matching, and the whole signoff run takes correspondingly longer.
+them for matching, and the whole signoff run takes correspondingly longer. A first
+crossings campaign on the extracted core took about 30 minutes for each group of
+eight crossings on 8 cores, and was stopped after the eight crossings of the tt
+process, which met every row (mu_min_30ghz 1.021 to 1.024, mu_min_30ghz_return
+1.069 to 1.079, OP1dB +7.69 to +8.73 dBm). ``make crossings`` now simulates the
+schematics, and doc/crossings.rst says so.
 
 Lowest Vce taken from a dummy
 -----------------------------

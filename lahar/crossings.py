@@ -44,7 +44,8 @@ def write_config():
 
 
 def command(name):
-    return ["signoff", "sim", str(CONFIG), *BENCHES, "--corner", name, "--samples", "0", "-j", "1",
+    # Simulate the schematics, since the extracted core takes about five times as long
+    return ["signoff", "sim", str(CONFIG), *BENCHES, "--corner", name, "--samples", "0", "-j", "1", "--schematic",
             "--out", str(FOLDER / name)]
 
 
@@ -84,10 +85,10 @@ def write_report(results):
              "Crossings", "=========", "",
              "The five sign-off corners move process, passives, supply, bias rail and temperature together.",
              "This campaign runs the quiescent, compression and sparam benches at every other crossing",
-             "that the specification's ranges allow, on the netlists that ``signoff/lahar_drive.toml``",
-             "simulates. The transistor process runs with its own passives and against the other",
-             "extreme of res, cap and hbt. Each crossing trims first, as every bench does. The",
-             "campaign is not part of CI.", "",
+             "that the specification's ranges allow, on the schematics of the five blocks of",
+             "``signoff/lahar_drive.toml``. The transistor process runs with its own passives and",
+             "against the other extreme of res, cap and hbt. Each crossing trims first, as every",
+             "bench does. The campaign is not part of CI.", "",
              "You rerun it with ``make crossings``, which runs every crossing as",
              "``" + " ".join(command("NAME")) + "``", "",
              "A figure in bold missed a row of the configuration at that crossing. The last column",

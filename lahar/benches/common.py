@@ -95,8 +95,9 @@ def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves
         return f"pwl(0 0 {RAMP} {{{value}}})" if ramp else f"dc {{{value}}}"
 
     given = {"vcc": level("vdd"), "vccpa": level("vdd"), "vbias": level("vbias"), "iref": level("120u")} | (waves or {})
-    # Return every source to the board, which ngspice's node 0 is unless a return inductance is given.
-    # The macro's own ground stays node 0, because ngspice joins every node named gnd to it.
+    # Return the supplies, reference, trim drivers and load to the board, which is node 0 unless a
+    # return inductance is given. The macro's own ground stays node 0, because ngspice joins every
+    # node named gnd to it.
     board = "board" if return_henry else "0"
     lines = ["* supplies"] + [f"vsupply_{rail} supply_{rail} {board} {given[rail]}" for rail in RAILS]
     for rail in RAILS:
