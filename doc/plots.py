@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from lahar import rf, stability, trim, waves
 from lahar.benches import common, compression, sparam
 
-SOURCE = "schematic, typical corner, records of signoff run signoff/lahar_drive.toml"
+SOURCE = "extracted output core, other blocks at schematic, typical corner, records of signoff run signoff/lahar_drive.toml"
 
 
 def figure(title):

@@ -22,55 +22,69 @@ RFIN ── C_in ──┬── 4 x npn13G2 CE ──┬── C_is ──┬�
 
 ## Results
 
-Every figure below comes from the schematic (all five blocks as SPICE netlists, no
-layout extracted), from one whole `signoff run signoff/lahar_drive.toml` as
-`make check` runs it. Each bench trims first at its own corner. The worst value
-over the five corners is given, with the corner where it lies.
+Every figure below comes from one whole `signoff run` of each configuration as
+`make check` runs it on a clean clone, with the output core extracted from its
+layout (capacitance only) and the input match, driver, interstage and output match
+at schematic. signoff's own table marks these rows "on the schematic", because four
+of the five blocks stay at schematic. The netlist that it simulates for output_core
+is the one that Magic extracted (`build/signoff/lahar_drive/netlists/output_core.spice`).
+Each bench trims first at its own corner. The worst value over the five corners is
+given, with the corner where it lies.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_typical, gain of a -40 dBm tone | at least 14 dB | 18.24 dB | typical | met |
-| function, the same at every corner | at least 14 dB | 16.90 dB | slow_hot | met |
-| s21 at 2.45 GHz | at least 14 dB | 16.88 dB | slow_hot | met |
-| s11 from 2.4 to 2.5 GHz | at most -10 dB | -19.17 dB | slow_hot | met |
-| rollett_k from 0.1 to 10 GHz | above 1 | 31.0 | slow_cold | met |
-| rollett_delta from 0.1 to 10 GHz | below 1 | 0.835 | slow_hot | met |
-| op1db | at least +5 dBm | +7.15 dBm | slow_hot | met |
-| vce_max, every npn13G2 up to compression | at most 1.6 V | 1.502 V | fast_cold | met |
-| dc_power, no RF | at most 130 mW | 64.1 mW | typical | met |
-| iq_trimmed | 22.8 to 25.2 mA | 23.58 to 24.42 mA | typical, fast_hot | met |
-| iq_trimmed_mismatch, 20 samples | 22.8 to 25.2 mA | 23.55 to 24.48 mA | typical | met |
-| iq_drift, 0 to 70 C at a fixed code | at most 8 % | 0.64 % | fast_cold | met |
-| model_op1db_error | at most 1 dB | none | | not built |
-| iq_untrimmed, code 8 | reported | 23.94 to 25.43 mA | | measured |
-| iq_untrimmed_spread, 20 samples | reported | 2.97 % sigma/mean | typical | measured |
-| pae at OP1dB (stretch) | at least 6 % | 9.66 % | typical | met |
-| oip3 (stretch) | at least +14 dBm | +18.64 dBm | typical | met |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_typical, gain of a -40 dBm tone | at least 14 dB | 17.97 dB | typical | extracted core | met |
+| function, the same at every corner | at least 14 dB | 16.75 dB | slow_hot | extracted core | met |
+| s21 at 2.45 GHz | at least 14 dB | 16.72 dB | slow_hot | extracted core | met |
+| s11 from 2.4 to 2.5 GHz | at most -10 dB | -19.20 dB | slow_hot | extracted core | met |
+| rollett_k from 0.1 to 10 GHz | above 1 | 22.4 | slow_cold | extracted core | met |
+| rollett_delta from 0.1 to 10 GHz | below 1 | 0.835 | slow_hot | extracted core | met |
+| op1db | at least +5 dBm | +7.14 dBm | slow_hot | extracted core | met |
+| vce_max, every npn13G2 up to compression | at most 1.6 V | 1.486 V | fast_cold | extracted core | met |
+| dc_power, no RF | at most 130 mW | 65.3 mW | typical | extracted core | met |
+| iq_trimmed | 22.8 to 25.2 mA | 23.61 to 24.35 mA | fast_cold, slow_cold | extracted core | met |
+| iq_trimmed_mismatch, 20 samples | 22.8 to 25.2 mA | 23.58 to 24.46 mA | typical | extracted core | met |
+| iq_drift, 0 to 70 C at a fixed code | at most 8 % | 0.83 % | fast_cold | extracted core | met |
+| model_op1db_error | at most 1 dB | none | | | not built |
+| iq_untrimmed, code 8 | reported | 23.34 to 24.87 mA | slow_hot, fast_hot | extracted core | measured |
+| iq_untrimmed_spread, 20 samples | reported | 2.60 % sigma/mean | typical | extracted core | measured |
+| pae at OP1dB (stretch) | at least 6 % | 9.41 % | typical | extracted core | met |
+| oip3 (stretch) | at least +14 dBm | +18.64 dBm | typical | extracted core | met |
+| core_iq_trimmed, the core alone | 22.8 to 25.2 mA | 23.62 to 24.36 mA | fast_cold, slow_cold | extracted core | met |
 
-The project adds rows of its own for start-up and for the driver's idle point.
+The drawn core passes the kit's DRC deck with no violation and matches its
+schematic in LVS (271 devices and 11 ports), and LVS catches the planted layout
+fault. Its area is 85,042 um2 (336.4 x 252.8 um), as signoff's lvs gives it.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| driver_idle_vce | 1.0 to 1.2 V | 1.045 to 1.095 V | slow_hot, fast_cold | met |
-| driver_current | 2.9 to 4.8 mA | 3.01 to 4.60 mA | slow_cold, fast_hot | met |
-| powerup_settle, after either rail order | at most 1 % | 0.08 % | fast_hot | met |
-| powerup_unbiased, VCC up and VBIAS down | at most 0.5 mA | 0.029 mA | slow_cold | met |
-| powerup_no_iref | at most 0.5 mA | 0.00002 mA | slow_hot | met |
-| powerup_trim_open, against code 0 | at most 1 % | 0.11 % | slow_hot | met |
-| powerup_idle_output, after a 20 mV VCCPA step | at most -60 dBm | -105.8 dBm | slow_hot | met |
-| powerup_vcc_reverse, VBIAS up first | at most 2 mA | 1.15 mA | slow_cold | met |
+The project adds rows of its own for stability, start-up and the driver's idle point.
 
-The same run prints vce_min_v, which no row limits. The upper cascode devices reach
-0.09 to 0.19 V collector-emitter at the 1 dB point, which is under the range that
-the npn13G2 card was fitted over, so this case is listed as open in
-`signoff/pending`.
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| mu_30ghz, 0.1 to 30 GHz, ideal ground | above 1 | 1.019 | slow_hot | extracted core | met |
+| mu_30ghz_return, 0.1 to 30 GHz, 0.2 nH ground return | above 1 | 1.044 | fast_cold | extracted core | met |
+| driver_idle_vce | 1.0 to 1.2 V | 1.045 to 1.095 V | slow_hot, fast_cold | extracted core | met |
+| driver_current | 2.9 to 4.8 mA | 3.01 to 4.60 mA | slow_cold, fast_hot | extracted core | met |
+| powerup_settle, after either rail order | at most 1 % | 0.10 % | fast_hot | extracted core | met |
+| powerup_unbiased, VCC up and VBIAS down | at most 0.5 mA | 0.032 mA | slow_hot | extracted core | met |
+| powerup_no_iref | at most 0.5 mA | 0.00003 mA | slow_hot | extracted core | met |
+| powerup_trim_open, against code 0 | at most 1 % | 0.10 % | slow_hot | extracted core | met |
+| powerup_idle_output, after a 20 mV VCCPA step | at most -60 dBm | -84.9 dBm | fast_cold | extracted core | met |
+| powerup_vcc_reverse, VBIAS up first | at most 2 mA | 1.22 mA | slow_cold | extracted core | met |
+
+mu is lowest at the top of its sweep near 29.5 GHz with the ideal ground, and near
+0.9 GHz, the choke's resonance with C_out, with the ground return. The same run
+prints the lowest Vce, which no row limits. In the steady state the upper cascode
+devices reach 0.14 to 0.30 V collector-emitter at the 1 dB point (0.09 to 0.20 V at
+the onset of the tone), which is under the 0.4 to 2.0 V valid range in the header
+of the kit's npn13G2 model card, so this case is listed as open in
+`signoff/pending`. The highest Vce in the steady state is 1.23 to 1.42 V.
 
 ![S-parameters](doc/figures/sparameters.png)
 ![Compression](doc/figures/compression.png)
 ![Trim line](doc/figures/trim.png)
 
 `doc/plots.py` makes these three plots from the typical corner's records of a
-signoff run (`make plots` after `make check`).
+signoff run (`make plots` after `make check`). The ones here come from the run above.
 
 ## Pins
 
@@ -133,7 +147,8 @@ Two commands do all the set-up on a fresh machine:
 | `make check` | runs what CI runs: the unit tests, the core's drawing, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `make check` is the test command, and `.ci/run` calls it after installing what it
-needs. While you work on one bench, run it alone at one corner, for example
+needs. On 8 cores it took 31 minutes in the run that the results come from, just
+over the 30 minutes that CI aims at, mostly in simulations of the extracted core. While you work on one bench, run it alone at one corner, for example
 `signoff sim signoff/lahar_drive.toml function --corner typical`.
 
 ## Testbenches
@@ -212,7 +227,7 @@ The five corners move process, passives, supply, bias rail and temperature toget
 `make crossings` runs the quiescent, compression and sparam benches at the other 40
 crossings that the specification's ranges allow, each transistor process with its
 own passives and against the other extreme, and writes `doc/crossings.rst`. It takes
-about an hour on 8 cores and is not part of CI.
+about half an hour on 8 cores and is not part of CI.
 
 ## Design documents
 
