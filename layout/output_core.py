@@ -48,7 +48,7 @@ def plan_tracks(nets, bottom):
     return tracks, y - TRACK_SPACE + CHANNEL_MARGIN
 
 
-def stubs(pins_below, pins_above, tracks, channel_bottom, channel_top):
+def stubs(pins_below, pins_above, tracks):
     """Each pin's Metal5 stub into the channel, as (net, box) pairs."""
     found = []
     for net, (low, high) in tracks.items():
@@ -98,8 +98,7 @@ def draw(path):
     shared = {net for net in set(mirror_pins) | set(passive_pins) if net in below}
     shared |= set(mirror_pins) & set(passive_pins)
     nets = ["gnd"] + sorted(shared - {"gnd"})
-    channel_bottom = array.dbbox().top
-    tracks, channel_top = plan_tracks(nets, channel_bottom)
+    tracks, channel_top = plan_tracks(nets, array.dbbox().top)
 
     # Slide the parts above along x until no two stubs touch
     mirror_width = mirror.dbbox().width()
@@ -108,7 +107,7 @@ def draw(path):
         for pins, x in ((mirror_pins, shift), (passive_pins, shift + mirror_width + PART_GAP)):
             for net, found in moved(pins, x, channel_top).items():
                 above.setdefault(net, []).extend(found)
-        found = stubs(below, above, tracks, channel_bottom, channel_top)
+        found = stubs(below, above, tracks)
         if not clashes(found):
             break
     else:
@@ -145,8 +144,7 @@ def draw(path):
             low, high = tracks[net]
             kit.label(layout, top, "TopMetal1", net, spans[net][0], low, spans[net][0] + 2.0, high)
             continue
-        found_pins = (boxes(array_pins, net) + [box for box in moved(mirror_pins, shift, channel_top).get(net, [])]
-                      + [box for box in moved(passive_pins, shift + mirror_width + PART_GAP, channel_top).get(net, [])])
+        found_pins = boxes(array_pins, net) + above.get(net, [])
         if not found_pins:
             raise RuntimeError(f"port {net} has no pin in any part")
         box = found_pins[0]
