@@ -260,3 +260,15 @@ Extraction merges the four shorted dummies at the row ends of the cascode array
 into one npn13G2 with every terminal on ground, and its Vce is always zero. The
 bench's device list now leaves out every npn13G2 whose collector and emitter share
 one node.
+
+Whole signoff run over its time
+-------------------------------
+
+The first whole run with the extracted core (``.ci/run`` on a clean clone) took
+31 minutes on 8 cores, over the 30 minutes that CI aims at. The compression bench
+at fast_cold and fast_hot was the longest path, at about 23 minutes each, and its
+last three steps (-4, -2 and 0 dBm in, 3 to 9 dB past compression) took about
+100 s each. The input compression point lay between -9.1 and -7.9 dBm at the five
+corners. The sweep now ends at -5 dBm, and two steps of the linear region (-24 and
+-17 dBm) are gone. The steps through compression and the rows that they give are
+unchanged.
