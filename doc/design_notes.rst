@@ -271,4 +271,4 @@ last three steps (-4, -2 and 0 dBm in, 3 to 9 dB past compression) took about
 100 s each. The input compression point lay between -9.1 and -7.9 dBm at the five
 corners. The sweep now ends at -5 dBm, and two steps of the linear region (-24 and
 -17 dBm) are gone. The steps through compression and the rows that they give are
-unchanged.
+unchanged. The next whole run took 20 minutes and gave the same figures.

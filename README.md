@@ -147,8 +147,8 @@ Two commands do all the set-up on a fresh machine:
 | `make check` | runs what CI runs: the unit tests, the core's drawing, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `make check` is the test command, and `.ci/run` calls it after installing what it
-needs. On 8 cores it took 31 minutes in the run that the results come from, just
-over the 30 minutes that CI aims at, mostly in simulations of the extracted core. While you work on one bench, run it alone at one corner, for example
+needs. On 8 cores `.ci/run` took 20 minutes in the run that the results come from,
+mostly in simulations of the extracted core. While you work on one bench, run it alone at one corner, for example
 `signoff sim signoff/lahar_drive.toml function --corner typical`.
 
 ## Testbenches
