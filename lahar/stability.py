@@ -13,6 +13,26 @@ def rollett(frequency_hz, s):
     K = (1 - |S11|^2 - |S22|^2 + |delta|^2) / (2 |S12| |S21|). It is
     infinite for a unilateral two-port.
     """
+    frequency_hz, s = _two_port(frequency_hz, s)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency_hz, unit="Hz"), s=s, z0=50)
+    return numpy.asarray(network.stability), numpy.abs(_delta(s))
+
+
+def mu(frequency_hz, s):
+    """Return Edwards and Sinsky's mu factor at each frequency.
+
+    mu = (1 - |S11|^2) / (|S22 - conj(S11) delta| + |S12 S21|). A two-port is
+    unconditionally stable where mu exceeds 1, with no second condition.
+    """
+    _, s = _two_port(frequency_hz, s)
+    delta = _delta(s)
+    with numpy.errstate(divide="ignore"):
+        return (1 - numpy.abs(s[:, 0, 0]) ** 2) / (numpy.abs(s[:, 1, 1] - numpy.conj(s[:, 0, 0]) * delta)
+                                                   + numpy.abs(s[:, 0, 1] * s[:, 1, 0]))
+
+
+def _two_port(frequency_hz, s):
+    """Check a sweep of 2 x 2 S-parameters and return both as arrays."""
     frequency_hz = numpy.asarray(frequency_hz)
     s = numpy.asarray(s)
     if frequency_hz.ndim != 1 or len(frequency_hz) == 0 or numpy.iscomplexobj(frequency_hz):
@@ -24,24 +44,11 @@ def rollett(frequency_hz, s):
         raise MeasurementError("frequency or S-parameters hold non-finite values")
     if numpy.any(frequency_hz < 0):
         raise MeasurementError("frequency must not be negative")
-
-    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency_hz, unit="Hz"), s=s, z0=50)
-    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
-    return numpy.asarray(network.stability), numpy.abs(delta)
+    return frequency_hz, s
 
 
-def mu(frequency_hz, s):
-    """Return Edwards and Sinsky's mu factor at each frequency.
-
-    mu = (1 - |S11|^2) / (|S22 - conj(S11) delta| + |S12 S21|). A two-port is
-    unconditionally stable where mu exceeds 1, with no second condition.
-    """
-    rollett(frequency_hz, s)
-    s = numpy.asarray(s)
-    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
-    with numpy.errstate(divide="ignore"):
-        return (1 - numpy.abs(s[:, 0, 0]) ** 2) / (numpy.abs(s[:, 1, 1] - numpy.conj(s[:, 0, 0]) * delta)
-                                                   + numpy.abs(s[:, 0, 1] * s[:, 1, 0]))
+def _delta(s):
+    return s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
 
 
 def in_band(frequency_hz, values, low_hz, high_hz):

@@ -22,10 +22,11 @@ def matrix(record):
 
 
 def lowest_mu(at, record, label):
-    frequency = record["frequency"]
-    values = stability.mu(frequency, matrix(record))
-    common.say(f"{at.name}: lowest mu {label} is {numpy.min(values):.3f} at {frequency[numpy.argmin(values)] / 1e9:.2f} GHz")
-    return values, frequency
+    """The lowest mu of a sweep and the frequency in GHz where it lies."""
+    values = stability.mu(record["frequency"], matrix(record))
+    lowest, at_ghz = float(numpy.min(values)), float(record["frequency"][numpy.argmin(values)] / 1e9)
+    common.say(f"{at.name}: lowest mu {label} is {lowest:.3f} at {at_ghz:.2f} GHz")
+    return lowest, at_ghz
 
 
 def run(at):
@@ -57,8 +58,8 @@ def run(at):
     k = stability.in_band(wide["frequency"], k, *WIDE)
     delta = stability.in_band(wide["frequency"], delta, *WIDE)
     k_frequency = stability.in_band(wide["frequency"], wide["frequency"], *WIDE)
-    mu, mu_frequency = lowest_mu(at, wide, "as fixtured")
-    returned_mu, returned_frequency = lowest_mu(at, common.read_record(at, "returned.dat"), "with the ground return")
+    mu, mu_ghz = lowest_mu(at, wide, "as fixtured")
+    returned_mu, returned_ghz = lowest_mu(at, common.read_record(at, "returned.dat"), "with the ground return")
 
     common.show("s21_db", float(stability.s_db(s[centre, 1, 0])))
     common.show("s11_db", float(numpy.max(stability.s_db(s[:, 0, 0]))))
@@ -66,10 +67,10 @@ def run(at):
     common.show("k_min", float(numpy.min(k)))
     common.show("k_min_ghz", float(k_frequency[numpy.argmin(k)] / 1e9))
     common.show("delta_max", float(numpy.max(delta)))
-    common.show("mu_min_30ghz", float(numpy.min(mu)))
-    common.show("mu_min_30ghz_at_ghz", float(mu_frequency[numpy.argmin(mu)] / 1e9))
-    common.show("mu_min_30ghz_return", float(numpy.min(returned_mu)))
-    common.show("mu_min_30ghz_return_at_ghz", float(returned_frequency[numpy.argmin(returned_mu)] / 1e9))
+    common.show("mu_min_30ghz", mu)
+    common.show("mu_min_30ghz_at_ghz", mu_ghz)
+    common.show("mu_min_30ghz_return", returned_mu)
+    common.show("mu_min_30ghz_return_at_ghz", returned_ghz)
     common.show("code", result.code)
 
 
