@@ -3,13 +3,15 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/output_core.gds
+MODEL := build/model/lahar_amam.osdi
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := function sparam compression quiescent drift twotone powerup
+BENCHES := function sparam compression quiescent drift twotone model powerup
+RUN := build/signoff/lahar_drive/spec
 
-.PHONY: all setup test layout typical check signoff pending plots picture crossings clean
+.PHONY: all setup test model layout typical check signoff pending plots trim-table results linearity picture crossings clean
 
-all: setup test layout typical
+all: setup model test layout typical
 
 # Install the Python packages that the benches and tests import
 setup:
@@ -17,6 +19,13 @@ setup:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Compile the AM-AM model
+model: $(MODEL)
+
+$(MODEL): model/lahar_amam.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # Draw the output core with the kit's PCells
 layout: $(LAYOUT)
@@ -29,7 +38,7 @@ typical:
 	signoff sim signoff/lahar_drive.toml $(BENCHES) --corner typical --samples 0
 
 # Run what CI runs
-check: setup test layout signoff pending
+check: setup model test layout signoff pending
 
 signoff:
 	@for config in $(CONFIGS); do \
@@ -51,7 +60,18 @@ crossings:
 
 # Redraw the datasheet plots from the last whole signoff run
 plots:
-	$(PYTHON) doc/plots.py build/signoff/lahar_drive/spec doc/figures
+	$(PYTHON) doc/plots.py $(RUN) doc/figures
+
+# Write the datasheet's trim table and results table from the same run
+trim-table:
+	$(PYTHON) -m lahar.trimtable $(RUN) doc/trim_table.rst
+
+results:
+	$(PYTHON) -m lahar.results $(RUN) doc/results_table.rst
+
+# Sweep the model's AM-AM curve at every corner from the model bench's parameters
+linearity: $(MODEL)
+	$(PYTHON) -m lahar.linearity $(RUN) $(MODEL) build/linearity doc/figures/linearity.png
 
 clean:
 	rm -rf build

@@ -1,7 +1,10 @@
 """Datasheet plots from a signoff run."""
 
 import argparse
+import csv
+import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -12,10 +15,15 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lahar import rf, stability, trim, waves
+from lahar import MeasurementError, real_number, rf, stability, waves
 from lahar.benches import common, compression, sparam
+from lahar.trimtable import run_source, shown, staircase
 
-SOURCE = "extracted output core, other blocks at schematic, typical corner, records of signoff run signoff/lahar_drive.toml"
+SWEEP_COLUMNS = ["input_dbm", "transistors_dbm", "model_dbm"]
+
+
+class PlotError(MeasurementError):
+    """Raised when a run lacks a record that a plot needs."""
 
 
 def figure(title):
@@ -25,15 +33,16 @@ def figure(title):
     return axes
 
 
-def save(axes, path):
-    axes.figure.text(0.01, 0.01, SOURCE, fontsize=7, color="gray")
-    axes.figure.tight_layout(rect=(0, 0.03, 1, 1))
+def save(axes, path, source):
+    footnote = textwrap.wrap(source, 115)
+    axes.figure.text(0.01, 0.01, "\n".join(footnote), fontsize=7, color="gray")
+    axes.figure.tight_layout(rect=(0, 0.03 * len(footnote), 1, 1))
     axes.figure.savefig(path)
     pyplot.close(axes.figure)
     print(f"wrote {path}", file=sys.stderr)
 
 
-def sparameters(folder, out):
+def sparameters(folder, out, source):
     record = waves.read_wrdata(folder / "sparam" / "typical" / "wide.dat")
     frequency, s = record["frequency"], sparam.matrix(record)
     k, _ = stability.rollett(frequency, s)
@@ -47,31 +56,116 @@ def sparameters(folder, out):
     right.semilogx(frequency / 1e9, k, color="black", linestyle="--", label="K")
     right.set_yscale("log")
     right.set_ylabel("Rollett K")
-    save(axes, out / "sparameters.png")
+    save(axes, out / "sparameters.png", source)
 
 
-def compression_curve(folder, out):
-    outputs = []
-    for index, _ in enumerate(compression.INPUT_DBM):
-        record = waves.read_wrdata(folder / "compression" / "typical" / f"point{index}.dat")
-        peak = abs(rf.phasor(record["time"], record["v(rfout)"], common.FREQUENCY, compression.CYCLES))
+def corner_levels(folder):
+    """The supply and bias rail levels that signoff's header gives a corner."""
+    path = folder / "header.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error}") from None
+    levels = {}
+    for name in ("vdd", "vbias"):
+        found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise PlotError(f"{path} gives {name} {len(found)} times, not once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise PlotError(f"{path}: {name} = {found[0]} is not a number") from None
+        levels[name] = real_number(value, f"{path}: {name}")
+    return levels
+
+
+def compression_curve(folder, out, source):
+    corner = folder / "compression" / "typical"
+    levels = corner_levels(corner)
+    at = common.Corner("typical", levels["vdd"], levels["vbias"], corner / "header.spice", corner / "cells.spice",
+                       corner)
+
+    # Measure output power and PAE at each point as the bench does
+    outputs, pae = [], []
+    for index, power in enumerate(compression.INPUT_DBM):
+        record = waves.read_wrdata(corner / f"point{index}.dat")
+        time = record["time"]
+        peak = abs(rf.phasor(time, record["v(rfout)"], common.FREQUENCY, compression.CYCLES))
         outputs.append(rf.dbm(peak, common.LOAD_OHMS))
+        currents = {label: rf.mean(time, record[f"i(vmeter_{rail})"], common.FREQUENCY, compression.CYCLES)
+                    for rail, label in common.RAILS.items()}
+        input_w = 10 ** (power / 10) * 1e-3
+        output_w = 10 ** (outputs[-1] / 10) * 1e-3
+        pae.append(rf.pae_pct(output_w, input_w, common.power_mw(at, currents) * 1e-3))
     outputs = numpy.array(outputs)
     point = rf.op1db(compression.INPUT_DBM, outputs)
-    axes = figure(f"Compression, OP1dB {point.op1db_dbm:+.1f} dBm")
+    pae_there = float(numpy.interp(point.ip1db_dbm, compression.INPUT_DBM, pae))
+
+    axes = figure(f"Compression, OP1dB {point.op1db_dbm:+.1f} dBm, PAE {pae_there:.1f} % there")
     axes.plot(compression.INPUT_DBM, outputs, marker="o", label="output power (dBm)")
     axes.plot(compression.INPUT_DBM, outputs - compression.INPUT_DBM, marker="s", label="gain (dB)")
     axes.axvline(point.ip1db_dbm, color="gray", linestyle=":")
     axes.set_xlabel("available input power (dBm)")
-    axes.legend(loc="center left")
-    save(axes, out / "compression.png")
+    right = axes.twinx()
+    right.plot(compression.INPUT_DBM, pae, marker="^", color="tab:green", label="PAE (%)")
+    right.plot([point.ip1db_dbm], [pae_there], marker="*", markersize=12, color="tab:green", linestyle="none")
+    right.set_ylabel("PAE, all three rails (%)")
+    lines, labels = axes.get_legend_handles_labels()
+    more_lines, more_labels = right.get_legend_handles_labels()
+    axes.legend(lines + more_lines, labels + more_labels, loc="center left")
+    save(axes, out / "compression.png", f"steady state, last {compression.CYCLES} cycles of each point, {source}")
+    return point, pae_there
 
 
-def trim_line(folder, out):
-    log = (folder / "quiescent" / "typical" / "staircase.log").read_text()
-    chunks = {int(label): text for label, text in common.split_readings(log).items()}
+def read_sweep(path):
+    """The model bench's power sweep, as arrays of input, transistor and model power in dBm."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PlotError(f"cannot read the model sweep {path}: {error}") from None
+    lines = [cells for cells in csv.reader(text.splitlines()) if cells]
+    if not lines or [name.strip() for name in lines[0]] != SWEEP_COLUMNS:
+        raise PlotError(f"{path}: the header is not {','.join(SWEEP_COLUMNS)}")
+    if len(lines) < 2:
+        raise PlotError(f"{path} has a header but no points")
+    columns = [[] for _ in SWEEP_COLUMNS]
+    for number, cells in enumerate(lines[1:], 2):
+        if len(cells) != len(SWEEP_COLUMNS):
+            raise PlotError(f"{path} line {number}: {len(cells)} fields, expected {len(SWEEP_COLUMNS)}")
+        for column, cell, name in zip(columns, cells, SWEEP_COLUMNS):
+            what = f"{path} line {number}, {name}"
+            try:
+                value = float(cell)
+            except ValueError:
+                raise PlotError(f"{what} '{cell.strip()}' is not a number") from None
+            column.append(real_number(value, what))
+    return [numpy.array(column) for column in columns]
+
+
+def model_curve(folder, out, source):
+    """Plot the AM-AM model's output power against the transistors', each with its OP1dB."""
+    path = folder / "model" / "typical" / "sweep.csv"
+    inputs, transistors, model = read_sweep(path)
+    points = {name: rf.op1db(inputs, outputs) for name, outputs in (("transistors", transistors), ("model", model))}
+    difference = points["model"].op1db_dbm - points["transistors"].op1db_dbm
+
+    axes = figure(f"AM-AM model against the transistors, OP1dB differs by {difference:+.2f} dB")
+    for (name, outputs), style in zip((("transistors", transistors), ("model", model)), ("-o", "--s")):
+        point = points[name]
+        line, = axes.plot(inputs, outputs, style, label=f"{name}, OP1dB {point.op1db_dbm:+.2f} dBm")
+        axes.plot([point.ip1db_dbm], [point.op1db_dbm], marker="*", markersize=14, color=line.get_color(),
+                  linestyle="none")
+    axes.set_xlabel("available input power (dBm)")
+    axes.set_ylabel("output power (dBm)")
+    axes.legend(loc="upper left")
+    save(axes, out / "model.png", f"AM-AM model and transistors, {source}")
+    return points
+
+
+def trim_line(folder, out, source):
+    readings, _ = staircase(folder / "quiescent" / "typical" / "staircase.log")
     codes = numpy.arange(16)
-    currents = numpy.array([trim.parse_reading(chunks[code]) for code in codes]) * 1e3
+    currents = numpy.array([readings[code] for code in codes]) * 1e3
     axes = figure("Output quiescent current against trim code")
     axes.plot(codes, currents, marker="o", label="simulated")
     axes.plot(codes, 16 * 1.5 * (0.70 + 0.04 * codes), linestyle="--", label="16 x 1.5 mA x (0.70 + 0.04 code)")
@@ -79,18 +173,31 @@ def trim_line(folder, out):
     axes.set_xlabel("code")
     axes.set_ylabel("VCCPA current (mA)")
     axes.legend(loc="upper left")
-    save(axes, out / "trim.png")
+    save(axes, out / "trim.png", source)
+
+
+PLOTS = {"sparameters": sparameters, "compression": compression_curve, "trim": trim_line, "model": model_curve}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="the spec folder of a signoff run")
     parser.add_argument("out", type=Path, help="the folder for the PNG files")
+    parser.add_argument("plots", nargs="*", metavar="PLOT",
+                        help=f"the plots to draw, of {', '.join(PLOTS)}; all by default")
     arguments = parser.parse_args()
+    if unknown := [name for name in arguments.plots if name not in PLOTS]:
+        parser.error(f"no plot named {', '.join(unknown)}")
     arguments.out.mkdir(parents=True, exist_ok=True)
-    for make in (sparameters, compression_curve, trim_line):
-        make(arguments.run, arguments.out)
+    try:
+        source = f"{run_source(arguments.run)}, typical corner, {shown(arguments.run)}"
+        for name in arguments.plots or PLOTS:
+            PLOTS[name](arguments.run, arguments.out, source)
+    except MeasurementError as error:
+        print(f"plots failed: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,0 +1,76 @@
+"""AM-AM model parameters and closed form."""
+
+import math
+from dataclasses import dataclass, fields
+
+from lahar import MeasurementError, real_number
+
+ONE_DB = 10 ** (-1 / 20)
+
+
+@dataclass(frozen=True)
+class Parameters:
+    """The four block figures of the model, in dB, A, V and ohm."""
+
+    gain_db: float
+    iq: float
+    knee: float
+    load: float
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if value is None:
+                raise MeasurementError(f"model parameter {field.name} is missing")
+            value = real_number(value, f"model parameter {field.name}")
+            if value <= 0:
+                raise MeasurementError(f"model parameter {field.name} must be positive, got {value!r}")
+            object.__setattr__(self, field.name, value)
+
+    def instance(self):
+        """The parameters as they go on the model card."""
+        return f"gain_db={self.gain_db:.6g} iq={self.iq:.6g} knee={self.knee:.6g} load={self.load:.6g}"
+
+
+def upper_limit(parameters, supply):
+    """The rise of collector current that the knee allows, and never more than iq."""
+    supply = real_number(supply, "supply")
+    headroom = supply - parameters.knee
+    if headroom <= 0:
+        raise MeasurementError(f"the knee of {parameters.knee:.3f} V is not under the supply of {supply:.3f} V")
+    return min(parameters.iq, headroom / parameters.load)
+
+
+def clipped_share(ratio):
+    """The fundamental of a sine clipped on one side at ratio times its peak, as a share of the peak."""
+    if ratio >= 1:
+        return 1.0
+    return (2 / math.pi) * (math.asin(ratio) + ratio * math.sqrt(1 - ratio * ratio))
+
+
+def fundamental(peak, upper, lower):
+    """The fundamental of a sine of this peak clipped at +upper and -lower."""
+    return peak / 2 * (clipped_share(upper / peak) + clipped_share(lower / peak))
+
+
+def op1db_dbm(parameters, supply):
+    """The output 1 dB compression point of the model with hard clipping.
+
+    The current swing stays linear up to the lower of the two limits. Past it the
+    fundamental of the clipped sine falls, and the 1 dB point is where it is
+    1 dB under the linear swing. The power is that of the fundamental in the
+    load line.
+    """
+    upper = upper_limit(parameters, supply)
+    lower = parameters.iq
+
+    # Bisect on the linear peak swing
+    low, high = min(upper, lower), 100 * max(upper, lower)
+    for _ in range(200):
+        middle = (low + high) / 2
+        if fundamental(middle, upper, lower) / middle > ONE_DB:
+            low = middle
+        else:
+            high = middle
+    current = fundamental(low, upper, lower)
+    return 10 * math.log10(0.5 * current * current * parameters.load / 1e-3)

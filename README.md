@@ -83,8 +83,24 @@ of the kit's npn13G2 model card, so this case is listed as open in
 ![Compression](doc/figures/compression.png)
 ![Trim line](doc/figures/trim.png)
 
-`doc/plots.py` makes these three plots from the typical corner's records of a
-signoff run (`make plots` after `make check`). The ones here come from the run above.
+`doc/plots.py` makes these plots from the typical corner's records of a signoff run
+(`make plots` after `make check`). The ones here come from the run above. The
+compression plot also gives PAE at each point, from the supply currents over the
+same last eight cycles as the output power. `make plots` also draws
+`doc/figures/model.png`, the AM-AM model's output power against the transistors'
+with each one's OP1dB, from the model bench's sweep. It stops with an error where
+a record is missing, so until the model bench has run you name the other plots,
+for example `python3 doc/plots.py build/signoff/lahar_drive/spec doc/figures sparameters compression trim`.
+
+Two more targets write the datasheet's tables from the same run. Each file's first
+lines name the command, the run folder and the netlists that the run simulated.
+
+| Target | Reads | Writes |
+|---|---|---|
+| `make trim-table` | each corner's `quiescent/CORNER/staircase.log` | `doc/trim_table.rst`, the current at every code and corner, the code that trim picks, and the spread at code 8 |
+| `make results` | signoff's own `table.md` of the run | `doc/results_table.rst`, each row's limit, worst figure, corner, margin and signoff's verdict |
+
+A missing corner or a garbled log stops the trim table with an error.
 
 ## Pins
 
