@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := function sparam compression quiescent drift twotone model powerup
 RUN := build/signoff/lahar_drive/spec
 
-.PHONY: all setup test model layout typical check signoff pending plots trim-table results linearity picture crossings clean
+.PHONY: all setup test model layout typical check signoff pending plots trim-table results datasheet linearity picture crossings clean
 
 all: setup model test layout typical
 
@@ -62,12 +62,15 @@ crossings:
 plots:
 	$(PYTHON) doc/plots.py $(RUN) doc/figures
 
-# Write the datasheet's trim table and results table from the same run
+# Write the datasheet's trim table and results table from the same run, and splice them in
 trim-table:
-	$(PYTHON) -m lahar.trimtable $(RUN) doc/trim_table.rst
+	$(PYTHON) -m lahar.trimtable $(RUN) build/datasheet/trim_table.rst
 
 results:
-	$(PYTHON) -m lahar.results $(RUN) doc/results_table.rst
+	$(PYTHON) -m lahar.results $(RUN) build/datasheet/results_table.rst
+
+datasheet: trim-table results
+	$(PYTHON) -m lahar.datasheet doc/datasheet.rst build/datasheet
 
 # Sweep the model's AM-AM curve at every corner from the model bench's parameters
 linearity: $(MODEL)

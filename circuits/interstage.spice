@@ -12,10 +12,11 @@ xlis in vcd lumped_inductor l=9n
 * a Q near 0.3. Without it the chain has 38 dB of gain and K falls to 1.5.
 xdamp in vcd gnd rppd w=10u l=1.85u
 
-* R_drop, 201 ohm, one unit of the 17 that feed IDRV from VCC. The drop
-* across it then follows VCC - VBE, and the driver idles near 1.1 V
-* collector-emitter at every supply and rppd corner.
-xdrop vcc vcd gnd rppd w=10u l=7.47u
+* R_drop, 122 ohm, 0.61 of one unit of the 17 that feed IDRV from VCC. It
+* carries 24 times IDRV, so its drop follows VCC - VBE, and with the 0.21 V
+* across the emitter resistors the driver idles near 1.1 V collector-emitter
+* at every supply and rppd corner.
+xdrop vcc vcd gnd rppd w=16.5u l=7.47u
 
 * 4 pF VCD bypass, 16 ohm at 2.45 GHz
 xbypass vcd gnd cap_cmim w=51.6u l=51.6u

@@ -272,3 +272,54 @@ last three steps (-4, -2 and 0 dBm in, 3 to 9 dB past compression) took about
 corners. The sweep now ends at -5 dBm, and two steps of the linear region (-24 and
 -17 dBm) are gone. The steps through compression and the rows that they give are
 unchanged. The next whole run took 20 minutes and gave the same figures.
+
+AM-AM model against the transistors
+-----------------------------------
+
+The model bench takes the model's four parameters from block simulations at its
+own corner and sweeps the model and the whole chain from the same source into the
+same load. Its first runs, ``signoff sim signoff/lahar_drive.toml model --corner C
+--schematic`` at each corner with the four-cell driver, gave these figures.
+
+=========== ================ ====================== ========
+Corner      Model OP1dB      Transistor OP1dB       Error
+=========== ================ ====================== ========
+typical     +8.69 dBm        +8.48 dBm              0.21 dB
+slow_cold   +8.83 dBm        +7.84 dBm              0.99 dB
+slow_hot    +8.80 dBm        +7.25 dBm              1.55 dB
+fast_cold   +8.67 dBm        +9.44 dBm              0.77 dB
+fast_hot    +8.78 dBm        +9.14 dBm              0.36 dB
+=========== ================ ====================== ========
+
+The model gives nearly the same OP1dB at every corner, because trim holds the
+quiescent current at 24 mA, the load line moves by 0.5 ohm, and the knee read at the
+peak current (0.99 to 1.21 V) leaves more swing than a clip at twice the quiescent
+current uses. The transistors spread over 2.2 dB. The crossings campaign shows that
+this spread follows the HBT and passive corner and hardly the MOS process. Two
+causes were found in the compression records.
+
+- At the 1 dB point the emitters of the four-cell driver, at 120 to 160 mV at idle,
+  swung down to 20 to 65 mV, lowest at the slow corners where the driver's current
+  is lowest (3.0 mA at slow_cold). The driver compressed together with the output
+  stage.
+- At the fast corners the output stage's average current rose by 17 % under drive,
+  and its fundamental reached 1.31 times the quiescent current at the 1 dB point,
+  more than the 1.12 times that a clip at zero and at twice the quiescent current
+  allows.
+
+The driver now has six cells with 225 ohm emitter resistors in place of four with
+150 ohm. Its transconductance stays the same, and its current rises by half, to
+4.2 to 6.5 mA over the corners. Its mirror and R_drop scale with it, so that it
+still idles near 1.1 V. The lowest OP1dB rose from +7.25 to +8.06 dBm at slow_hot
+on the schematic, and from +7.14 to +8.00 dBm on the extracted core. The project's
+driver_current row moved with the design from 2.9 to 4.8 mA to 4.1 to 6.7 mA.
+
+The same bench on the extracted core (``signoff sim signoff/lahar_drive.toml model
+--corner C``) then read an error of 0.80 dB at slow_hot (+8.80 dBm model against
++8.00 dBm transistors) and 0.99 dB at fast_cold (+8.67 against +9.66 dBm). The
+remaining spread comes from the rising average current at the fast corners, which
+the model leaves out, and it is balanced against the driver's share at the slow
+corners. More driver current would move the error from slow_hot to fast_cold. The
+model also leaves out the 0.58 dB that the output match loses in its inductors
+(the match delivers 87.6 % of the power at the collectors to the load in a scratch
+AC run of the output match at typical), which none of its four parameters carries.

@@ -9,7 +9,7 @@ from pathlib import Path
 from lahar.benches import common
 from lahar.trimtable import RUN, TableError, paragraph, rst_table, run_source, shown
 
-OUT = Path("doc/results_table.rst")
+OUT = Path("build/datasheet/results_table.rst")
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 NUMBER = r"(-?[0-9.]+(?:e[-+]?[0-9]+)?)"
 
@@ -96,6 +96,7 @@ def main():
     except TableError as error:
         print(f"results: {error}", file=sys.stderr)
         sys.exit(1)
+    arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text(text)
     common.say(f"wrote {arguments.out}")
 

@@ -71,6 +71,11 @@ def run(at):
     common.show("mu_min_30ghz_at_ghz", mu_ghz)
     common.show("mu_min_30ghz_return", returned_mu)
     common.show("mu_min_30ghz_return_at_ghz", returned_ghz)
+
+    # Give the impedance that RFOUT presents, since the output is a load line and not a conjugate match
+    output = common.LOAD_OHMS * (1 + s[centre, 1, 1]) / (1 - s[centre, 1, 1])
+    common.show("zout_real_ohm", float(output.real))
+    common.show("zout_imag_ohm", float(output.imag))
     common.show("code", result.code)
 
 
