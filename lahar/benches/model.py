@@ -8,7 +8,8 @@ from lahar import amam, rf
 from lahar.benches import common
 
 SMALL_DBM = -40.0
-TRANSISTOR_DBM = numpy.array([-30.0, -12, -11, -10, -9, -8, -7, -6, -5])
+# Step through compression, which lies between -9.3 and -8.4 dBm in at the five corners
+TRANSISTOR_DBM = numpy.array([-30.0, -11, -10, -9, -8, -7, -6])
 MODEL_DBM = numpy.arange(-30.0, 0.01, 0.5)
 CYCLES = 8
 STOP = 9e-9
