@@ -323,3 +323,460 @@ corners. More driver current would move the error from slow_hot to fast_cold. Th
 model also leaves out the 0.58 dB that the output match loses in its inductors
 (the match delivers 87.6 % of the power at the collectors to the load in a scratch
 AC run of the output match at typical), which none of its four parameters carries.
+
+Upper devices at the 1 dB point, three attempts
+-----------------------------------------------
+
+In the whole signoff run with the extracted core and the four-cell driver, the
+upper cascode devices reached 0.14 to 0.30 V collector-emitter at the 1 dB point
+in the steady state, under the 0.3 V knee of the plan (see "Upper devices at their
+knee at compression"). Three changes were tried, each on top of the one before,
+on the design with the four-cell driver, before the driver change in "AM-AM model
+against the transistors". Every
+figure in this section comes from the schematic, from ``signoff sim
+signoff/lahar_drive.toml compression --corner CORNER --schematic --samples 0`` and
+the same command for the sparam bench, at each of the five corners. The steady
+columns are read from the last eight cycles. The onset columns are vce_max_v and
+vce_min_v, which are read over the whole record, so their extremes come from the
+onset of the tone.
+
+Note that the bench reads Vce at the first power step at or past the 1 dB point,
+and the steps are 1 dB apart. Near compression the steady trough falls by 0.05 to
+0.06 V for each dB of drive, so it moves by that much when the 1 dB point crosses a
+step.
+
+The design before the attempts gave these figures, with PAE at 9.80 % at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OP1dB (dBm)
+     - Highest Vce, onset (V)
+     - Lowest Vce, onset (V)
+     - Highest Vce, steady (V)
+     - Lowest Vce, steady (V)
+     - S21 (dB)
+     - S11 (dB)
+     - K
+     - mu
+     - mu, return
+   * - typical
+     - +8.48
+     - 1.414
+     - 0.126
+     - 1.278
+     - 0.183
+     - 18.41
+     - -29.39
+     - 29.6
+     - 1.074
+     - 1.063
+   * - slow_cold
+     - +7.84
+     - 1.393
+     - 0.191
+     - 1.266
+     - 0.286
+     - 18.17
+     - -19.34
+     - 28.3
+     - 1.072
+     - 1.068
+   * - slow_hot
+     - +7.25
+     - 1.310
+     - 0.182
+     - 1.236
+     - 0.255
+     - 17.04
+     - -19.15
+     - 31.7
+     - 1.070
+     - 1.069
+   * - fast_cold
+     - +9.44
+     - 1.464
+     - 0.100
+     - 1.368
+     - 0.151
+     - 19.51
+     - -21.91
+     - 29.5
+     - 1.082
+     - 1.053
+   * - fast_hot
+     - +9.14
+     - 1.413
+     - 0.095
+     - 1.405
+     - 0.143
+     - 18.40
+     - -22.18
+     - 32.6
+     - 1.077
+     - 1.056
+
+Damped choke
+~~~~~~~~~~~~
+
+After the onset, the choke and the 1 nH supply feed (about 11 nH) ring with about
+3.4 pF at the collectors near 0.82 GHz, where sqrt(L/C) is about 57 ohm. A 150 ohm
+rppd in series with 10 pF of cap_cmim across the choke holds that ring to a Q near
+2.6. At the 1 dB step at typical, the cycle mean of the collector voltage then
+moved by 1 mV over the last eight cycles in place of 30 mV, and its first dip after
+the onset fell from 171 to 119 mV. At 2.45 GHz the 150 ohm shunts the line, which
+cost 0.9 to 1.0 dB of S21 and OP1dB. The 1 dB point stayed at the same input power,
+so the collectors swing less at the 1 dB point (0.559 V in place of 0.623 V at
+typical).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OP1dB (dBm)
+     - Highest Vce, onset (V)
+     - Lowest Vce, onset (V)
+     - Highest Vce, steady (V)
+     - Lowest Vce, steady (V)
+     - S21 (dB)
+     - S11 (dB)
+     - K
+     - mu
+     - mu, return
+   * - typical
+     - +7.54
+     - 1.310
+     - 0.165
+     - 1.278
+     - 0.253
+     - 17.47
+     - -29.38
+     - 94.5
+     - 1.134
+     - 1.175
+   * - slow_cold
+     - +6.97
+     - 1.308
+     - 0.280
+     - 1.266
+     - 0.362
+     - 17.31
+     - -19.33
+     - 83.0
+     - 1.123
+     - 1.175
+   * - slow_hot
+     - +6.38
+     - 1.242
+     - 0.254
+     - 1.236
+     - 0.325
+     - 16.18
+     - -19.15
+     - 94.7
+     - 1.120
+     - 1.175
+   * - fast_cold
+     - +8.47
+     - 1.344
+     - 0.130
+     - 1.332
+     - 0.220
+     - 18.49
+     - -21.91
+     - 101.7
+     - 1.153
+     - 1.175
+   * - fast_hot
+     - +8.25
+     - 1.410
+     - 0.122
+     - 1.404
+     - 0.189
+     - 17.37
+     - -22.18
+     - 114.8
+     - 1.146
+     - 1.172
+
+Every row held at the five corners, and PAE fell to 7.86 % at typical. The steady
+trough rose by 0.05 to 0.08 V, to 0.189 V at fast_hot, and the highest onset Vce
+fell by up to 0.12 V. mu with the ground return rose to 1.17, because its dip at the
+choke's resonance is gone.
+
+Cascode base under VCC
+~~~~~~~~~~~~~~~~~~~~~~
+
+The cascode base feed became a divider of 66 ohm from VCC and 1.3 kohm to ground,
+both rppd, which holds the base about 0.1 V under VCC and draws about 1.5 mA. The
+upper devices then idle 0.10 V higher (0.931 V in place of 0.827 V at fast_cold)
+and the lower devices 0.10 V lower. The quiescent bench read 67.96 mW at typical in
+place of 65.25 mW, and every quiescent row held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OP1dB (dBm)
+     - Highest Vce, onset (V)
+     - Lowest Vce, onset (V)
+     - Highest Vce, steady (V)
+     - Lowest Vce, steady (V)
+     - S21 (dB)
+     - S11 (dB)
+     - K
+     - mu
+     - mu, return
+   * - typical
+     - +7.51
+     - 1.406
+     - 0.234
+     - 1.291
+     - 0.349
+     - 17.46
+     - -29.38
+     - 95.4
+     - 1.135
+     - 1.175
+   * - slow_cold
+     - +6.95
+     - 1.400
+     - 0.374
+     - 1.281
+     - 0.456
+     - 17.30
+     - -19.33
+     - 83.9
+     - 1.125
+     - 1.175
+   * - slow_hot
+     - +6.36
+     - 1.320
+     - 0.347
+     - 1.236
+     - 0.418
+     - 16.17
+     - -19.15
+     - 96.0
+     - 1.121
+     - 1.175
+   * - fast_cold
+     - +8.67
+     - 1.483
+     - 0.144
+     - 1.427
+     - 0.252
+     - 18.60
+     - -21.91
+     - 100.6
+     - 1.154
+     - 1.175
+   * - fast_hot
+     - +8.26
+     - 1.362
+     - 0.165
+     - 1.300
+     - 0.277
+     - 17.35
+     - -22.18
+     - 115.9
+     - 1.147
+     - 1.175
+
+Every row held at the five corners, and PAE was 7.52 % at typical. At the same
+power step the steady trough rose by about 0.1 V. Where the upper devices set the
+highest onset Vce, it rose by 0.08 to 0.14 V, to 1.483 V at fast_cold. At fast_hot,
+where the lower devices had set it, it fell to 1.362 V, since they now idle 0.1 V
+lower. The steady trough at fast_cold read only 0.252 V, because the 1 dB point
+there moved past the -9 dBm step (0.315 V at that step). This change is inside the
+drawn core, so the core must be drawn again before it can be extracted.
+
+Two scratch copies of this attempt cut the cascode base bypass from 5.4 pF to
+2.7 pF and 1.35 pF, so that the base follows the collectors and the lower devices
+take a share of the swing. At typical and fast_cold they raised the steady trough
+by only 0.02 to 0.04 V, so that path was not taken further.
+
+Second-harmonic trap
+~~~~~~~~~~~~~~~~~~~~
+
+In the records of the first two attempts, the collectors carried 0.07 to 0.16 V at
+4.9 GHz at the 1 dB step, in phase with the trough to within about 25 degrees, so
+the second harmonic deepened the trough by nearly its full amplitude. A series
+2 nH lumped inductor and 0.53 pF of cap_cmim from the collectors to ground resonate
+at 4.9 GHz. At 2.45 GHz the trap looks like 0.7 pF, which C_out of 3.5 pF and L_out
+of 2.55 nH tune out, so that the line stays at about 18 ohm. The trap held the
+second harmonic at the collectors to 0.016 to 0.023 V at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OP1dB (dBm)
+     - Highest Vce, onset (V)
+     - Lowest Vce, onset (V)
+     - Highest Vce, steady (V)
+     - Lowest Vce, steady (V)
+     - S21 (dB)
+     - S11 (dB)
+     - K
+     - mu
+     - mu, return
+   * - typical
+     - +7.47
+     - 1.379
+     - 0.317
+     - 1.336
+     - 0.431
+     - 17.41
+     - -29.38
+     - 99.9
+     - 1.157
+     - 1.172
+   * - slow_cold
+     - +7.04
+     - 1.354
+     - 0.438
+     - 1.339
+     - 0.503
+     - 17.38
+     - -19.33
+     - 87.7
+     - 1.143
+     - 1.172
+   * - slow_hot
+     - +6.45
+     - 1.274
+     - 0.409
+     - 1.258
+     - 0.468
+     - 16.25
+     - -19.15
+     - 100.5
+     - 1.139
+     - 1.172
+   * - fast_cold
+     - +8.50
+     - 1.485
+     - 0.174
+     - 1.404
+     - 0.356
+     - 18.43
+     - -21.91
+     - 105.6
+     - 1.158
+     - 1.171
+   * - fast_hot
+     - +8.10
+     - 1.350
+     - 0.211
+     - 1.302
+     - 0.370
+     - 17.17
+     - -22.19
+     - 121.8
+     - 1.158
+     - 1.171
+
+Every row held at the five corners, and PAE was 7.46 % at typical. The steady
+trough lies at 0.356 to 0.503 V, and the highest onset Vce reaches 1.485 V at
+fast_cold. Against attempt 2 the trap raised the steady trough by 0.05 V at the slow
+corners and by 0.08 to 0.10 V at the others, and left the highest onset Vce the
+same or lower. The function, quiescent, drift and powerup benches at the five
+corners and the twotone bench at typical (``signoff sim`` of each, schematic) held
+every row. OIP3 fell from 18.76 to 17.73 dBm at typical, with the 1 dB of gain. The
+model bench (``signoff sim`` of the model bench, schematic) read an OP1dB error of
+0.61 dB at typical and 0.38 dB at fast_cold, in place of 0.21 and 0.77 dB.
+
+The trap alone on top of the damped choke, without the cascode base divider, needs
+no change inside the drawn core. It gave these figures, with PAE at 7.80 % at
+typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OP1dB (dBm)
+     - Highest Vce, onset (V)
+     - Lowest Vce, onset (V)
+     - Highest Vce, steady (V)
+     - Lowest Vce, steady (V)
+     - S21 (dB)
+     - S11 (dB)
+     - K
+     - mu
+     - mu, return
+   * - typical
+     - +7.50
+     - 1.283
+     - 0.219
+     - 1.279
+     - 0.331
+     - 17.42
+     - -29.38
+     - 99.0
+     - 1.155
+     - 1.172
+   * - slow_cold
+     - +7.06
+     - 1.269
+     - 0.343
+     - 1.266
+     - 0.409
+     - 17.39
+     - -19.33
+     - 86.9
+     - 1.142
+     - 1.172
+   * - slow_hot
+     - +6.45
+     - 1.242
+     - 0.314
+     - 1.236
+     - 0.373
+     - 16.26
+     - -19.15
+     - 99.1
+     - 1.138
+     - 1.172
+   * - fast_cold
+     - +8.27
+     - 1.339
+     - 0.152
+     - 1.334
+     - 0.312
+     - 18.31
+     - -21.91
+     - 106.7
+     - 1.158
+     - 1.171
+   * - fast_hot
+     - +8.12
+     - 1.411
+     - 0.137
+     - 1.405
+     - 0.266
+     - 17.20
+     - -22.18
+     - 120.6
+     - 1.158
+     - 1.171
+
+Outcome
+~~~~~~~
+
+Attempt 3 holds every row at the five corners on the schematic and lifts the
+steady trough above 0.3 V at every corner, but it was not kept. It costs 0.8 to
+0.9 dB of OP1dB and S21, 2.3 points of PAE at typical and 1 dB of OIP3, mostly in
+the damper's 150 ohm, which shunts the load line at 2.45 GHz. The steady trough at
+the fast corners (0.356 and 0.370 V) and the onset trough (0.174 V at fast_cold)
+stay under the 0.4 V at which the card's valid range begins, so the case would stay
+open with it. The variant without the divider leaves the core as drawn and lifts
+the steady trough only to 0.266 V at fast_hot. None of these figures comes from the
+extracted core.
+
+Note that the bench reads the first 1 dB step at or past the 1 dB point. Where the
+1 dB point lies above -8 dBm in, it reads the -7 dBm step, at which attempt 3 read a
+steady trough of 0.299 V and an onset high of 1.525 V at fast_cold (schematic).
+
+The case stays open in signoff/pending, with attempt 3 as its best figures.
