@@ -780,3 +780,16 @@ Note that the bench reads the first 1 dB step at or past the 1 dB point. Where t
 steady trough of 0.299 V and an onset high of 1.525 V at fast_cold (schematic).
 
 The case stays open in signoff/pending, with attempt 3 as its best figures.
+
+A load-line slip that no short row catches
+------------------------------------------
+
+A swapped digit in the output match raises the gain rather than lowering it, so no
+row of the sparam bench catches it. With L_out typed as 6.2 nH, S21 rose by 2.7 dB
+(sparam bench, extracted core, at typical, slow_hot and fast_cold), and with one
+side of C_out typed as 4.3 um it rose by 4.7 to 7.1 dB (schematic, slow_hot and
+fast_cold). The cascode drives its load line as a current source, so S21 follows
+the load-line resistance, which of these slips only a smaller L_out lowers. The
+planted load-line fault is therefore a decimal slip on both sides of C_out, which
+s21 catches by 15 to 18 dB. A raised load line is left to the compression rows,
+which were not run with these slips.

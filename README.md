@@ -237,6 +237,36 @@ Extraction gives capacitance only, and the inductors are lumped models outside t
 core, so the stability figures come from a capacitance-only extraction with lumped
 inductors and leave out the inductance of the core's own wiring.
 
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/`, a slip that a designer could
+make. The faults check of `signoff run` applies it to a copy of the project,
+rebuilds what it names, and reruns the check or row it names, which must then
+fail.
+
+| Fault | Configuration | Slip | Caught by |
+|---|---|---|---|
+| cascode_base_open | output_core | the cascode base taps of the first cell of each row left out of the drawing | lvs |
+| reference_ratio | lahar_drive | D2's four emitter resistors given the cell's 25 ohm ballast in the schematic and the drawing script, where each should be 100 ohm | iq_trimmed |
+| load_line | lahar_drive | C_out given a side of 4.3 um in place of 43 um, about 28 fF in place of 2.8 pF | s21 |
+
+The table below gives the caught row's figure, clean and with the fault, from
+`signoff sim` runs of the quiescent and sparam benches, with the core extracted
+and the other blocks at schematic. reference_ratio lowers the output current by
+21 to 33 % at code 8, so trim runs out of codes. At slow_hot code 15 still
+reaches the band, so that corner alone passes. load_line also moves the model
+bench's load-line resistance from 20.52 to 1530 ohm at typical, in `signoff sim
+signoff/lahar_drive.toml model --corner typical --schematic` of a clean and a
+patched copy.
+
+| Corner | iq_trimmed, clean | iq_trimmed, reference_ratio | s21, clean | s21, load_line |
+|---|---|---|---|---|
+| typical | 23.98 mA | 21.68 mA | 18.54 dB | 2.33 dB |
+| slow_cold | 24.35 mA | 21.80 mA | 18.42 dB | 2.75 dB |
+| slow_hot | 24.26 mA | 23.41 mA | 17.34 dB | 1.87 dB |
+| fast_cold | 23.61 mA | 20.50 mA | 19.47 dB | 1.87 dB |
+| fast_hot | 23.90 mA | 22.32 mA | 18.41 dB | 1.23 dB |
+
 ## Crossings
 
 The five corners move process, passives, supply, bias rail and temperature together.
