@@ -13,13 +13,15 @@ xlis in vcd lumped_inductor l=9n
 xdamp in vcd gnd rppd w=10u l=1.85u
 
 * R_drop, 122 ohm, 0.61 of one unit of the 17 that feed IDRV from VCC. It
-* carries 24 times IDRV, so its drop follows VCC - VBE, and with the 0.21 V
+* carries 24 times IDRV, so its drop follows VCC - VBE, and with the 0.2 V
 * across the emitter resistors the driver idles near 1.1 V collector-emitter
 * at every supply and rppd corner.
 xdrop vcc vcd gnd rppd w=16.5u l=7.47u
 
-* 4 pF VCD bypass, 16 ohm at 2.45 GHz
-xbypass vcd gnd cap_cmim w=51.6u l=51.6u
+* 6.6 pF VCD bypass, 10 ohm at 2.45 GHz. R_drop of 122 ohm against 4 pF let
+* VCC couple into the driver's collector near 0.9 GHz, and mu with 0.2 nH of
+* ground return fell to 1.013 at fast_cold.
+xbypass vcd gnd cap_cmim w=66.3u l=66.3u
 
 * C_is, 2 pF, 32 ohm at 2.45 GHz against the 50 - j147 ohm array input
 xcis in out cap_cmim w=36.5u l=36.5u

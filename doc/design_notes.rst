@@ -307,12 +307,19 @@ causes were found in the compression records.
   more than the 1.12 times that a clip at zero and at twice the quiescent current
   allows.
 
-The driver now has six cells with 225 ohm emitter resistors in place of four with
-150 ohm. Its transconductance stays the same, and its current rises by half, to
-4.2 to 6.5 mA over the corners. Its mirror and R_drop scale with it, so that it
-still idles near 1.1 V. The lowest OP1dB rose from +7.25 to +8.06 dBm at slow_hot
-on the schematic, and from +7.14 to +8.00 dBm on the extracted core. The project's
-driver_current row moved with the design from 2.9 to 4.8 mA to 4.1 to 6.7 mA.
+The driver's four cells are now Nx = 6 devices in place of Nx = 4, with the same
+150 ohm emitter resistors, and its mirror and R_drop scale with them, so that it
+still idles near 1.1 V. Its current rises by half, to 4.2 to 6.5 mA over the
+corners, and S21 by about 0.6 dB. The lowest OP1dB rose from +7.25 to +8.06 dBm at
+slow_hot on the schematic, and from +7.14 to +8.00 dBm on the extracted core. The
+project's driver_current row moved with the design from 2.9 to 4.8 mA to 4.1 to
+6.7 mA. The first version of this change had six Nx = 4 cells with 225 ohm. The
+review of the change found the same figures to four digits with four Nx = 6 cells
+at 150 ohm, and the driver was rewritten that way, because the specification names
+a stage of four cells. Its smaller R_drop (122 ohm) against
+the 4 pF VCD bypass let VCC couple into the driver's collector near 0.9 GHz, where
+mu with 0.2 nH of ground return fell from 1.044 to 1.013 at fast_cold (extracted
+core). The VCD bypass is now 6.6 pF.
 
 The same bench on the extracted core (``signoff sim signoff/lahar_drive.toml model
 --corner C``) then read an error of 0.80 dB at slow_hot (+8.80 dBm model against

@@ -318,3 +318,73 @@ signoff's documented behaviour and the kit, with no simulation.
      - The planted layout fault leaves the cascode bases of two cells open, and
        LVS must catch it.
      - The fault cascode_base_open in signoff/output_core.toml.
+
+Review of the driver change
+---------------------------
+
+The AM-AM model bench showed the driver compressing together with the output stage
+(doc/design_notes.rst, "AM-AM model against the transistors"), and the driver's
+current was raised by half. One reviewer with no part in the change read the
+specification, the plan and the change, worked its budgets by hand, and checked
+its cases in ``signoff sim`` runs on the schematic and the extracted core, against
+an unchanged copy at the same corners. The change then under review had six Nx = 4
+cells with 225 ohm emitter resistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - R_drop fell to 122 ohm against the same 4 pF VCD bypass, so VCC coupled
+       into the driver's collector near 0.9 GHz. mu with 0.2 nH of ground return
+       fell from 1.044 to 1.013 at fast_cold (extracted core), and to 0.983 with
+       0.25 nH.
+     - Serious
+     - The VCD bypass is 6.6 pF.
+     - Project row mu_30ghz_return at every corner.
+   * - V2
+     - The model's error rose from 0.51 to 0.99 dB at fast_cold (extracted core)
+       while it fell from 1.66 to 0.80 dB at slow_hot. No driver size brings
+       both far under 1 dB, since the model's OP1dB moves by 0.1 dB over the
+       corners and the transistors' by 1.7 dB.
+     - Serious
+     - None in the driver. The model's limits are stated in the datasheet, and
+       the row holds at every corner with 0.01 dB to spare at fast_cold.
+     - Row model_op1db_error at every corner.
+   * - V3
+     - The specification names a common-emitter stage of four npn13G2 cells, and
+       the change had six.
+     - Serious
+     - Four Nx = 6 cells with 150 ohm emitter resistors, which gave the same
+       figures to four digits.
+     - The driver's schematic, read against the specification.
+   * - V4
+     - vce_max rose from 1.486 to 1.574 V at fast_cold (extracted core), and the
+       next step of the sweep read 1.653 V.
+     - Minor
+     - Accepted and recorded. The row holds at every corner.
+     - Row vce_max at every corner.
+   * - V5
+     - The change claimed an unchanged transconductance, but S21 rose by 0.58 to
+       0.64 dB at every corner.
+     - Minor
+     - The comment and doc/design_notes.rst give the rise.
+     - Row s21 at every corner.
+   * - V6
+     - The README's driver row, the results and change C3 still gave the old
+       2.9 to 4.8 mA.
+     - Minor
+     - The README and the datasheet take their figures from the next whole run,
+       and C3 stands as the record of the earlier design.
+     - README and doc/datasheet.rst.
+
+The reviewer found no fault in the driver's idle Vce (1.087 to 1.130 V at the
+corners), its Vce under the swing (at most 1.36 V), the mirror's tracking of VCC and
+the rppd corner, the input match (S11 at worst -19.8 dB), the interstage tuning (the
+gain peak stays at 3.98 GHz), Rollett K and delta, start-up with either rail order, and DC
+power (68.2 mW at typical).

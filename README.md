@@ -10,7 +10,7 @@ steps.
 
 ```
         input_match         driver            interstage          output_core            output_match
-RFIN ── C_in ──┬── 6 x npn13G2 CE ──┬── C_is ──┬── 16 cascode cells ──┬── C_out ──┬── RFOUT
+RFIN ── C_in ──┬── 4 x npn13G2 CE ──┬── C_is ──┬── 16 cascode cells ──┬── C_out ──┬── RFOUT
                L_in, R_in           L_is       │   + diode-stack bias  L_ch        L_out
                │                    │          │   + trim mirror       │           │
             VBD (bypassed)      VCD (bypassed) │                     VCCPA        GND
@@ -123,7 +123,7 @@ each size beside the device.
 | File | Contents |
 |---|---|
 | `input_match.spice` | C_in in series at RFIN, L_in from the driver base to VBD, R_in across the base |
-| `driver.spice` | six Nx = 4 npn13G2 cells in common emitter with 225 ohm degeneration, and the diode mirror that sets VBD from IDRV |
+| `driver.spice` | four Nx = 6 npn13G2 cells in common emitter with 150 ohm degeneration, and the diode mirror that sets VBD from IDRV |
 | `interstage.spice` | L_is to VCD with its damping resistor, R_drop from VCC, and C_is to the output bases |
 | `output_array.spice` | sixteen cascode cells of Nx = 4 npn13G2 with 25 ohm ballast, the 625 ohm base feed R_B, and the cascode base network |
 | `bias.spice` | the trim mirror, the diode stack D1 over D2, the follower QF with its tracking bleed, and the IDRV resistor from VCC |
