@@ -308,28 +308,43 @@ causes were found in the compression records.
   allows.
 
 The driver's four cells are now Nx = 6 devices in place of Nx = 4, with the same
-150 ohm emitter resistors, and its mirror and R_drop scale with them, so that it
-still idles near 1.1 V. Its current rises by half, to 4.2 to 6.5 mA over the
-corners, and S21 by about 0.6 dB. The lowest OP1dB rose from +7.25 to +8.06 dBm at
-slow_hot on the schematic, and from +7.14 to +8.00 dBm on the extracted core. The
-project's driver_current row moved with the design from 2.9 to 4.8 mA to 4.1 to
-6.7 mA. The first version of this change had six Nx = 4 cells with 225 ohm. The
-review of the change found the same figures to four digits with four Nx = 6 cells
-at 150 ohm, and the driver was rewritten that way, because the specification names
-a stage of four cells. Its smaller R_drop (122 ohm) against
-the 4 pF VCD bypass let VCC couple into the driver's collector near 0.9 GHz, where
-mu with 0.2 nH of ground return fell from 1.044 to 1.013 at fast_cold (extracted
-core). The VCD bypass is now 6.6 pF.
+150 ohm emitter resistors, and R_drop scales with the current, so that the driver
+still idles near 1.1 V. The first version of this change had six Nx = 4 cells with
+225 ohm. The review of the change found the same figures to four digits with four
+Nx = 6 cells at 150 ohm, and the driver was rewritten that way, because the
+specification names a stage of four cells. The same review found that the smaller
+R_drop against the 4 pF VCD bypass let VCC couple into the driver's collector near
+0.9 GHz, where mu with 0.2 nH of ground return fell from 1.044 to 1.013 at
+fast_cold (extracted core). The VCD bypass is now 6.6 pF.
 
-The same bench on the extracted core (``signoff sim signoff/lahar_drive.toml model
---corner C``) then read an error of 0.80 dB at slow_hot (+8.80 dBm model against
-+8.00 dBm transistors) and 0.99 dB at fast_cold (+8.67 against +9.66 dBm). The
-remaining spread comes from the rising average current at the fast corners, which
-the model leaves out, and it is balanced against the driver's share at the slow
-corners. More driver current would move the error from slow_hot to fast_cold. The
-model also leaves out the 0.58 dB that the output match loses in its inductors
-(the match delivers 87.6 % of the power at the collectors to the load in a scratch
-AC run of the output match at typical), which none of its four parameters carries.
+More driver current moves the model's error from slow_hot to fast_cold, since the
+transistors' OP1dB rises at every corner while the model's stays put. The runs
+below are ``signoff sim signoff/lahar_drive.toml model --corner C`` on the
+extracted core, with the driver current read by the quiescent bench at typical.
+
+======================================= ============== =============== ===============
+Driver                                  Current        slow_hot error  fast_cold error
+======================================= ============== =============== ===============
+four Nx = 4 cells, 4 pF VCD bypass       3.71 mA        1.66 dB         0.50 dB
+four Nx = 5 cells, 4 pF (review)         about 4.6 mA   1.04 dB         0.84 dB
+four Nx = 6 cells, 807 ohm mirror        4.85 mA        0.85 dB         0.94 dB
+four Nx = 6 cells, 846 ohm mirror        about 5.0 mA   0.80 dB         0.97 dB
+four Nx = 6 cells, area ratio, 6.6 pF    5.22 mA        0.73 dB         1.02 dB
+six Nx = 4 cells, 4 pF                   5.22 mA        0.80 dB         0.99 dB
+======================================= ============== =============== ===============
+
+The driver keeps four Nx = 6 cells, and its mirror's emitter resistor of 807 ohm
+sets its current about 8 % under the area ratio, at 3.9 to 6.0 mA over the corners
+and 4.85 mA at typical. The lowest OP1dB rose from +7.14 to +7.95 dBm (slow_hot,
+extracted core), and S21 by about 0.5 dB. The project's driver_current row moved
+with the design from 2.9 to 4.8 mA to 3.8 to 6.2 mA.
+
+The remaining spread comes from the rising average current at the fast corners,
+which the model leaves out. The model also leaves out the 0.58 dB that the output
+match loses in its inductors (the match delivers 87.6 % of the power at the
+collectors to the load in a scratch AC run of the output match at typical), which
+none of its four parameters carries.
+
 
 Upper devices at the 1 dB point, three attempts
 -----------------------------------------------

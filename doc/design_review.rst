@@ -324,7 +324,7 @@ Review of the driver change
 
 The AM-AM model bench showed the driver compressing together with the output stage
 (doc/design_notes.rst, "AM-AM model against the transistors"), and the driver's
-current was raised by half. One reviewer with no part in the change read the
+current was raised by half, and later set back to about 1.3 times its first value. One reviewer with no part in the change read the
 specification, the plan and the change, worked its budgets by hand, and checked
 its cases in ``signoff sim`` runs on the schematic and the extracted core, against
 an unchanged copy at the same corners. The change then under review had six Nx = 4
@@ -353,8 +353,9 @@ cells with 225 ohm emitter resistors.
        both far under 1 dB, since the model's OP1dB moves by 0.1 dB over the
        corners and the transistors' by 1.7 dB.
      - Serious
-     - None in the driver. The model's limits are stated in the datasheet, and
-       the row holds at every corner with 0.01 dB to spare at fast_cold.
+     - The driver's current is set about 8 % under its area ratio, where the
+       error balances (0.85 dB at slow_hot, 0.94 dB at fast_cold, extracted
+       core). The model's limits are stated in the datasheet.
      - Row model_op1db_error at every corner.
    * - V3
      - The specification names a common-emitter stage of four npn13G2 cells, and

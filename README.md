@@ -148,8 +148,8 @@ codes that it asks for.
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3.11 with pip,
-Magic and Netgen, and a Python with the klayout module named by `$PYTHON_EXE`, which
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, OpenVAF, Python 3.11 with
+pip, Magic and Netgen, and a Python with the klayout module named by `$PYTHON_EXE`, which
 draws the layout. You also need `signoff`, the project's sign-off command, which is a
 required tool.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
@@ -159,8 +159,8 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, runs the unit tests, draws the core, and runs every bench at the typical corner with its figures printed |
-| `make check` | runs what CI runs: the unit tests, the core's drawing, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make` | installs the Python packages, compiles the AM-AM model, runs the unit tests, draws the core, and runs every bench at the typical corner with its figures printed |
+| `make check` | runs what CI runs: the model's compilation, the unit tests, the core's drawing, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `make check` is the test command, and `.ci/run` calls it after installing what it
 needs. On 8 cores `.ci/run` took 20 minutes in the run that the results come from,
@@ -181,6 +181,7 @@ Each bench trims first at its own corner and mismatch sample.
 | quiescent | iq_ma, iq_untrimmed_ma, pdc_mw, driver_ma, driver_vce_v and largest_step_pct | iq_trimmed, iq_trimmed_mismatch, dc_power, iq_untrimmed, iq_untrimmed_spread |
 | drift | drift_pct with the code trimmed at 27 C held at 0 and 70 C | iq_drift |
 | twotone | oip3_dbm from two tones 24.5 MHz apart | oip3 |
+| model | the AM-AM model's four parameters from block simulations, op1db_model_dbm and op1db_transistors_dbm from two power sweeps, and op1db_error_db | model_op1db_error |
 | powerup | settling after both rail orders, IREF missing, TRIM open, and output with no input | powerup rows of the project |
 | core_trim | iq_ma of the extracted core, trimmed, in `signoff/output_core.toml` | core_iq_trimmed |
 
