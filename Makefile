@@ -67,7 +67,7 @@ trim-table:
 	$(PYTHON) -m lahar.trimtable $(RUN) build/datasheet/trim_table.rst
 
 results:
-	$(PYTHON) -m lahar.results $(RUN) build/datasheet/results_table.rst
+	$(PYTHON) -m lahar.results $(RUN) build/datasheet/results_table.rst --model build/datasheet/model_table.rst
 
 datasheet: trim-table results
 	$(PYTHON) -m lahar.datasheet doc/datasheet.rst build/datasheet

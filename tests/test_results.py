@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from lahar.results import Row, margin, read_table, results_table
+from lahar.results import Row, margin, model_figures, model_table, read_table, results_table
 from lahar.trimtable import TableError
 
 CASES = Path(__file__).parent / "cases" / "results"
@@ -51,3 +51,16 @@ def test_garbled_figure_or_limit_fails():
 def test_missing_table_fails(tmp_path):
     with pytest.raises(TableError, match="cannot read"):
         read_table(tmp_path / "table.md")
+
+
+def test_model_table_reads_each_corner():
+    text = model_table(CASES / "spec", ["typical"], "test")
+    assert "8.69" in text and "8.96" in text and "0.27" in text
+
+
+def test_model_table_fails_on_a_missing_corner_or_figure(tmp_path):
+    with pytest.raises(TableError, match="cannot read"):
+        model_table(CASES / "spec", ["typical", "slow_hot"], "test")
+    (tmp_path / "command.log").write_text("gain_db = 18.5\ngain_db = 18.6\n")
+    with pytest.raises(TableError, match="2 lines for gain_db"):
+        model_figures(tmp_path / "command.log")

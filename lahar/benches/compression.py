@@ -5,7 +5,7 @@ import numpy
 from lahar import netlist, rf
 from lahar.benches import common
 
-# Step finely through compression, which lies between -9.1 and -7.9 dBm in at the five corners
+# Step finely through compression, which lies between -9.2 and -8.1 dBm in at the five corners
 INPUT_DBM = numpy.array([-30.0, -20, -15, -13.5, -12, -11, -10, -9, -8, -7, -6, -5])
 CYCLES = 8
 STOP = 9e-9

@@ -8,7 +8,7 @@ from lahar import amam, rf
 from lahar.benches import common
 
 SMALL_DBM = -40.0
-# Step through compression, which lies between -9.3 and -8.4 dBm in at the five corners
+# Step through compression, which lies between -9.2 and -8.1 dBm in at the five corners
 TRANSISTOR_DBM = numpy.array([-30.0, -11, -10, -9, -8, -7, -6])
 MODEL_DBM = numpy.arange(-30.0, 0.01, 0.5)
 CYCLES = 8

@@ -22,6 +22,9 @@ RFIN ── C_in ──┬── 4 x npn13G2 CE ──┬── C_is ──┬�
 
 ## Results
 
+The user guide, with pins, operating conditions, every row with its margin, the
+trim table, the AM-AM model and the curves, is the datasheet, `doc/datasheet.rst`.
+
 Every figure below comes from one whole `signoff run` of each configuration as
 `make check` runs it on a clean clone, with the output core extracted from its
 layout (capacitance only) and the input match, driver, interstage and output match
@@ -29,59 +32,61 @@ at schematic. signoff's own table marks these rows "on the schematic", because f
 of the five blocks stay at schematic. The netlist that it simulates for output_core
 is the one that Magic extracted (`build/signoff/lahar_drive/netlists/output_core.spice`).
 Each bench trims first at its own corner. The worst value over the five corners is
-given, with the corner where it lies.
+given, with the corner where it lies. Both configurations ended in `SIGNOFF PASS`.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typical, gain of a -40 dBm tone | at least 14 dB | 17.97 dB | typical | extracted core | met |
-| function, the same at every corner | at least 14 dB | 16.75 dB | slow_hot | extracted core | met |
-| s21 at 2.45 GHz | at least 14 dB | 16.72 dB | slow_hot | extracted core | met |
-| s11 from 2.4 to 2.5 GHz | at most -10 dB | -19.20 dB | slow_hot | extracted core | met |
-| rollett_k from 0.1 to 10 GHz | above 1 | 22.4 | slow_cold | extracted core | met |
-| rollett_delta from 0.1 to 10 GHz | below 1 | 0.835 | slow_hot | extracted core | met |
-| op1db | at least +5 dBm | +7.14 dBm | slow_hot | extracted core | met |
-| vce_max, every npn13G2 up to compression | at most 1.6 V | 1.486 V | fast_cold | extracted core | met |
-| dc_power, no RF | at most 130 mW | 65.3 mW | typical | extracted core | met |
+| function_typical, gain of a -40 dBm tone | at least 14 dB | 18.75 dB | typical | extracted core | met |
+| function, the same at every corner | at least 14 dB | 17.66 dB | slow_hot | extracted core | met |
+| s21 at 2.45 GHz | at least 14 dB | 17.64 dB | slow_hot | extracted core | met |
+| s11 from 2.4 to 2.5 GHz | at most -10 dB | -19.76 dB | slow_hot | extracted core | met |
+| rollett_k from 0.1 to 10 GHz | above 1 | 15.3 | slow_cold | extracted core | met |
+| rollett_delta from 0.1 to 10 GHz | below 1 | 0.838 | slow_hot | extracted core | met |
+| op1db | at least +5 dBm | +7.95 dBm | slow_hot | extracted core | met |
+| vce_max, every npn13G2 up to compression | at most 1.6 V | 1.518 V | fast_cold | extracted core | met |
+| dc_power, no RF | at most 130 mW | 67.5 mW | typical | extracted core | met |
 | iq_trimmed | 22.8 to 25.2 mA | 23.61 to 24.35 mA | fast_cold, slow_cold | extracted core | met |
 | iq_trimmed_mismatch, 20 samples | 22.8 to 25.2 mA | 23.58 to 24.46 mA | typical | extracted core | met |
 | iq_drift, 0 to 70 C at a fixed code | at most 8 % | 0.83 % | fast_cold | extracted core | met |
-| model_op1db_error | at most 1 dB | none | | | not built |
+| model_op1db_error | at most 1 dB | 0.94 dB | fast_cold | model against extracted core | met |
 | iq_untrimmed, code 8 | reported | 23.34 to 24.87 mA | slow_hot, fast_hot | extracted core | measured |
 | iq_untrimmed_spread, 20 samples | reported | 2.60 % sigma/mean | typical | extracted core | measured |
-| pae at OP1dB (stretch) | at least 6 % | 9.41 % | typical | extracted core | met |
-| oip3 (stretch) | at least +14 dBm | +18.64 dBm | typical | extracted core | met |
+| pae at OP1dB (stretch) | at least 6 % | 10.43 % | typical | extracted core | met |
+| oip3 (stretch) | at least +14 dBm | +19.23 dBm | typical | extracted core | met |
 | core_iq_trimmed, the core alone | 22.8 to 25.2 mA | 23.62 to 24.36 mA | fast_cold, slow_cold | extracted core | met |
 
 The drawn core passes the kit's DRC deck with no violation and matches its
 schematic in LVS (271 devices and 11 ports), and LVS catches the planted layout
-fault. Its area is 85,042 um2 (336.4 x 252.8 um), as signoff's lvs gives it.
+fault. Its area is 85,042 um2 (336.4 x 252.8 um), as signoff's lvs gives it. The
+two planted circuit faults are caught too (see Planted faults).
 
 The project adds rows of its own for stability, start-up and the driver's idle point.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| mu_30ghz, 0.1 to 30 GHz, ideal ground | above 1 | 1.019 | slow_hot | extracted core | met |
-| mu_30ghz_return, 0.1 to 30 GHz, 0.2 nH ground return | above 1 | 1.044 | fast_cold | extracted core | met |
-| driver_idle_vce | 1.0 to 1.2 V | 1.045 to 1.095 V | slow_hot, fast_cold | extracted core | met |
-| driver_current | 2.9 to 4.8 mA | 3.01 to 4.60 mA | slow_cold, fast_hot | extracted core | met |
+| mu_30ghz, 0.1 to 30 GHz, ideal ground | above 1 | 1.018 | slow_hot | extracted core | met |
+| mu_30ghz_return, 0.1 to 30 GHz, 0.2 nH ground return | above 1 | 1.056 | fast_cold | extracted core | met |
+| driver_idle_vce | 1.0 to 1.2 V | 1.085 to 1.138 V | slow_hot, fast_cold | extracted core | met |
+| driver_current | 3.8 to 6.2 mA | 3.93 to 6.01 mA | slow_cold, fast_hot | extracted core | met |
 | powerup_settle, after either rail order | at most 1 % | 0.10 % | fast_hot | extracted core | met |
-| powerup_unbiased, VCC up and VBIAS down | at most 0.5 mA | 0.032 mA | slow_hot | extracted core | met |
+| powerup_unbiased, VCC up and VBIAS down | at most 0.5 mA | 0.030 mA | slow_hot | extracted core | met |
 | powerup_no_iref | at most 0.5 mA | 0.00003 mA | slow_hot | extracted core | met |
-| powerup_trim_open, against code 0 | at most 1 % | 0.10 % | slow_hot | extracted core | met |
-| powerup_idle_output, after a 20 mV VCCPA step | at most -60 dBm | -84.9 dBm | fast_cold | extracted core | met |
+| powerup_trim_open, against code 0 | at most 1 % | 0.09 % | slow_hot | extracted core | met |
+| powerup_idle_output, after a 20 mV VCCPA step | at most -60 dBm | -88.6 dBm | fast_cold | extracted core | met |
 | powerup_vcc_reverse, VBIAS up first | at most 2 mA | 1.22 mA | slow_cold | extracted core | met |
 
 mu is lowest at the top of its sweep near 29.5 GHz with the ideal ground, and near
 0.9 GHz, the choke's resonance with C_out, with the ground return. The same run
 prints the lowest Vce, which no row limits. In the steady state the upper cascode
-devices reach 0.14 to 0.30 V collector-emitter at the 1 dB point (0.09 to 0.20 V at
-the onset of the tone), which is under the 0.4 to 2.0 V valid range in the header
+devices reach 0.127 to 0.209 V collector-emitter at the 1 dB point (0.086 to 0.157 V
+at the onset of the tone), which is under the 0.4 to 2.0 V valid range in the header
 of the kit's npn13G2 model card, so this case is listed as open in
-`signoff/pending`. The highest Vce in the steady state is 1.23 to 1.42 V.
+`signoff/pending`. The highest Vce in the steady state is 1.32 to 1.41 V.
 
 ![S-parameters](doc/figures/sparameters.png)
 ![Compression](doc/figures/compression.png)
 ![Trim line](doc/figures/trim.png)
+![AM-AM model against the transistors](doc/figures/model.png)
 
 `doc/plots.py` makes these plots from the typical corner's records of a signoff run
 (`make plots` after `make check`). The ones here come from the run above. The
@@ -163,7 +168,7 @@ Two commands do all the set-up on a fresh machine:
 | `make check` | runs what CI runs: the model's compilation, the unit tests, the core's drawing, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `make check` is the test command, and `.ci/run` calls it after installing what it
-needs. On 8 cores `.ci/run` took 20 minutes in the run that the results come from,
+needs. On 8 cores `.ci/run` took 25.5 minutes in the run that the results come from,
 mostly in simulations of the extracted core. While you work on one bench, run it alone at one corner, for example
 `signoff sim signoff/lahar_drive.toml function --corner typical`.
 
