@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass, fields
 
+import numpy
+
 from lahar import MeasurementError, real_number
 
 ONE_DB = 10 ** (-1 / 20)
@@ -30,6 +32,29 @@ class Parameters:
     def instance(self):
         """The parameters as they go on the model card."""
         return f"gain_db={self.gain_db:.6g} iq={self.iq:.6g} knee={self.knee:.6g} load={self.load:.6g}"
+
+
+def knee_voltage(voltage, current, share):
+    """The first voltage of a sweep, run down from the supply, at which the current falls to share of its first value.
+
+    The crossing is interpolated between the two points around it.
+    """
+    voltage = numpy.asarray(voltage, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if voltage.ndim != 1 or voltage.shape != current.shape or len(voltage) < 2:
+        raise MeasurementError("the knee sweep needs two equal 1-D records of at least two points")
+    if not (numpy.all(numpy.isfinite(voltage)) and numpy.all(numpy.isfinite(current))):
+        raise MeasurementError("the knee sweep holds values that are not finite")
+    if numpy.any(numpy.diff(voltage) >= 0):
+        raise MeasurementError("the knee sweep does not run down from the supply")
+    level = share * current[0]
+    if current[0] <= 0:
+        raise MeasurementError(f"the knee sweep starts at {current[0]:.3g} A, not a positive current")
+    below = numpy.nonzero(current < level)[0]
+    if len(below) == 0:
+        raise MeasurementError(f"the knee sweep never falls to {share:.0%} of its current")
+    pair = [below[0], below[0] - 1]
+    return float(numpy.interp(level, current[pair], voltage[pair]))
 
 
 def upper_limit(parameters, supply):

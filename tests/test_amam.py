@@ -85,3 +85,23 @@ def test_model_meets_closed_form(compiled, name, parameters):
     outputs, point = sweep(compiled, parameters, 2.0, name)
     assert outputs[0] - POWERS[0] == pytest.approx(parameters.gain_db, abs=0.05)
     assert point.op1db_dbm == pytest.approx(amam.op1db_dbm(parameters, 2.0), abs=0.1)
+
+
+def test_knee_of_a_known_sweep():
+    # Flat at 3 mA down to 1.2 V, then falling linearly to 0 at 1.0 V: 90 % lies at 1.18 V
+    voltage = numpy.linspace(2.0, 0.8, 121)
+    current = numpy.clip((voltage - 1.0) / 0.2, 0, 1) * 3e-3
+    assert amam.knee_voltage(voltage, current, 0.9) == pytest.approx(1.18, abs=1e-9)
+    assert amam.knee_voltage(voltage, current, 0.5) == pytest.approx(1.10, abs=1e-9)
+
+
+@pytest.mark.parametrize("voltage, current, message", [
+    (numpy.linspace(0.8, 2.0, 13), numpy.full(13, 3e-3), "run down"),
+    (numpy.linspace(2.0, 0.8, 13), numpy.full(13, 3e-3), "never falls"),
+    (numpy.linspace(2.0, 0.8, 13), numpy.full(13, float("nan")), "not finite"),
+    (numpy.linspace(2.0, 0.8, 13), -numpy.ones(13), "not a positive current"),
+    (numpy.array([2.0]), numpy.array([3e-3]), "two points"),
+])
+def test_bad_knee_sweep_fails(voltage, current, message):
+    with pytest.raises(MeasurementError, match=message):
+        amam.knee_voltage(voltage, current, 0.9)

@@ -80,14 +80,7 @@ def knee(at, iq):
                "wrdata collector.dat current"]
     common.simulate(at, "knee", block_deck(at, f"knee at {at.name}", body, control))
     sweep = common.read_record(at, "collector.dat")
-    voltage, current = sweep[next(iter(sweep))], sweep["current"]
-    flat = current[0]
-    below = numpy.nonzero(current < KNEE_SHARE * flat)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise common.BenchError(f"the collector sweep never falls to {KNEE_SHARE:.0%} of its current")
-    index = below[0]
-    pair = [index, index - 1]
-    return float(numpy.interp(KNEE_SHARE * flat, current[pair], voltage[pair]))
+    return amam.knee_voltage(sweep[next(iter(sweep))], sweep["current"], KNEE_SHARE)
 
 
 def transistor_sweep(at, result):
