@@ -256,22 +256,15 @@ fail.
 | reference_ratio | lahar_drive | D2's four emitter resistors given the cell's 25 ohm ballast in the schematic and the drawing script, where each should be 100 ohm | iq_trimmed |
 | load_line | lahar_drive | C_out given a side of 4.3 um in place of 43 um, about 28 fF in place of 2.8 pF | s21 |
 
-The table below gives the caught row's figure, clean and with the fault, from
-`signoff sim` runs of the quiescent and sparam benches, with the core extracted
-and the other blocks at schematic. reference_ratio lowers the output current by
-21 to 33 % at code 8, so trim runs out of codes. At slow_hot code 15 still
-reaches the band, so that corner alone passes. load_line also moves the model
-bench's load-line resistance from 20.52 to 1530 ohm at typical, in `signoff sim
-signoff/lahar_drive.toml model --corner typical --schematic` of a clean and a
-patched copy.
-
-| Corner | iq_trimmed, clean | iq_trimmed, reference_ratio | s21, clean | s21, load_line |
-|---|---|---|---|---|
-| typical | 23.98 mA | 21.68 mA | 18.54 dB | 2.33 dB |
-| slow_cold | 24.35 mA | 21.80 mA | 18.42 dB | 2.75 dB |
-| slow_hot | 24.26 mA | 23.41 mA | 17.34 dB | 1.87 dB |
-| fast_cold | 23.61 mA | 20.50 mA | 19.47 dB | 1.87 dB |
-| fast_hot | 23.90 mA | 22.32 mA | 18.41 dB | 1.23 dB |
+In the faults check of the whole run that the results come from, reference_ratio
+put iq_trimmed at 20.50 to 23.41 mA, outside the band at four of the five corners,
+and load_line put s21 at 1.92 to 3.16 dB at every corner, against 23.61 to 24.35 mA
+and 17.64 to 19.48 dB on the clean design. In `signoff sim` runs of the quiescent
+bench on a patched copy (extracted core), reference_ratio lowered the output current
+by 21 to 33 % at code 8, so trim ran out of codes, and at slow_hot code 15 still
+reached the band. load_line also moves the model bench's load-line resistance from
+20.52 to 1530 ohm at typical, in `signoff sim signoff/lahar_drive.toml model --corner
+typical --schematic` of a clean and a patched copy.
 
 ## Crossings
 
