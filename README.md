@@ -97,13 +97,15 @@ with each one's OP1dB, from the model bench's sweep. It stops with an error wher
 a record is missing, so until the model bench has run you name the other plots,
 for example `python3 doc/plots.py build/signoff/lahar_drive/spec doc/figures sparameters compression trim`.
 
-Two more targets write the datasheet's tables from the same run. Each file's first
+Four more targets write the datasheet's tables and the model's curves from the same run. Each table's first
 lines name the command, the run folder and the netlists that the run simulated.
 
 | Target | Reads | Writes |
 |---|---|---|
-| `make trim-table` | each corner's `quiescent/CORNER/staircase.log` | `doc/trim_table.rst`, the current at every code and corner, the code that trim picks, and the spread at code 8 |
-| `make results` | signoff's own `table.md` of the run | `doc/results_table.rst`, each row's limit, worst figure, corner, margin and signoff's verdict |
+| `make trim-table` | each corner's `quiescent/CORNER/staircase.log` | `build/datasheet/trim_table.rst`, the current at every code and corner, the code that trim picks, and the spread at code 8 |
+| `make results` | signoff's own `table.md` and the model bench's logs | `build/datasheet/results_table.rst`, each row's limit, worst figure, corner, margin and signoff's verdict, and `build/datasheet/model_table.rst`, the model's parameters and OP1dB at each corner |
+| `make datasheet` | the three tables above | the tables spliced into `doc/datasheet.rst` between its marked lines |
+| `make linearity` | the model bench's parameters at each corner | `doc/figures/linearity.png`, the model's AM-AM curve at every corner |
 
 A missing corner or a garbled log stops the trim table with an error.
 
@@ -276,6 +278,7 @@ about half an hour on 8 cores and is not part of CI.
 
 ## Design documents
 
+- `doc/datasheet.rst` is the user guide to the macro.
 - `doc/design_review.rst` keeps the findings of the design review and the row,
   bench or test that covers each one.
 - `doc/design_notes.rst` keeps each design failure met while building, with its
