@@ -2,7 +2,7 @@
 
 .subckt driver in out vbd idrv gnd
 
-* Each Nx = 6 cell runs at about 5.4 times the Nx = 1 mirror current, so the
+* Each Nx = 6 cell runs at about 5.6 times the Nx = 1 mirror current, so the
 * four cells draw 4.8 mA from the 220 uA IDRV at typical. At Nx = 4 and 3.7 mA the
 * driver's emitters swung to within a fifth of cut-off at the output's 1 dB
 * point, and the chain compressed in the driver at low supply. The 150 ohm
@@ -35,7 +35,7 @@ xmirror vbd mirror_base mirror_emitter gnd npn13G2 Nx=1 le=0.9u we=0.07u
 xmirror_base vbd mirror_base gnd rppd w=2u l=1.276u
 
 * 807 ohm, 5.38 times one cell's emitter resistor, which sets the driver's
-* current about 8 % under the area ratio of 6. There the AM-AM model's error at
+* current about 7 % under the area ratio of 6. There the AM-AM model's error at
 * the slow and the fast corners balances (doc/design_notes.rst).
 xmirror_emitter mirror_emitter gnd gnd rppd w=2.5u l=7.49u
 

@@ -334,7 +334,7 @@ six Nx = 4 cells, 4 pF                   5.22 mA        0.80 dB         0.99 dB
 ======================================= ============== =============== ===============
 
 The driver keeps four Nx = 6 cells, and its mirror's emitter resistor of 807 ohm
-sets its current about 8 % under the area ratio, at 3.9 to 6.0 mA over the corners
+sets its current about 7 % under the area ratio, at 3.9 to 6.0 mA over the corners
 and 4.85 mA at typical. The lowest OP1dB rose from +7.14 to +7.95 dBm (slow_hot,
 extracted core), and S21 by about 0.5 dB. The project's driver_current row moved
 with the design from 2.9 to 4.8 mA to 3.8 to 6.2 mA.

@@ -353,7 +353,7 @@ cells with 225 ohm emitter resistors.
        both far under 1 dB, since the model's OP1dB moves by 0.1 dB over the
        corners and the transistors' by 1.7 dB.
      - Serious
-     - The driver's current is set about 8 % under its area ratio, where the
+     - The driver's current is set about 7 % under its area ratio, where the
        error balances (0.85 dB at slow_hot, 0.94 dB at fast_cold, extracted
        core). The model's limits are stated in the datasheet.
      - Row model_op1db_error at every corner.
