@@ -1,13 +1,17 @@
 """AM-AM model parameters and closed form."""
 
 import math
+import subprocess
 from dataclasses import dataclass, fields
 
 import numpy
 
-from lahar import MeasurementError, real_number
+from lahar import MeasurementError, real_number, rf, waves
 
 ONE_DB = 10 ** (-1 / 20)
+FREQUENCY = 2.45e9
+STEP = 1 / FREQUENCY / 64
+CYCLES = 4
 
 
 @dataclass(frozen=True)
@@ -99,3 +103,27 @@ def op1db_dbm(parameters, supply):
             high = middle
     current = fundamental(low, upper, lower)
     return 10 * math.log10(0.5 * current * current * parameters.load / 1e-3)
+
+
+def sweep(parameters, supply, powers, folder, library):
+    """Run the compiled model alone from a 50 ohm source into 50 ohm, and return the output power at each input power."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {library}\n")
+    lines = ["* model AM-AM curve", f".model amam lahar_amam {parameters.instance()}", f"vsupply supply 0 {supply}",
+             f"vsource source 0 sin(0 {{amplitude}} {FREQUENCY})", ".param amplitude=1m", "rsource source in 50",
+             "nmodel in out supply amam", "rload out 0 50", ".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, power in enumerate(powers):
+        lines += [f"alterparam amplitude = {rf.source_peak(power):.6e}", "reset",
+                  f"tran {STEP:.4e} {6 / FREQUENCY:.4e} 0 {STEP:.4e}", f"wrdata point{index}.dat v(out)",
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    (folder / "curve.sp").write_text("\n".join(lines))
+    with open(folder / "curve.log", "w") as stream:
+        done = subprocess.run(["ngspice", "-b", "curve.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise MeasurementError(f"ngspice failed on the model curve; see {folder / 'curve.log'}")
+    outputs = []
+    for index in range(len(powers)):
+        record = waves.read_wrdata(folder / f"point{index}.dat")
+        outputs.append(rf.dbm(abs(rf.phasor(record["time"], record["v(out)"], FREQUENCY, CYCLES))))
+    return numpy.array(outputs)

@@ -18,7 +18,7 @@ def splice(text, folder):
         name = match.group(1)
         path = Path(folder) / f"{name}.rst"
         if not path.is_file():
-            raise FileNotFoundError(f"{path} is missing; run make {name.replace('_table', '').replace('_', '-')}")
+            raise FileNotFoundError(f"{path} is missing; run make datasheet")
         names.append(name)
         body = path.read_text().rstrip("\n")
         return f".. begin generated {name}\n\n{body}\n\n.. end generated {name}\n"

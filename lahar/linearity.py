@@ -2,20 +2,16 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 
-from lahar import MeasurementError, amam, rf, waves
+from lahar import MeasurementError, amam, rf
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 POWERS = numpy.arange(-40.0, 5.01, 0.25)
-FREQUENCY = 2.45e9
-STEP = 1 / FREQUENCY / 64
-CYCLES = 4
 
 
 def say(text):
@@ -42,30 +38,6 @@ def parameters(folder):
     given = amam.Parameters(gain_db=figure(log, "gain_db"), iq=figure(log, "iq_ma") * 1e-3,
                             knee=figure(log, "knee_v"), load=figure(log, "load_ohm"))
     return given, float(supply.group(1))
-
-
-def sweep(given, supply, folder, library):
-    """Run the compiled model over POWERS and return the output power at each."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {library}\n")
-    lines = ["* model AM-AM curve", f".model amam lahar_amam {given.instance()}", f"vsupply supply 0 {supply}",
-             f"vsource source 0 sin(0 {{amplitude}} {FREQUENCY})", ".param amplitude=1m", "rsource source in 50",
-             "nmodel in out supply amam", "rload out 0 50", ".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, power in enumerate(POWERS):
-        lines += [f"alterparam amplitude = {rf.source_peak(power):.6e}", "reset",
-                  f"tran {STEP:.4e} {6 / FREQUENCY:.4e} 0 {STEP:.4e}", f"wrdata point{index}.dat v(out)",
-                  "destroy all"]
-    lines += [".endc", ".end", ""]
-    (folder / "curve.sp").write_text("\n".join(lines))
-    with open(folder / "curve.log", "w") as stream:
-        done = subprocess.run(["ngspice", "-b", "curve.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise MeasurementError(f"ngspice failed on the model curve; see {folder / 'curve.log'}")
-    outputs = []
-    for index in range(len(POWERS)):
-        record = waves.read_wrdata(folder / f"point{index}.dat")
-        outputs.append(rf.dbm(abs(rf.phasor(record["time"], record["v(out)"], FREQUENCY, CYCLES))))
-    return numpy.array(outputs)
 
 
 def plot(curves, path):
@@ -107,7 +79,7 @@ def main():
         for corner in CORNERS:
             given, supply = parameters(arguments.run / "model" / corner)
             say(f"{corner}: sweeping the model with {given.instance()} at {supply} V")
-            outputs = sweep(given, supply, arguments.out / corner, library)
+            outputs = amam.sweep(given, supply, POWERS, arguments.out / corner, library)
             point = rf.op1db(POWERS, outputs)
             curves[corner] = (outputs, point)
             rows = ["input_dbm,output_dbm"] + [f"{power:.2f},{output:.4f}" for power, output in zip(POWERS, outputs)]

@@ -7,11 +7,9 @@ import subprocess
 import numpy
 import pytest
 
-from lahar import MeasurementError, amam, rf, waves
+from lahar import MeasurementError, amam, rf
 from lahar.benches import common
 
-FREQUENCY = 2.45e9
-STEP = 1 / FREQUENCY / 64
 POWERS = numpy.concatenate(([-30.0], numpy.arange(-16.0, -2.0, 0.25)))
 SYMMETRIC = amam.Parameters(gain_db=18.0, iq=24e-3, knee=1.1, load=20.0)
 KNEE_BOUND = amam.Parameters(gain_db=16.0, iq=24e-3, knee=1.65, load=20.0)
@@ -48,43 +46,22 @@ def test_knee_over_supply_fails():
 
 
 @pytest.fixture(scope="module")
-def compiled(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("amam")
+def library(tmp_path_factory):
     for tool in ("openvaf", "ngspice"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH")
-    library = folder / "lahar_amam.osdi"
-    subprocess.run(["openvaf", str(common.ROOT / "model" / "lahar_amam.va"), "-o", str(library)],
+    path = tmp_path_factory.mktemp("amam") / "lahar_amam.osdi"
+    subprocess.run(["openvaf", str(common.ROOT / "model" / "lahar_amam.va"), "-o", str(path)],
                    check=True, capture_output=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {library}\n")
-    return folder
-
-
-def sweep(folder, parameters, supply, name):
-    """Run the compiled model over POWERS and return its OP1dB."""
-    lines = [f"* model {name}", f".model amam lahar_amam {parameters.instance()}", f"vsupply supply 0 {supply}",
-             "vsource source 0 sin(0 {amplitude} 2.45e9)", ".param amplitude=1m", "rsource source in 50",
-             "nmodel in out supply amam", "rload out 0 50", ".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, power in enumerate(POWERS):
-        lines += [f"alterparam amplitude = {rf.source_peak(power):.6e}", "reset",
-                  f"tran {STEP:.4e} 5e-9 0 {STEP:.4e}", f"wrdata {name}{index}.dat v(out)", "destroy all"]
-    lines += [".endc", ".end", ""]
-    (folder / f"{name}.sp").write_text("\n".join(lines))
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-2000:]
-    outputs = []
-    for index in range(len(POWERS)):
-        record = waves.read_wrdata(folder / f"{name}{index}.dat")
-        outputs.append(rf.dbm(abs(rf.phasor(record["time"], record["v(out)"], FREQUENCY, 4))))
-    print(f"{name}: small-signal gain {outputs[0] - POWERS[0]:.3f} dB", flush=True)
-    return outputs, rf.op1db(POWERS, numpy.array(outputs))
+    return path
 
 
 @pytest.mark.parametrize("name, parameters", [("symmetric", SYMMETRIC), ("knee_bound", KNEE_BOUND)])
-def test_model_meets_closed_form(compiled, name, parameters):
-    outputs, point = sweep(compiled, parameters, 2.0, name)
+def test_model_meets_closed_form(library, tmp_path, name, parameters):
+    outputs = amam.sweep(parameters, 2.0, POWERS, tmp_path / name, library)
+    print(f"{name}: small-signal gain {outputs[0] - POWERS[0]:.3f} dB", flush=True)
     assert outputs[0] - POWERS[0] == pytest.approx(parameters.gain_db, abs=0.05)
-    assert point.op1db_dbm == pytest.approx(amam.op1db_dbm(parameters, 2.0), abs=0.1)
+    assert rf.op1db(POWERS, outputs).op1db_dbm == pytest.approx(amam.op1db_dbm(parameters, 2.0), abs=0.1)
 
 
 def test_knee_of_a_known_sweep():
