@@ -815,3 +815,14 @@ the load-line resistance, which of these slips only a smaller L_out lowers. The
 planted load-line fault is therefore a decimal slip on both sides of C_out, which
 s21 catches by 15 to 18 dB. A raised load line is left to the compression rows,
 which were not run with these slips.
+
+Knee sweep that failed at fast_hot
+----------------------------------
+
+The model bench first swept the output cell's collector from 0 V up to the supply
+with the cascode base held at the supply. In ``signoff sim signoff/lahar_drive.toml
+model --corner fast_hot --schematic`` ngspice stopped in that sweep, because at 0 V
+the upper device's base-collector junction carries a large forward current and the
+ballast left its model's voltage range. The sweep now runs down from the supply to
+1.2 V under it, so that each point starts from the one before, and the knee lies
+well inside it (0.99 to 1.21 V over the corners).
