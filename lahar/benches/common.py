@@ -76,16 +76,17 @@ def bits(code):
 
 
 def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves=None, trim_open=False,
-            return_henry=None):
+            return_henry=None, enable_open=False):
     """The circuit around the top cell: supplies, reference, trim pins, source and load.
 
     Supplies ramp over RAMP, or start at their level where ramp is false so that an RF
     transient starts from the operating point. They reach the pins through 1 nH and
     0.5 ohm, and a zero-volt meter in each supply reads its current. With staircase,
     TRIM steps through codes 0 to 15, one every CODE_HOLD after CODE_START, with 2 ns
-    edges. With ports, RFIN and RFOUT are the S-parameter ports of an sp analysis.
-    waves replaces the wave of a supply or of IREF by name (vcc, vccpa, vbias, iref), and
-    trim_open leaves the TRIM pins unconnected. With return_henry, the macro's ground
+    edges. EN is driven to VBIAS through 1 kohm, as TRIM is. With ports, RFIN and RFOUT
+    are the S-parameter ports of an sp analysis. waves replaces the wave of a supply, of
+    IREF or of the EN driver by name (vcc, vccpa, vbias, iref, en), trim_open leaves the
+    TRIM pins unconnected, and enable_open leaves EN unconnected. With return_henry, the macro's ground
     reaches the board ground through that inductance. The supplies, the reference, the
     trim drivers and the load return to the board, and the RF source to the macro's
     ground, as the transmitter that drives RFIN on the same die does. The levels vdd and
@@ -94,7 +95,8 @@ def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves
     def level(value):
         return f"pwl(0 0 {RAMP} {{{value}}})" if ramp else f"dc {{{value}}}"
 
-    given = {"vcc": level("vdd"), "vccpa": level("vdd"), "vbias": level("vbias"), "iref": level("120u")} | (waves or {})
+    given = {"vcc": level("vdd"), "vccpa": level("vdd"), "vbias": level("vbias"), "iref": level("120u"),
+             "en": level("vbias")} | (waves or {})
     # Return the supplies, reference, trim drivers and load to the board, which is node 0 unless a
     # return inductance is given. The macro's own ground stays node 0, because ngspice joins every
     # node named gnd to it.
@@ -117,6 +119,8 @@ def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves
         else:
             lines.append(f"vdrive_trim{bit} drive_trim{bit} {board} {level(f'{bits(code)[bit]}*vbias')}")
         lines.append(f"rtrim{bit} drive_trim{bit} trim{bit} 1k")
+    if not enable_open:
+        lines += ["* enable pin", f"vdrive_en drive_en {board} {given['en']}", "ren drive_en en 1k"]
     if ports:
         lines += ["* ports", f"vport1 rfin 0 dc 0 ac 1 portnum 1 z0 {SOURCE_OHMS}",
                   f"vport2 rfout {board} dc 0 ac 0 portnum 2 z0 {LOAD_OHMS}"]
@@ -125,7 +129,7 @@ def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves
                   f"rload rfout {board} {LOAD_OHMS}"]
     if return_henry:
         lines += ["* ground return", f"lreturn 0 board {return_henry:.4e}"]
-    lines += ["xdut rfin rfout vcc vccpa vbias iref trim0 trim1 trim2 trim3 0 lahar_drive"]
+    lines += ["xdut rfin rfout vcc vccpa vbias iref trim0 trim1 trim2 trim3 en 0 lahar_drive"]
     return "\n".join(lines)
 
 
