@@ -85,9 +85,12 @@ def compression_curve(folder, out, source):
     at = common.Corner("typical", levels["vdd"], levels["vbias"], corner / "header.spice", corner / "cells.spice",
                        corner)
 
-    # Measure output power and PAE at each point as the bench does
+    # Measure output power and PAE at each point that the bench ran, as it does
     outputs, pae = [], []
-    for index, power in enumerate(compression.INPUT_DBM):
+    swept = compression.INPUT_DBM[:compression.FIRST_POINTS]
+    while len(swept) < len(compression.INPUT_DBM) and (corner / f"point{len(swept)}.dat").exists():
+        swept = compression.INPUT_DBM[:len(swept) + 1]
+    for index, power in enumerate(swept):
         record = waves.read_wrdata(corner / f"point{index}.dat")
         time = record["time"]
         peak = abs(rf.phasor(time, record["v(rfout)"], common.FREQUENCY, compression.CYCLES))
@@ -98,16 +101,16 @@ def compression_curve(folder, out, source):
         output_w = 10 ** (outputs[-1] / 10) * 1e-3
         pae.append(rf.pae_pct(output_w, input_w, common.power_mw(at, currents) * 1e-3))
     outputs = numpy.array(outputs)
-    point = rf.op1db(compression.INPUT_DBM, outputs)
-    pae_there = float(numpy.interp(point.ip1db_dbm, compression.INPUT_DBM, pae))
+    point = rf.op1db(swept, outputs)
+    pae_there = float(numpy.interp(point.ip1db_dbm, swept, pae))
 
     axes = figure(f"Compression, OP1dB {point.op1db_dbm:+.1f} dBm, PAE {pae_there:.1f} % there")
-    axes.plot(compression.INPUT_DBM, outputs, marker="o", label="output power (dBm)")
-    axes.plot(compression.INPUT_DBM, outputs - compression.INPUT_DBM, marker="s", label="gain (dB)")
+    axes.plot(swept, outputs, marker="o", label="output power (dBm)")
+    axes.plot(swept, outputs - swept, marker="s", label="gain (dB)")
     axes.axvline(point.ip1db_dbm, color="gray", linestyle=":")
     axes.set_xlabel("available input power (dBm)")
     right = axes.twinx()
-    right.plot(compression.INPUT_DBM, pae, marker="^", color="tab:green", label="PAE (%)")
+    right.plot(swept, pae, marker="^", color="tab:green", label="PAE (%)")
     right.plot([point.ip1db_dbm], [pae_there], marker="*", markersize=12, color="tab:green", linestyle="none")
     right.set_ylabel("PAE, all three rails (%)")
     lines, labels = axes.get_legend_handles_labels()

@@ -99,3 +99,28 @@ def test_printed_value_must_be_single():
         common.printed("i(vmeter_vccpa) = 2.4e-02\ni(vmeter_vccpa) = 2.5e-02\n", "i(vmeter_vccpa)")
     with pytest.raises(common.BenchError):
         common.printed("nothing here\n", "i(vmeter_vccpa)")
+
+
+def test_sweep_counts_as_compressed_only_past_one_decibel():
+    powers = [-30.0, -12, -11, -10]
+    assert not common.compressed(powers, [-12.0, 6.0, 6.5, 7.05])
+    assert common.compressed(powers, [-12.0, 6.0, 6.5, 7.0])
+    assert common.compressed(powers, [-12.0, 4.0, 5.0, 6.0])
+    assert not common.compressed(powers, [-12.0, 6.0, 7.2, 8.3])
+
+
+def test_sweep_judges_gain_not_output_power():
+    # Count a dip that recovers, and never a gain that rises
+    assert common.compressed([-30.0, -10, -9], [-12.0, 7.0, 9.5])
+    assert not common.compressed([-30.0, -10, -9], [-14.0, 6.5, 7.6])
+
+
+def test_fixture_drives_enable_through_one_kilohm():
+    lines = common.fixture(corner(), code=8).splitlines()
+    assert "ren drive_en en 1k" in lines
+    assert any(line.startswith("vdrive_en drive_en 0 pwl(") and "{vbias}" in line for line in lines)
+    assert lines[-1].split()[-3:] == ["en", "0", "lahar_drive"]
+    opened = common.fixture(corner(), code=8, enable_open=True).splitlines()
+    assert not any(line.startswith(("vdrive_en", "ren ")) for line in opened)
+    asleep = common.fixture(corner(), code=8, waves={"en": "dc 0"}).splitlines()
+    assert "vdrive_en drive_en 0 dc 0" in asleep

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from lahar import MeasurementError, trim, waves
+from lahar import MeasurementError, rf, trim, waves
 
 ROOT = Path(__file__).resolve().parents[2]
 FREQUENCY = 2.45e9
@@ -199,6 +199,38 @@ def power_mw(at, currents):
 
 def sine(amplitude, frequency=FREQUENCY):
     return f"vsource source 0 sin(0 {{amplitude}} {frequency})\n.param amplitude={amplitude:.6e}"
+
+
+def power_sweep(at, name, body, saved, powers, first, stop, measure):
+    """Run a transient at each input power until the chain has compressed by 1 dB.
+
+    The first `first` powers run in one deck. Each later power runs alone, and only while
+    the points so far have not reached the 1 dB point, because points past it bear on no
+    figure. Each point writes NAME{index}.dat with the saved vectors, and measure(index)
+    returns its output power in dBm. Returns the output powers of the points that ran.
+    """
+    def control(indices):
+        lines = []
+        for index in indices:
+            lines += [f"alterparam amplitude = {rf.source_peak(powers[index], SOURCE_OHMS):.6e}", "reset",
+                      f"tran {RF_STEP:.4e} {stop:.4e} 0 {RF_STEP:.4e}", f"wrdata {name}{index}.dat {' '.join(saved)}",
+                      "destroy all"]
+        return "\n".join(lines)
+
+    simulate(at, name, deck(at, f"{name} sweep at {at.name}", body, control(range(first))))
+    outputs = [measure(index) for index in range(first)]
+    for index in range(first, len(powers)):
+        if compressed(powers[:index], outputs):
+            break
+        simulate(at, f"{name}{index}", deck(at, f"{name} point {index} at {at.name}", body, control([index])))
+        outputs.append(measure(index))
+    return numpy.array(outputs)
+
+
+def compressed(powers, outputs):
+    """Whether a sweep's points already hold a gain 1 dB under that of the first point."""
+    gain = numpy.asarray(outputs) - numpy.asarray(powers)
+    return bool(numpy.any(gain <= gain[0] - 1.0))
 
 
 def read_record(at, name):

@@ -5,8 +5,10 @@ import numpy
 from lahar import netlist, rf
 from lahar.benches import common
 
-# Step finely through compression, which lies between -9.2 and -8.1 dBm in at the five corners
-INPUT_DBM = numpy.array([-30.0, -20, -15, -13.5, -12, -11, -10, -9, -8, -7, -6, -5])
+# Step finely through compression, which lies between -9.2 and -8.1 dBm in at the five
+# corners. Points past the first one at or beyond the 1 dB point run only if it is not reached.
+INPUT_DBM = numpy.array([-30.0, -12, -11, -10, -9, -8, -7, -6, -5])
+FIRST_POINTS = 6
 CYCLES = 8
 STOP = 9e-9
 
@@ -22,16 +24,10 @@ def run(at):
     saved = ["v(rfout)", *meters, *nodes]
     body += "\n" + "\n".join(f".save {name}" for name in saved)
 
-    # Sweep the available input power, one transient each
-    control = []
-    for index, power in enumerate(INPUT_DBM):
-        control += [f"alterparam amplitude = {rf.source_peak(power, common.SOURCE_OHMS):.6e}", "reset",
-                    f"tran {common.RF_STEP:.4e} {STOP:.4e} 0 {common.RF_STEP:.4e}", f"wrdata point{index}.dat {' '.join(saved)}", "destroy all"]
-    common.simulate(at, "compression", common.deck(at, f"compression at {at.name}", body, "\n".join(control)))
-
-    # Measure output, DC power and Vce at each point
+    # Measure output, DC power and Vce at each point of the sweep
     output_dbm, pae, vce, knee, steady_high, steady_low = [], [], [], [], [], []
-    for index, power in enumerate(INPUT_DBM):
+
+    def measure(index):
         record = common.read_record(at, f"point{index}.dat")
         time = record["time"]
         output = abs(rf.phasor(time, record["v(rfout)"], common.FREQUENCY, CYCLES))
@@ -39,6 +35,7 @@ def run(at):
                     for rail, label in common.RAILS.items()}
         if index == 0:
             common.check_bias(result, currents["iccpa"])
+        power = INPUT_DBM[index]
         output_dbm.append(rf.dbm(output, common.LOAD_OHMS))
         input_w = 10 ** (power / 10) * 1e-3
         output_w = 10 ** (output_dbm[-1] / 10) * 1e-3
@@ -50,16 +47,20 @@ def run(at):
         steady_low.append(rf.lowest_vce(window, terminals))
         common.say(f"{at.name}: {power:+.1f} dBm in, {output_dbm[-1]:+.2f} dBm out, "
                    f"highest Vce {vce[-1][0]:.3f} V at {vce[-1][1]}")
+        return output_dbm[-1]
+
+    common.power_sweep(at, "point", body, saved, INPUT_DBM, FIRST_POINTS, STOP, measure)
 
     # Take the 1 dB point, and Vce up to the first point past it
-    point = rf.op1db(INPUT_DBM, numpy.array(output_dbm))
-    past = int(numpy.argmax(INPUT_DBM >= point.ip1db_dbm))
+    swept = INPUT_DBM[:len(output_dbm)]
+    point = rf.op1db(swept, numpy.array(output_dbm))
+    past = int(numpy.argmax(swept >= point.ip1db_dbm))
     highest = max(vce[:past + 1])
     lowest = min(knee[:past + 1])
     common.show("op1db_dbm", point.op1db_dbm)
     common.show("ip1db_dbm", point.ip1db_dbm)
     common.show("gain_db", point.small_signal_gain_db)
-    common.show("pae_pct", float(numpy.interp(point.ip1db_dbm, INPUT_DBM, pae)))
+    common.show("pae_pct", float(numpy.interp(point.ip1db_dbm, swept, pae)))
     common.show("vce_max_v", highest[0])
     common.show("vce_min_v", lowest[0])
     common.show("vce_steady_max_v", max(steady_high[:past + 1])[0])

@@ -8,8 +8,10 @@ from lahar import amam, rf
 from lahar.benches import common
 
 SMALL_DBM = -40.0
-# Step through compression, which lies between -9.2 and -8.1 dBm in at the five corners
+# Step through compression, which lies between -9.2 and -8.1 dBm in at the five corners.
+# The last two points run only if the first five have not reached the 1 dB point.
 TRANSISTOR_DBM = numpy.array([-30.0, -11, -10, -9, -8, -7, -6])
+FIRST_POINTS = 5
 MODEL_DBM = numpy.arange(-30.0, 0.01, 0.5)
 CYCLES = 8
 STOP = 9e-9
@@ -87,13 +89,8 @@ def transistor_sweep(at, result):
     """Output power of the whole chain at each input power, one transient each."""
     body = common.fixture(at, code=result.code, rf=common.sine(1e-3), ramp=False)
     body += "\n.save v(rfout)"
-    control = []
-    for index, power in enumerate(TRANSISTOR_DBM):
-        control += [f"alterparam amplitude = {rf.source_peak(power, common.SOURCE_OHMS):.6e}", "reset",
-                    f"tran {common.RF_STEP:.4e} {STOP:.4e} 0 {common.RF_STEP:.4e}",
-                    f"wrdata transistors{index}.dat v(rfout)", "destroy all"]
-    common.simulate(at, "transistors", common.deck(at, f"transistor sweep at {at.name}", body, "\n".join(control)))
-    return numpy.array([output_dbm(at, f"transistors{index}.dat") for index in range(len(TRANSISTOR_DBM))])
+    return common.power_sweep(at, "transistors", body, ["v(rfout)"], TRANSISTOR_DBM, FIRST_POINTS, STOP,
+                              lambda index: output_dbm(at, f"transistors{index}.dat"))
 
 
 def model_sweep(at, parameters):
@@ -118,8 +115,9 @@ def output_dbm(at, name, node="v(rfout)"):
 def write_sweeps(at, transistors, model):
     """Write both curves for the datasheet plot, the transistors' at their own points."""
     lines = ["input_dbm,transistors_dbm,model_dbm"]
-    model_at = numpy.interp(TRANSISTOR_DBM, MODEL_DBM, model)
-    lines += [f"{power:.2f},{ours:.4f},{theirs:.4f}" for power, ours, theirs in zip(TRANSISTOR_DBM, transistors, model_at)]
+    swept = TRANSISTOR_DBM[:len(transistors)]
+    model_at = numpy.interp(swept, MODEL_DBM, model)
+    lines += [f"{power:.2f},{ours:.4f},{theirs:.4f}" for power, ours, theirs in zip(swept, transistors, model_at)]
     (at.folder / "sweep.csv").write_text("\n".join(lines) + "\n")
 
 
@@ -136,7 +134,7 @@ def run(at):
     transistors = transistor_sweep(at, result)
     write_sweeps(at, transistors, model)
     model_point = rf.op1db(MODEL_DBM, model)
-    transistor_point = rf.op1db(TRANSISTOR_DBM, transistors)
+    transistor_point = rf.op1db(TRANSISTOR_DBM[:len(transistors)], transistors)
     common.say(f"{at.name}: closed form of the model {amam.op1db_dbm(parameters, at.vdd):+.2f} dBm")
 
     common.show("op1db_model_dbm", model_point.op1db_dbm)
