@@ -34,10 +34,11 @@ xmirror vbd mirror_base mirror_emitter gnd npn13G2 Nx=1 le=0.9u we=0.07u
 * with R_in), so that both base-current drops match at about 40 uV
 xmirror_base vbd mirror_base gnd rppd w=2u l=1.276u
 
-* 807 ohm, 5.38 times one cell's emitter resistor, which sets the driver's
-* current about 7 % under the area ratio of 6. There the AM-AM model's error at
-* the slow and the fast corners balances (doc/design_notes.rst).
-xmirror_emitter mirror_emitter gnd gnd rppd w=2.5u l=7.49u
+* 834 ohm, 5.56 times one cell's emitter resistor, which sets the driver's
+* current about 6 % under the area ratio of 6. There the AM-AM model's error at
+* the slow and the fast corners balances (doc/design_notes.rst). It was 807 ohm
+* before the sleep switch, whose 30 mV drop lowers IDRV by about 2 %.
+xmirror_emitter mirror_emitter gnd gnd rppd w=2.5u l=7.74u
 
 * 4 pF VBD bypass, 16 ohm at 2.45 GHz
 xbypass vbd gnd cap_cmim w=51.6u l=51.6u
