@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FOLDER = Path("build/crossings")
 CONFIG = FOLDER / "lahar_drive_crossings.toml"
 REPORT = Path("doc/crossings.rst")
-BENCHES = ["quiescent", "compression", "sparam"]
+BENCHES = ["quiescent", "compression", "sparam", "sleep", "powerdown"]
 
 # Transistor process against res, cap and hbt, named by both
 PROCESSES = [("tt", None), ("ss", "wcs"), ("ff", "bcs"), ("ss", "bcs"), ("ff", "wcs")]
@@ -76,7 +76,8 @@ def row_figures():
 COLUMNS = ["sparam.s21_db", "sparam.s11_db", "sparam.k_min", "sparam.delta_max", "sparam.mu_min_30ghz",
            "sparam.mu_min_30ghz_return", "compression.op1db_dbm", "compression.vce_max_v",
            "compression.vce_steady_max_v", "compression.vce_steady_min_v", "quiescent.iq_ma",
-           "quiescent.pdc_mw", "quiescent.driver_vce_v", "quiescent.driver_ma"]
+           "quiescent.pdc_mw", "quiescent.driver_vce_v", "quiescent.driver_ma", "sleep.current_ua",
+           "sleep.vce_max_v", "powerdown.wake_time_us", "powerdown.wake_overshoot_pct", "powerdown.vce_max_v"]
 
 
 def write_report(results):
@@ -84,7 +85,7 @@ def write_report(results):
     lines = [".. Written by lahar/crossings.py (make crossings). Do not edit by hand.", "",
              "Crossings", "=========", "",
              "The five sign-off corners move process, passives, supply, bias rail and temperature together.",
-             "This campaign runs the quiescent, compression and sparam benches at every other crossing",
+             f"This campaign runs the {', '.join(BENCHES[:-1])} and {BENCHES[-1]} benches at every other crossing",
              "that the specification's ranges allow, on the schematics of the five blocks of",
              "``signoff/lahar_drive.toml``. The transistor process runs with its own passives and",
              "against the other extreme of res, cap and hbt. Each crossing trims first, as every",
@@ -93,7 +94,10 @@ def write_report(results):
              "``" + " ".join(command("NAME")) + "``", "",
              "A figure in bold missed a row of the configuration at that crossing. The last column",
              "names every row missed there.", ""]
-    header = ["Crossing"] + [column.split(".")[1] for column in COLUMNS] + ["Rows missed"]
+    # Name a figure by its bench too where two benches print the same name
+    short = [column.split(".")[1] for column in COLUMNS]
+    header = ["Crossing"] + [column if short.count(name) > 1 else name for column, name in zip(COLUMNS, short)]
+    header += ["Rows missed"]
     table = []
     for name, code, figures, missed in results:
         if code and not figures:
