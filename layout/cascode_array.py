@@ -48,6 +48,7 @@ OUT_HIGH = 23.0
 TOP = OUT_HIGH + SPACE + 3.0
 
 DIODES = ("lower", "upper", "follower")
+BLANK_LAYERS = ["Activ", "pSD", "Metal1", "Via1", "Metal2"]
 
 
 class Array:
@@ -84,6 +85,22 @@ class Array:
 
     def place(self, pcell, parameters, x, y):
         kit.device(self.layout, self.cell, pcell, parameters, x, self.y(y), mirror=self.side < 0)
+
+    def blank(self, parameters, x, y):
+        """Copy an npn13G2's ring, implant and metal without its device, so that it extracts as none.
+
+        The emitter window, the bar contacts, the collector diffusion and the device markers are
+        left out, and the copy keeps the outline and the metal that the end cell sees.
+        """
+        variant = self.layout.create_cell("npn13G2", "SG13_dev", parameters)
+        transform = db.DCplxTrans(1.0, 0, self.side < 0, db.DVector(x, self.y(y)))
+        for name in BLANK_LAYERS:
+            index = kit.layer(self.layout, name)
+            shapes = [shape.dpolygon for shape in variant.shapes(index).each()]
+            if name == "Activ":
+                shapes = [max(shapes, key=lambda shape: shape.area())]
+            for shape in shapes:
+                self.cell.shapes(index).insert(shape.transformed(transform))
 
     def tie(self, x, y1, y2, width=1.0):
         bottom, top = sorted((self.y(y1), self.y(y2)))
@@ -169,10 +186,11 @@ class Array:
                 self.place("npn13G2", dict(NPN, Nx=4), origin, EMITTER_Y)
                 self.place("npn13G2", dict(NPN, Nx=4), origin, UPPER_Y)
                 self.place("rppd", BALLAST, centre - 5.0, BALLAST_Y)
+            elif column["kind"] == "dummy":
+                self.blank(dict(NPN, Nx=1), origin, EMITTER_Y)
             else:
                 self.place("npn13G2", dict(NPN, Nx=1), origin, EMITTER_Y)
-                if column["kind"] != "dummy":
-                    self.place("rppd", EMITTER_RESISTOR, centre - 1.25, BALLAST_Y)
+                self.place("rppd", EMITTER_RESISTOR, centre - 1.25, BALLAST_Y)
 
     def draw_cells(self):
         for column in self.cells:
@@ -358,7 +376,7 @@ class Array:
         self.rect("Metal1", x - 0.5, -ROOT[1], x + 0.5, ROOT[1])
         self.stack("Metal1", "Metal4", x - 0.5, -0.5, x + 0.5, 0.5)
 
-        # Join lower_base and vcc across the lower row
+        # Join lower_base and vcc_switched across the lower row
         lower_base = [self.strap("lower", "inner", hand) for hand in (1, -1)]
         supply = [self.strap("follower", "outer", hand) for hand in (1, -1)]
         for straps, line in ((lower_base, LOWER_BASE_LINK), (supply, SUPPLY_LINK)):
@@ -385,7 +403,7 @@ class Array:
             ("lower", "inner"): ("lower_base", -LOWER_BASE_LINK[1], LINK_LINE[1]),
             ("upper", "inner"): ("top", -COLLECTOR_STACK[1], TOP),
             ("upper", "outer"): ("casb", -CASCODE_LINE[1], TOP),
-            ("follower", "outer"): ("vcc", -SUPPLY_LINK[1], TOP),
+            ("follower", "outer"): ("vcc_switched", -SUPPLY_LINK[1], TOP),
             ("follower", "inner"): ("feed", FEED_LINE[0], TAP_LINE[1]),
         }
         for column in self.diodes:

@@ -10,12 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cascode_array  # noqa: E402
 import kit  # noqa: E402
 import sink_passives  # noqa: E402
+import sleep_switch  # noqa: E402
 import trim_mirror  # noqa: E402
 
-PORTS = ["in", "out", "vcc", "vbias", "iref", "trim0", "trim1", "trim2", "trim3", "idrv", "gnd"]
+PORTS = ["in", "out", "vcc", "vbias", "iref", "trim0", "trim1", "trim2", "trim3", "en", "idrv", "vcc_switched", "gnd"]
 
-# Channel of TopMetal1 tracks between the array and the parts above it
-TRACK_WIDTH = {"gnd": 8.0, "vcc": 3.0, "feed": 3.0, "casb": 4.0}
+# Channel of TopMetal1 tracks between the lower and the upper parts
+TRACK_WIDTH = {"gnd": 8.0, "vcc": 4.0, "vcc_switched": 4.0, "feed": 3.0, "casb": 4.0}
+SUPPLIES = ["vcc", "vcc_switched"]
 DEFAULT_TRACK = 2.4
 TRACK_SPACE = 2.0
 CHANNEL_MARGIN = 3.0
@@ -38,7 +40,7 @@ def place(top, cell, x, y):
 
 
 def plan_tracks(nets, bottom):
-    """Stack one track for each net upward from the channel's bottom, gnd first."""
+    """Stack one track for each net upward from the channel's bottom, in the order given."""
     tracks = {}
     y = bottom + CHANNEL_MARGIN
     for net in nets:
@@ -85,19 +87,30 @@ def draw(path):
     layout = kit.new_layout()
     top = layout.create_cell("output_core")
 
-    # Draw the three parts
+    # Draw the four parts
     print("output_core: drawing the cascode array", flush=True)
     array, array_pins = cascode_array.draw(layout)
+    print("output_core: drawing the sleep switch", flush=True)
+    switch, switch_pins = sleep_switch.draw(layout)
     print("output_core: drawing the trim mirror", flush=True)
     mirror, mirror_pins = trim_mirror.draw(layout)
     print("output_core: drawing the bleed sink and passives", flush=True)
     passives, passive_pins = sink_passives.draw(layout)
 
-    # Join every net that two parts share, and ground always
+    # Set the sleep switch beside the array, tops level
+    switch_x = array.dbbox().right + PART_GAP
+    switch_y = array.dbbox().top - switch.dbbox().height()
     below = {net: boxes(array_pins, net) for net in array_pins}
+    for net, found in moved(switch_pins, switch_x, switch_y).items():
+        below.setdefault(net, []).extend(found)
+
+    # Join every net that two parts share, and ground always
     shared = {net for net in set(mirror_pins) | set(passive_pins) if net in below}
     shared |= set(mirror_pins) & set(passive_pins)
-    nets = ["gnd"] + sorted(shared - {"gnd"})
+
+    # Lay gnd and the supplies lowest, so that the sleep switch's wide stubs stay short
+    supplies = [net for net in SUPPLIES if net in shared]
+    nets = ["gnd"] + supplies + sorted(shared - {"gnd"} - set(supplies))
     tracks, channel_top = plan_tracks(nets, array.dbbox().top)
 
     # Slide the parts above along x until no two stubs touch
@@ -116,6 +129,7 @@ def draw(path):
 
     # Place the parts
     place(top, array, 0.0, 0.0)
+    place(top, switch, switch_x, switch_y)
     place(top, mirror, shift, channel_top)
     place(top, passives, shift + mirror_width + PART_GAP, channel_top)
 
@@ -144,7 +158,7 @@ def draw(path):
             low, high = tracks[net]
             kit.label(layout, top, "TopMetal1", net, spans[net][0], low, spans[net][0] + 2.0, high)
             continue
-        found_pins = boxes(array_pins, net) + above.get(net, [])
+        found_pins = below.get(net, []) + above.get(net, [])
         if not found_pins:
             raise RuntimeError(f"port {net} has no pin in any part")
         box = found_pins[0]

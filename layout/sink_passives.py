@@ -38,21 +38,32 @@ ROW_PITCH = 8.69
 # Rows of each column in chain order
 CHAIN_ROWS = [range(0, 6), range(5, -1, -1), range(0, 5)]
 
-# Bleed sink row
-UNIT = {"w": "160u", "l": "2u", "ng": "16"}
+# Bleed sink row, a dummy of gate poly alone at each end
+UNIT = {"w": "160u", "l": "2u", "ng": "4"}
 ROLES = ["dummy", "sink", "sink", "diode", "sink", "sink", "dummy"]
-ROW_LEFT = 14.8
-ROW_BOTTOM = 72.5
+ROW_LEFT = 5.7
+ROW_BOTTOM = 74.0
 UNIT_PITCH = 14.8
-TOP_TAPS = ROW_BOTTOM + 39.1
+TAP_OFFSET = -2.99
+TOP_TAPS = ROW_BOTTOM + 41.2
 HEIGHT = TOP_TAPS + 1.0
 
+# Gate bar below each unit, drain bar and buses further down, relative to ROW_BOTTOM
+BAR = (-0.62, -0.18)
+STRAP = (-0.60, -0.26)
+DRAIN_BAR = (-2.0, -1.4)
+DRAIN_VIAS = (0.2, 6.0)
+SINK_GATE_BUS = (-3.4, -2.6)
+FEED_BUS = (-4.8, -4.0)
+BLEED_GATE_BUS = (-6.2, -5.4)
+STUB_HALF = 0.3
+
 # Buses and pin columns
-FEED_BUS = (ROW_BOTTOM - 2.3, ROW_BOTTOM - 1.3)
-GATE_BUS = (ROW_BOTTOM - 3.8, ROW_BOTTOM - 2.8)
-VCC_COLUMN = (74.5, 77.5)
+VCC_COLUMN = (71.4, 73.6)
+SWITCHED_COLUMN = (74.5, 77.5)
 FEED_COLUMN = (79.0, 82.0)
-GATE_COLUMN = (85.5, 88.5)
+BLEED_GATE_COLUMN = (85.5, 88.5)
+SINK_GATE_COLUMN = (92.0, 95.0)
 IDRV_COLUMN = (99.0, 102.0)
 
 
@@ -79,67 +90,69 @@ def heads(layout, device, transform):
     return [transform * head for head in ordered]
 
 
-def bleed_unit(layout, cell, x, y, role, left_tap):
-    """Draw one 160/2 um unit turned by 90 degrees, its gate on the left and its source on the right.
-
-    Shapes are given in the PCell's own frame, where the fingers run along y. left_tap is the
-    right edge of the tap metal to the unit's left, which a dummy's gate joins.
-    """
-    turn = db.DCplxTrans(1.0, 90, False, db.DVector(x, y))
-    device = kit.device(layout, cell, "nmosHV", UNIT, x, y, rotation=90).cell
-
-    def local(name, x1, y1, x2, y2):
-        box(layout, cell, name, turn * db.DBox(x1, y1, x2, y2))
-
-    def local_vias(upper, x1, y1, x2, y2):
-        vias(layout, cell, upper, turn * db.DBox(x1, y1, x2, y2))
-
-    active = device.dbbox_per_layer(kit.layer(layout, "Activ"))
-    poly = device.dbbox_per_layer(kit.layer(layout, "GatPoly"))
-    strips = sorted((shape.dbox for shape in device.shapes(kit.layer(layout, "Metal1")).each()),
+def unit_shapes(layout):
+    """The fingers and contact strips of one 160/2 um unit, in its own frame."""
+    sample = layout.create_cell("nmosHV", "SG13_dev", UNIT)
+    fingers = sorted((shape.dbox for shape in sample.shapes(kit.layer(layout, "GatPoly")).each()),
+                     key=lambda finger: finger.left)
+    strips = sorted((shape.dbox for shape in sample.shapes(kit.layer(layout, "Metal1")).each()),
                     key=lambda strip: strip.left)
+    activ = sample.dbbox_per_layer(kit.layer(layout, "Activ"))
+    return fingers, strips, activ
+
+
+def gate_bar(layout, cell, fingers, x, y):
+    """Join the fingers with a contacted poly bar below them and a Metal1 strap over it."""
+    box(layout, cell, "GatPoly", db.DBox(x + fingers[0].left, y + BAR[0], x + fingers[-1].right, y + BAR[1]))
+    for finger in fingers:
+        centre = x + (finger.left + finger.right) / 2
+        box(layout, cell, "Cont", db.DBox(centre - 0.08, y - 0.48, centre + 0.08, y - 0.32))
+
+
+def bleed_unit(layout, cell, x, y, role):
+    """Draw one 160/2 um unit with its fingers upright, sources into the tap row above.
+
+    Returns the gate and drain stubs on Metal2, which end on the buses below.
+    """
+    kit.device(layout, cell, "nmosHV", UNIT, x, y)
+    fingers, strips, activ = unit_shapes(layout)
     sources, drains = strips[0::2], strips[1::2]
-    top = active.top
 
-    # The PCell leaves its gates open, so join the fingers with a contacted poly bar beyond their
-    # far ends.
-    local("GatPoly", poly.left, top + 0.1, poly.right, top + 0.8)
-    local("Metal1", poly.left, top + 0.25, poly.right, top + 0.65)
-    contact = poly.left + 0.2
-    while contact + 0.36 <= poly.right:
-        local("Cont", contact, top + 0.37, contact + 0.16, top + 0.53)
-        contact += 0.4
-    local_vias("Metal2", poly.left, top + 0.25, poly.right, top + 0.65)
+    # Gate bar and its stub at the left end
+    gate_bar(layout, cell, fingers, x, y)
+    box(layout, cell, "Metal1", db.DBox(x - STUB_HALF, y + STRAP[0], x + fingers[-1].right, y + STRAP[1]))
+    stack(layout, cell, "Metal1", "Metal2", db.DBox(x - STUB_HALF, y + STRAP[0], x + STUB_HALF, y + STRAP[1]))
+    gate = db.DBox(x - STUB_HALF, y + SINK_GATE_BUS[0], x + STUB_HALF, y + STRAP[1])
+    box(layout, cell, "Metal2", gate)
 
-    # Source bus into the tap
+    # Sources up into the tap row
     for strip in sources:
-        local("Metal1", strip.left, -0.5, strip.right, strip.bottom + 0.05)
-    local("Metal1", sources[0].left, -1.3, sources[-1].right, -0.5)
+        box(layout, cell, "Metal1", db.DBox(x + strip.left, y + activ.top, x + strip.right, TOP_TAPS + 0.5))
 
-    # Drain strap
+    # Drains down past the gate bar to a drain bar and its stub in the middle
     for strip in drains:
-        middle = (strip.left + strip.right) / 2
-        local("Metal1", middle - 0.17, 3.5, middle + 0.17, 6.5)
-        local_vias("Metal2", middle - 0.17, 3.5, middle + 0.17, 6.5)
+        middle = x + (strip.left + strip.right) / 2
+        stack(layout, cell, "Metal1", "Metal2",
+              db.DBox(middle - 0.16, y + DRAIN_VIAS[0], middle + 0.16, y + DRAIN_VIAS[1]))
+        box(layout, cell, "Metal2", db.DBox(middle - 0.16, y + DRAIN_BAR[0], middle + 0.16, y + DRAIN_VIAS[0]))
+    left = x + (drains[0].left + drains[0].right) / 2 - 0.16
+    right = x + (drains[-1].left + drains[-1].right) / 2 + 0.16
+    box(layout, cell, "Metal2", db.DBox(left, y + DRAIN_BAR[0], right, y + DRAIN_BAR[1]))
+    centre = (left + right) / 2
+    bus = FEED_BUS if role == "sink" else BLEED_GATE_BUS
+    drain = db.DBox(centre - 0.25, y + bus[0], centre + 0.25, y + DRAIN_BAR[1])
+    box(layout, cell, "Metal2", drain)
+    return gate, drain
 
-    # Stubs down to the buses
-    drain_end = {"sink": FEED_BUS[0], "diode": GATE_BUS[0], "dummy": y - 1.0}[role] - y
-    gate_end = (y - 1.0 if role == "dummy" else GATE_BUS[0]) - y
-    local("Metal2", drain_end, 3.5, drains[-1].right + 0.2, 6.5)
-    local("Metal2", gate_end, top + 0.2, active.right + 0.2, top + 0.7)
-    if role == "sink":
-        local_vias("Metal3", FEED_BUS[0] - y, 3.5, FEED_BUS[1] - y, 6.5)
-    elif role == "diode":
-        local_vias("Metal3", GATE_BUS[0] - y, 3.5, GATE_BUS[1] - y, 6.5)
-    if role != "dummy":
-        local_vias("Metal3", GATE_BUS[0] - y, top + 0.2, GATE_BUS[1] - y, top + 0.7)
 
-    # Tie every terminal of a dummy to the tap on its left
-    if role == "dummy":
-        local("Metal2", -1.0, 3.5, -0.4, top + 0.7)
-        local("Metal1", active.left, top + 0.25, active.right, x - left_tap + 0.3)
-
-    return turn * db.DBox(gate_end, top + 0.2, 0.0, top + 0.7), turn * db.DBox(drain_end, 3.5, 0.0, 6.5)
+def poly_dummy(layout, cell, x, y, tap_edge):
+    """Draw a unit's fingers over field, their bar strapped on Metal1 to the tap at x = tap_edge."""
+    fingers, _, _ = unit_shapes(layout)
+    for finger in fingers:
+        box(layout, cell, "GatPoly", db.DBox(x + finger.left, y + finger.bottom, x + finger.right, y + finger.top))
+    gate_bar(layout, cell, fingers, x, y)
+    box(layout, cell, "Metal1", db.DBox(min(x + fingers[0].left, tap_edge), y + STRAP[0],
+                                        max(x + fingers[-1].right, tap_edge), y + STRAP[1]))
 
 
 def draw_capacitors(layout, cell):
@@ -226,10 +239,10 @@ def draw(layout):
     chain_vcc, chain_idrv = draw_chain(layout, cell)
     chain_top = CHAIN_BOTTOM + len(CHAIN_ROWS[0]) * ROW_PITCH
 
-    # Join vcc of the base feed and the chain at its pin
-    stack(layout, cell, "Metal1", "Metal4", db.DBox(VCC_COLUMN[0], 0.0, VCC_COLUMN[1], chain_vcc.top))
-    link = db.DBox(base_vcc.left, base_vcc.bottom, VCC_COLUMN[0] + 0.5, 2.0)
-    box(layout, cell, "Metal1", link)
+    # Take the base feed to vcc and the head of the chain to vcc_switched, each at its pin
+    stack(layout, cell, "Metal1", "Metal4", db.DBox(VCC_COLUMN[0], 0.0, VCC_COLUMN[1], PIN_TOP))
+    box(layout, cell, "Metal1", db.DBox(base_vcc.left, base_vcc.bottom, VCC_COLUMN[0] + 0.5, 2.0))
+    stack(layout, cell, "Metal1", "Metal4", db.DBox(SWITCHED_COLUMN[0], 0.0, SWITCHED_COLUMN[1], chain_vcc.top))
 
     # Run idrv down over the last column
     landing = db.DBox(IDRV_COLUMN[0], chain_idrv.bottom, IDRV_COLUMN[1], chain_idrv.top + 0.5)
@@ -255,29 +268,39 @@ def draw(layout):
     box(layout, cell, "Metal3", db.DBox(landing.left, landing.bottom, FEED_COLUMN[1], landing.top))
     vias(layout, cell, "Metal4", db.DBox(FEED_COLUMN[0], landing.bottom, FEED_COLUMN[1], landing.top))
 
-    # Bleed sink row
-    stubs = []
-    left_tap = SPINE
+    # Taps between the slots of the bleed sink row, each joined to the tap row above
+    tap_edges = []
+    for index in range(1, len(ROLES)):
+        x = ROW_LEFT + index * UNIT_PITCH + TAP_OFFSET
+        taps(layout, cell, x, ROW_BOTTOM - 0.6, 1.0, TOP_TAPS - ROW_BOTTOM)
+        box(layout, cell, "Metal1", db.DBox(x + TAP_INSET, TOP_TAPS - 1.4, x + 1.0 - TAP_INSET, TOP_TAPS + 0.5))
+        tap_edges.append((x + TAP_INSET, x + 1.0 - TAP_INSET))
+
+    # Bleed sink row, each stub to its bus
+    buses = {"sink_gate": SINK_GATE_BUS, "feed": FEED_BUS, "bleed_gate": BLEED_GATE_BUS}
+    stubs = {net: [] for net in buses}
     for index, role in enumerate(ROLES):
         x = ROW_LEFT + index * UNIT_PITCH
-        gate, drain = bleed_unit(layout, cell, x, ROW_BOTTOM, role, left_tap)
-        if role != "dummy":
-            stubs.append((gate, drain))
-        taps(layout, cell, x + 1.1, ROW_BOTTOM - 0.6, 1.0, 39.1)
-        riser = db.DBox(x + 1.1 + TAP_INSET, ROW_BOTTOM + 38.3, x + 2.1 - TAP_INSET, TOP_TAPS + 0.5)
-        box(layout, cell, "Metal1", riser)
-        left_tap = x + 2.1 - TAP_INSET
+        if role == "dummy":
+            edge = tap_edges[0][1] if index == 0 else tap_edges[-1][0]
+            poly_dummy(layout, cell, x, ROW_BOTTOM, edge)
+            continue
+        gate, drain = bleed_unit(layout, cell, x, ROW_BOTTOM, role)
+        stubs["sink_gate"].append(gate)
+        stubs["feed" if role == "sink" else "bleed_gate"].append(drain)
 
-    # Buses under the row
-    for index, bus, column in [(0, GATE_BUS, GATE_COLUMN), (1, FEED_BUS, FEED_COLUMN)]:
-        left = min(stub[index].left for stub in stubs)
-        right = max(column[1], *(stub[index].right for stub in stubs))
-        box(layout, cell, "Metal3", db.DBox(left, bus[0], right, bus[1]))
-
-    # Columns from the buses down to the pins
-    for column, bus in [(FEED_COLUMN, FEED_BUS), (GATE_COLUMN, GATE_BUS)]:
-        box(layout, cell, "Metal4", db.DBox(column[0], 0.0, column[1], bus[1]))
-        vias(layout, cell, "Metal4", db.DBox(column[0], bus[0], column[1], bus[1]))
+    # Buses under the row, and columns from the buses down to the pins
+    columns = {"sink_gate": SINK_GATE_COLUMN, "feed": FEED_COLUMN, "bleed_gate": BLEED_GATE_COLUMN}
+    for net, (low, high) in buses.items():
+        low, high = ROW_BOTTOM + low, ROW_BOTTOM + high
+        column = columns[net]
+        left = min(stub.left for stub in stubs[net])
+        right = max(column[1], *(stub.right for stub in stubs[net]))
+        box(layout, cell, "Metal3", db.DBox(left, low, right, high))
+        for stub in stubs[net]:
+            vias(layout, cell, "Metal3", db.DBox(stub.left, low, stub.right, high))
+        box(layout, cell, "Metal4", db.DBox(column[0], 0.0, column[1], high))
+        vias(layout, cell, "Metal4", db.DBox(column[0], low, column[1], high))
         stack(layout, cell, "Metal3", "Metal4", db.DBox(column[0], 0.0, column[1], PIN_TOP))
 
     # Ground spines and the tap row along the top
@@ -293,10 +316,12 @@ def draw(layout):
 
     # Pins
     pins = {
-        "bleed_gate": db.DBox(GATE_COLUMN[0], 0.0, GATE_COLUMN[1], PIN_TOP),
+        "bleed_gate": db.DBox(BLEED_GATE_COLUMN[0], 0.0, BLEED_GATE_COLUMN[1], PIN_TOP),
+        "sink_gate": db.DBox(SINK_GATE_COLUMN[0], 0.0, SINK_GATE_COLUMN[1], PIN_TOP),
         "feed": db.DBox(FEED_COLUMN[0], 0.0, FEED_COLUMN[1], PIN_TOP),
         "casb": band,
         "vcc": db.DBox(VCC_COLUMN[0], 0.0, VCC_COLUMN[1], PIN_TOP),
+        "vcc_switched": db.DBox(SWITCHED_COLUMN[0], 0.0, SWITCHED_COLUMN[1], PIN_TOP),
         "idrv": db.DBox(IDRV_COLUMN[0], 0.0, IDRV_COLUMN[1], PIN_TOP),
         "gnd": [db.DBox(0.0, 0.0, SPINE, PIN_TOP), db.DBox(WIDTH - SPINE, 0.0, WIDTH, PIN_TOP)],
     }

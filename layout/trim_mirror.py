@@ -8,16 +8,14 @@ THICK_OXIDE = (44, 0)
 GRID = 0.005
 
 # Unit arrays
-INNER_ROWS = 7
-INNER_COLUMNS = 11
 UNIT_GAP = 1.0
-ROW_PITCH = 12.8
 TRACK_CENTRE = 0.95
-TRACK_PITCH = 1.6
-TRACK_HALF = 0.4
 GATE_TRACK = (-0.64, -0.22)
 TAP_BELOW = -2.0
-SOURCE_REACH = 11.0
+
+# Keep the well's edge 6 um from every unit. With no ring of dummy units the edge rows
+# would otherwise sit within reach of the well proximity effect.
+WELL_EDGE = 6.0
 
 # Gate bar below every transistor, relative to the bottom of its Activ
 BAR = (-0.62, -0.18)
@@ -25,31 +23,89 @@ CONTACT_BOTTOM = -0.51
 STRAP = (-0.60, -0.26)
 
 # Source bar above every transistor of the device row, relative to the top of its Activ
-SOURCE_BAR = (0.40, 0.74)
+SOURCE_BAR = (0.40, 1.30)
+DRAIN_HALF = 0.45
 
 DEVICE_GAP = 1.0
 DROP_WIDTH = 0.5
 METAL3_GAP = 0.6
 WELL_MARGIN = 1.2
+ROW_GAP = 6.0
 
-STACK_UNIT = {"w": "40u", "l": "2u", "ng": "4"}
-BLEED_UNIT = {"w": "10u", "l": "2u", "ng": "1"}
-STACK_TRACKS = ["vbias", "top", "stack_bit0", "stack_bit1", "stack_bit2", "stack_bit3"]
-BLEED_TRACKS = ["vbias", "bleed_gate", "bleed_bit0", "bleed_bit1", "bleed_bit2", "bleed_bit3"]
-CHANNEL = [
-    ("top", 1.5), ("stack_bit3", 0.8), ("stack_bit2", 0.8), ("stack_bit1", 0.8), ("stack_bit0", 0.8),
+# Well ties of the device row, a row under it and columns between its tall switches. No P+
+# Activ may lie more than 20 um from a tie (LU.a), and the switches are up to 45 um high.
+WELL_TIE = "well tie"
+TIE_HEIGHT = 45.0
+TIE_ROW = -2.6
+WELL_ENCLOSURE = 0.62
+
+STACK = {
+    "unit": {"w": "40u", "l": "2u", "ng": "2"},
+    "rows": 3, "columns": 23, "row_pitch": 22.8, "track_pitch": 3.2, "track_half": 0.6,
+    "tracks": ["vbias", "stack_fixed", "stack_bit0", "stack_bit1", "stack_bit2", "stack_bit3"],
+}
+BLEED = {
+    "unit": {"w": "10u", "l": "2u", "ng": "1"},
+    "rows": 5, "columns": 13, "row_pitch": 12.8, "track_pitch": 1.6, "track_half": 0.4,
+    "tracks": ["vbias", "bleed_fixed", "bleed_bit0", "bleed_bit1", "bleed_bit2", "bleed_bit3"],
+}
+
+# Metal3 buses between the arrays, left to right, with iref shared
+STACK_BUSES = [
+    ("stack_fixed", 1.5), ("stack_bit3", 0.8), ("stack_bit2", 0.8), ("stack_bit1", 0.8), ("stack_bit0", 0.8),
     ("vbias", 2.0), ("iref", 0.8),
-    ("bleed_gate", 1.0), ("bleed_bit3", 0.8), ("bleed_bit2", 0.8), ("bleed_bit1", 0.8), ("bleed_bit0", 0.8),
+]
+BLEED_BUSES = [
+    ("iref", 0.8), ("vbias", 2.0),
+    ("bleed_fixed", 1.0), ("bleed_bit3", 0.8), ("bleed_bit2", 0.8), ("bleed_bit1", 0.8), ("bleed_bit0", 0.8),
 ]
 OUTER_BUS = 2.0
+
+# Drain switches as (unit group, width, fingers, gate)
+STACK_SWITCHES = [
+    ("stack_fixed", "360u", "8", "enable_n"),
+    ("stack_bit3", "160u", "4", "bit3_n"),
+    ("stack_bit2", "80u", "2", "bit2_n"),
+    ("stack_bit1", "40u", "1", "bit1_n"),
+    ("stack_bit0", "20u", "1", "bit0_n"),
+]
+BLEED_SWITCHES = [
+    ("bleed_fixed", "88u", "2", "enable_n"),
+    ("bleed_bit3", "40u", "1", "bit3_n"),
+    ("bleed_bit2", "20u", "1", "bit2_n"),
+    ("bleed_bit1", "10u", "1", "bit1_n"),
+    ("bleed_bit0", "5u", "1", "bit0_n"),
+]
+
+# Input pull-downs as (drain, gate), stacked in a staggered column
+PULL_DOWN = {"w": "0.5u", "l": "20u", "ng": "1"}
+PULL_DOWNS = [("en", "vbias")] + [(f"trim{bit}", "enable") for bit in range(4)]
+PULL_STEP = (1.2, 3.2)
+
+# Enable inverters, trim NAND gates, hold switch and sleep clamp as (width, fingers, source, drain, gate)
+LOGIC_NMOS = (
+    [("10u", "1", "gnd", "enable_n", "en"), ("2u", "1", "gnd", "enable", "enable_n")]
+    + [device for bit in range(4) for device in (
+        ("2u", "1", f"nand{bit}", f"bit{bit}_n", f"trim{bit}"),
+        ("2u", "1", "gnd", f"nand{bit}", "enable"))]
+    + [("4u", "1", "bleed_gate", "sink_gate", "enable"), ("2u", "1", "gnd", "vcc_switched", "enable_n")]
+)
+LOGIC_PMOS = (
+    [("20u", "2", "vbias", "enable_n", "en"), ("4u", "1", "vbias", "enable", "enable_n")]
+    + [device for bit in range(4) for device in (
+        ("1u", "1", "vbias", f"bit{bit}_n", f"trim{bit}"),
+        ("1u", "1", "vbias", f"bit{bit}_n", "enable"))]
+)
 
 # Rails of Metal4 below the device row, from the top down
 RAILS = (
     [("gnd", 1.5), ("vbias", 1.5)]
-    + [(f"stack_bit{bit}", 0.6) for bit in range(4)]
-    + [(f"bleed_bit{bit}", 0.6) for bit in range(4)]
+    + [(f"stack_bit{bit}", 0.6) for bit in range(4)] + [("stack_fixed", 1.0)]
+    + [(f"bleed_bit{bit}", 0.6) for bit in range(4)] + [("bleed_fixed", 0.6)]
     + [(f"bit{bit}_n", 0.6) for bit in range(4)]
+    + [(f"nand{bit}", 0.6) for bit in range(4)]
     + [(f"trim{bit}", 0.6) for bit in range(4)]
+    + [("en", 0.6), ("enable", 0.6), ("enable_n", 0.6), ("sink_gate", 0.6), ("vcc_switched", 0.6)]
     + [("top", 1.5), ("bleed_gate", 1.0), ("iref", 0.6)]
 )
 RAIL_GAP = 0.6
@@ -57,7 +113,8 @@ RAIL_BASE = 3.5
 
 PIN_SIZE = 2.0
 PIN_RISER = 1.0
-PINS = ["gnd", "trim0", "trim1", "trim2", "trim3", "vbias", "iref", "top", "bleed_gate"]
+PINS = ["gnd", "en", "trim0", "trim1", "trim2", "trim3", "vbias", "iref",
+        "vcc_switched", "enable_n", "top", "sink_gate", "bleed_gate"]
 
 
 def snap(value):
@@ -119,23 +176,18 @@ def strip(layout, cell, centre, y1, y2):
     rectangle(layout, cell, "Metal1", centre - 0.08, y1, centre + 0.08, y2)
 
 
-def strip_via(layout, cell, centre, y):
-    via_stack(layout, cell, "Metal1", "Metal2", centre - 0.16, y - 0.17, centre + 0.16, y + 0.17)
-
-
-def track_centre(index):
-    return TRACK_CENTRE + index * TRACK_PITCH
+def strip_via(layout, cell, centre, y, half=0.17):
+    via_stack(layout, cell, "Metal1", "Metal2", centre - 0.16, y - half, centre + 0.16, y + half)
 
 
 # Common-centroid plans
 
-def centroid_plan(centre_net, cross_net, pair_quota, dummy_cells):
-    """Fill the inner grid so that every net is point-symmetric about the centre cell.
+def centroid_plan(rows, columns, centre_net, cross_net, pair_quota):
+    """Fill a grid so that every net is point-symmetric about the centre cell.
 
-    The centre cell and the four cells beside it are fixed, the dummy cells are mirrored,
-    and the remaining cell pairs are dealt out in row order so that each net spreads evenly.
+    The centre cell and the four cells beside it are fixed, and the remaining cell pairs
+    are dealt out in row order so that each net spreads evenly.
     """
-    rows, columns = INNER_ROWS, INNER_COLUMNS
     middle_row, middle_column = rows // 2, columns // 2
     grid = [[None] * columns for _ in range(rows)]
 
@@ -146,10 +198,6 @@ def centroid_plan(centre_net, cross_net, pair_quota, dummy_cells):
     for row, column in [(middle_row - 1, middle_column), (middle_row + 1, middle_column),
                         (middle_row, middle_column - 1), (middle_row, middle_column + 1)]:
         grid[row][column] = cross_net
-    for row, column in dummy_cells:
-        partner = mirror(row, column)
-        grid[row][column] = "dummy"
-        grid[partner[0]][partner[1]] = "dummy"
 
     # Deal the free pairs by largest remainder
     slots = [(row, column) for row in range(rows) for column in range(columns)
@@ -164,69 +212,140 @@ def centroid_plan(centre_net, cross_net, pair_quota, dummy_cells):
         partner = mirror(row, column)
         grid[row][column] = net
         grid[partner[0]][partner[1]] = net
-
-    # Add the ring of dummies
-    ring = [[None] * (columns + 2)]
-    for row in grid:
-        ring.append([None] + [None if net == "dummy" else net for net in row] + [None])
-    ring.append([None] * (columns + 2))
-    return ring
+    return grid
 
 
 def stack_plan():
-    quota = {"top": 17, "stack_bit0": 1, "stack_bit1": 2, "stack_bit2": 4, "stack_bit3": 8}
-    return centroid_plan("top", "iref", quota, [(0, 0), (0, 10), (0, 1), (0, 9)])
+    quota = {"stack_fixed": 17, "stack_bit0": 1, "stack_bit1": 2, "stack_bit2": 4, "stack_bit3": 8}
+    return centroid_plan(STACK["rows"], STACK["columns"], "stack_fixed", "iref", quota)
 
 
 def bleed_plan():
-    quota = {"bleed_gate": 15, "bleed_bit0": 1, "bleed_bit1": 2, "bleed_bit2": 4, "bleed_bit3": 8}
-    return centroid_plan("bleed_gate", "bleed_gate", quota, [(0, 0), (0, 10), (0, 1), (0, 9), (1, 0), (1, 10)])
+    quota = {"bleed_fixed": 15, "bleed_bit0": 1, "bleed_bit1": 2, "bleed_bit2": 4, "bleed_bit3": 8}
+    return centroid_plan(BLEED["rows"], BLEED["columns"], "bleed_fixed", "bleed_fixed", quota)
 
 
 # Unit arrays
 
-def unit_width(layout, parameters):
-    """The Activ width of one mirror unit."""
-    variant = layout.create_cell("pmosHV", "SG13_dev", parameters)
-    return db.Region(variant.begin_shapes_rec(kit.layer(layout, "Activ"))).bbox().to_dtype(layout.dbu).width()
+class MirrorArray:
+    """One common-centroid array of mirror units, a tap row below and above every row.
 
+    Each row ends in a dummy of gate poly alone on either side, drawn where a further unit's
+    fingers would be. The edge units then see the same poly as the inner ones, and the dummy
+    adds no device to the netlist.
+    """
 
-def array_width(layout, parameters):
-    return snap((INNER_COLUMNS + 1) * (unit_width(layout, parameters) + UNIT_GAP) + unit_width(layout, parameters))
+    def __init__(self, layout, spec, plan):
+        self.layout = layout
+        self.spec = spec
+        self.plan = plan
+        self.parameters = spec["unit"]
+        sample = layout.create_cell("pmosHV", "SG13_dev", self.parameters)
+        activ = db.Region(sample.begin_shapes_rec(kit.layer(layout, "Activ"))).bbox().to_dtype(layout.dbu)
+        self.unit_width, self.unit_height = activ.width(), activ.height()
+        self.fingers = sorted((shape.dbox.left, shape.dbox.right)
+                              for shape in sample.shapes(kit.layer(layout, "GatPoly")).each())
+        self.strips = sorted((shape.dbox.left + shape.dbox.right) / 2
+                             for shape in sample.shapes(kit.layer(layout, "Metal1")).each())
+        self.pitch = snap(self.unit_width + UNIT_GAP)
+        self.width = snap((spec["columns"] + 2) * self.pitch - UNIT_GAP)
+        self.rows = spec["rows"]
+        self.row_pitch = spec["row_pitch"]
 
+    def track(self, index):
+        return TRACK_CENTRE + index * self.spec["track_pitch"]
 
-def draw_array(layout, cell, plan, parameters, tracks, x0, y0):
-    """Place one array of mirror units. Every row has the same gate strap and drain tracks."""
-    pitch = snap(unit_width(layout, parameters) + UNIT_GAP)
-    for row, nets in enumerate(plan):
-        y = y0 + row * ROW_PITCH
-        for column, drain in enumerate(nets):
-            unit = Transistor(layout, cell, "pmosHV", parameters, snap(x0 + column * pitch), y)
+    def row_y(self, row):
+        return snap(self.y0 + row * self.row_pitch)
 
-            # Tie a dummy's gate, drain and source to vbias on Metal1
-            if drain is None:
-                draw_gate(layout, cell, unit, unit.left, unit.right)
-                for centre in unit.strips:
-                    strip(layout, cell, centre, y + STRAP[1], y)
-                    strip(layout, cell, centre, unit.top, y + SOURCE_REACH)
-                continue
+    @property
+    def top(self):
+        """The top of the highest tap row."""
+        return snap(self.y0 + self.rows * self.row_pitch + TAP_BELOW + 1.0)
 
-            # Join the gate to the row's gate track
-            draw_gate(layout, cell, unit, unit.left - UNIT_GAP / 2, unit.right + UNIT_GAP / 2)
-            via_stack(layout, cell, "Metal1", "Metal2",
-                      unit.strips[0] - 0.16, y + STRAP[0], unit.strips[0] + 0.16, y + STRAP[1])
+    @property
+    def unit_top(self):
+        return snap(self.y0 + (self.rows - 1) * self.row_pitch + self.unit_height)
 
-            # Take the sources to the tap above and to the vbias track
-            for centre in unit.sources:
-                strip(layout, cell, centre, unit.top, y + SOURCE_REACH)
-                strip_via(layout, cell, centre, y + track_centre(0))
+    def draw(self, cell, x0, y0):
+        layout = self.layout
+        self.x0, self.y0 = x0, y0
+        tracks = self.spec["tracks"]
+        for row, nets in enumerate(self.plan):
+            y = self.row_y(row)
+            reach = snap(y + self.row_pitch + TAP_BELOW + 0.2)
+            for column, drain in enumerate(nets):
+                unit = Transistor(layout, cell, "pmosHV", self.parameters, snap(x0 + (column + 1) * self.pitch), y)
 
-            # Take the drains to their track, or to the gate for a reference unit
-            for centre in unit.drains:
-                if drain == "iref":
-                    strip(layout, cell, centre, y + STRAP[1], y)
+                # Join the gate to the row's gate track
+                draw_gate(layout, cell, unit, unit.left - UNIT_GAP / 2, unit.right + UNIT_GAP / 2)
+                via_stack(layout, cell, "Metal1", "Metal2",
+                          unit.strips[0] - 0.16, y + STRAP[0], unit.strips[0] + 0.16, y + STRAP[1])
+
+                # Take the sources to the tap above and to the vbias track
+                for centre in unit.sources:
+                    strip(layout, cell, centre, unit.top, reach)
+                    strip_via(layout, cell, centre, y + self.track(0))
+
+                # Take the drains to their track, or to the gate for a reference unit
+                for centre in unit.drains:
+                    if drain == "iref":
+                        strip(layout, cell, centre, y + STRAP[1], y)
+                    else:
+                        strip_via(layout, cell, centre, y + self.track(tracks.index(drain)))
+
+            # Close the row with a poly dummy at each end
+            for x in (x0, snap(x0 + (len(nets) + 1) * self.pitch)):
+                self.draw_dummy(cell, x, y)
+
+    def draw_dummy(self, cell, x, y):
+        """Draw a unit's fingers over field, joined by a poly bar and tied to the vbias track."""
+        layout = self.layout
+        for left, right in self.fingers:
+            rectangle(layout, cell, "GatPoly", x + left, y - 0.18, x + right, y + self.unit_height + 0.18)
+            centre = x + (left + right) / 2
+            rectangle(layout, cell, "Cont", centre - 0.08, y + CONTACT_BOTTOM, centre + 0.08, y + CONTACT_BOTTOM + 0.16)
+        rectangle(layout, cell, "GatPoly", x + self.fingers[0][0], y + BAR[0], x + self.fingers[-1][1], y + BAR[1])
+        tie = x + self.strips[0]
+        rectangle(layout, cell, "Metal1", min(tie - 0.16, x + self.fingers[0][0]), y + STRAP[0],
+                  x + self.fingers[-1][1], y + STRAP[1])
+        rectangle(layout, cell, "Metal1", tie - 0.08, y + STRAP[0], tie + 0.08, y + self.track(0))
+        strip_via(layout, cell, tie, y + self.track(0))
+
+    def draw_rows(self, cell, outer, buses, tap_span):
+        """Run the gate and drain tracks of every row to their buses, and tie the tap rows.
+
+        outer is the outer vbias bus, buses the channel buses of this array, and tap_span the
+        x range of the tap rows.
+        """
+        layout = self.layout
+        left, right = self.x0 - 0.5, snap(self.x0 + self.width + 0.5)
+        outer_left = outer[0] < self.x0
+        for row in range(self.rows + 1):
+            y = snap(self.y0 + row * self.row_pitch + TAP_BELOW)
+            horizontal_tap(layout, cell, "ntap1", tap_span[0], tap_span[1], y)
+            if outer_left:
+                rectangle(layout, cell, "Metal1", outer[0], y + 0.08, tap_span[0] + 0.5, y + 0.92)
+            else:
+                rectangle(layout, cell, "Metal1", tap_span[1] - 0.5, y + 0.08, outer[1], y + 0.92)
+            for x1, x2 in (outer, buses["vbias"]):
+                via_stack(layout, cell, "Metal1", "Metal3", x1, y + 0.08, x2, y + 0.92)
+
+        # Run the same tracks over every row, so that each unit sees the same metal above it
+        half = self.spec["track_half"]
+        for row in range(self.rows):
+            y = self.row_y(row)
+            for index, net in enumerate(["iref"] + self.spec["tracks"]):
+                if net == "iref":
+                    low, high = y + GATE_TRACK[0], y + GATE_TRACK[1]
                 else:
-                    strip_via(layout, cell, centre, y + track_centre(tracks.index(drain)))
+                    low, high = y + self.track(index - 1) - half, y + self.track(index - 1) + half
+                bus = buses[net]
+                ends = [bus[0], bus[1]] + ([outer[0], outer[1]] if net == "vbias" else [left, right])
+                rectangle(layout, cell, "Metal2", min(ends), low, max(ends), high)
+                via_array(layout, cell, "Metal3", bus[0], low, bus[1], high)
+                if net == "vbias":
+                    via_array(layout, cell, "Metal3", outer[0], low, outer[1], high)
 
 
 def horizontal_tap(layout, cell, pcell, x1, x2, y):
@@ -269,26 +388,49 @@ def wire_device(layout, cell, transistor, source, drain, gate, drops):
     via_stack(layout, cell, "Metal1", "Metal3", sources[0] - half, top + SOURCE_BAR[0], sources[0] + half, top + SOURCE_BAR[1])
     drops.append((source, sources[0] - half, sources[0] + half, top + SOURCE_BAR[1]))
 
-    # Drain strap across the middle
+    # Drain strap across the middle, kept clear of the gate strap on a narrow device
     drains = transistor.drains
-    middle = snap((y + top) / 2)
+    low = max(snap((y + top) / 2 - DRAIN_HALF), y)
+    middle, high = low + DRAIN_HALF, low + 2 * DRAIN_HALF
     for centre in drains:
-        strip_via(layout, cell, centre, middle)
-    rectangle(layout, cell, "Metal2", drains[0] - half, middle - 0.2, max(drains[-1] + 0.16, drains[0] + half), middle + 0.2)
-    via_array(layout, cell, "Metal3", drains[0] - half, middle - 0.2, drains[0] + half, middle + 0.2)
-    rectangle(layout, cell, "Metal3", drains[0] - half, middle - 0.2, drains[0] + half, middle + 0.2)
-    drops.append((drain, drains[0] - half, drains[0] + half, middle + 0.2))
+        strip_via(layout, cell, centre, middle, DRAIN_HALF)
+    rectangle(layout, cell, "Metal2", drains[0] - half, low, max(drains[-1] + 0.16, drains[0] + half), high)
+    via_array(layout, cell, "Metal3", drains[0] - half, low, drains[0] + half, high)
+    rectangle(layout, cell, "Metal3", drains[0] - half, low, drains[0] + half, high)
+    drops.append((drain, drains[0] - half, drains[0] + half, high))
 
     return max(transistor.right, gate_x + half)
 
 
 def place_devices(layout, cell, devices, x, y, drops):
-    """Place a run of transistors left to right from x, Activ bottoms on y."""
-    for pcell, parameters, source, drain, gate in devices:
+    """Place a run of transistors left to right from x, Activ bottoms on y.
+
+    An entry of WELL_TIE stands for a column of well taps as high as the tallest device,
+    tied to vbias at its foot.
+    """
+    for device in devices:
+        if device == WELL_TIE:
+            vertical_tap(layout, cell, "ntap1", x + 0.1, y, y + TIE_HEIGHT)
+            via_stack(layout, cell, "Metal1", "Metal3", x + 0.18, y, x + 1.02, y + 1.0)
+            drops.append(("vbias", snap(x + 0.18), snap(x + 1.02), snap(y + 1.0)))
+            x = snap(x + 1.1 + DEVICE_GAP)
+            continue
+        pcell, parameters, source, drain, gate = device
         transistor = Transistor(layout, cell, pcell, parameters, snap(x + 0.1), y)
         right = wire_device(layout, cell, transistor, source, drain, gate, drops)
         x = snap(right + DEVICE_GAP)
     return x - DEVICE_GAP
+
+
+def place_pull_downs(layout, cell, x, y, drops):
+    """Stack the long pull-downs, each one step right of the one below, so that their drops pass."""
+    right = x
+    for index, (drain, gate) in enumerate(PULL_DOWNS):
+        transistor = Transistor(layout, cell, "nmosHV", PULL_DOWN,
+                                snap(x + index * PULL_STEP[0]), snap(y + index * PULL_STEP[1]))
+        right = max(right, wire_device(layout, cell, transistor, "gnd", drain, gate, drops))
+    top = snap(y + (len(PULL_DOWNS) - 1) * PULL_STEP[1] + 0.5 + SOURCE_BAR[1])
+    return right, top
 
 
 def free_place(desired, width, taken):
@@ -302,6 +444,19 @@ def free_place(desired, width, taken):
     raise ValueError(f"no room for a Metal3 line near x = {desired}")
 
 
+def bus_places(buses, x):
+    """Lay buses left to right from x. Returns their x ranges by net and the right end."""
+    places = {}
+    for net, width in buses:
+        places[net] = (x, snap(x + width))
+        x = snap(x + width + METAL3_GAP)
+    return places, snap(x - METAL3_GAP)
+
+
+def short_channel(width, fingers):
+    return {"w": width, "l": "0.45u", "ng": fingers}
+
+
 def draw(layout):
     cell = layout.create_cell("trim_mirror")
     drops = []
@@ -313,107 +468,87 @@ def draw(layout):
         rails[net] = (y, snap(y + width))
         y = snap(y + width + RAIL_GAP)
     substrate_row = snap(y + 0.4)
-    device_bottom = snap(substrate_row + 1.0 + 2.0)
-    array_bottom = snap(device_bottom + 14.0)
+    device_bottom = snap(substrate_row + 1.0 + 0.8 + WELL_ENCLOSURE - TIE_ROW)
 
     # Plan x across the arrays and the channel between them
+    stack = MirrorArray(layout, STACK, stack_plan())
+    bleed = MirrorArray(layout, BLEED, bleed_plan())
     left_bus = (0.0, OUTER_BUS)
     stack_left = snap(left_bus[1] + 2.0)
-    stack_right = snap(stack_left + array_width(layout, STACK_UNIT))
-    buses = {}
-    x = snap(stack_right + 1.5)
-    for net, width in CHANNEL:
-        buses[net] = (x, snap(x + width))
-        x = snap(x + width + METAL3_GAP)
-    bleed_left = snap(x - METAL3_GAP + 1.5)
-    bleed_right = snap(bleed_left + array_width(layout, BLEED_UNIT))
+    stack_right = snap(stack_left + stack.width)
+    stack_buses, x = bus_places(STACK_BUSES, snap(stack_right + 1.5))
+    bleed_buses, x = bus_places(BLEED_BUSES, stack_buses["iref"][0])
+    bleed_left = snap(x + 1.5)
+    bleed_right = snap(bleed_left + bleed.width)
     right_bus = (snap(bleed_right + 2.0), snap(bleed_right + 2.0 + OUTER_BUS))
-    vbias_buses = [left_bus, buses["vbias"], right_bus]
-
-    # Draw the two common-centroid arrays
-    stack = stack_plan()
-    bleed = bleed_plan()
-    draw_array(layout, cell, stack, STACK_UNIT, STACK_TRACKS, stack_left, array_bottom)
-    draw_array(layout, cell, bleed, BLEED_UNIT, BLEED_TRACKS, bleed_left, array_bottom)
-    print(f"trim_mirror: stack array {len(stack)} x {len(stack[0])}, bleed array {len(bleed)} x {len(bleed[0])} units")
-
-    # Well taps between the rows, each joined to the three vbias buses
-    rows = len(stack)
-    tap_left, tap_right = snap(stack_left - 0.6), snap(bleed_right + 0.6)
-    for row in range(rows + 1):
-        y = snap(array_bottom + row * ROW_PITCH + TAP_BELOW)
-        horizontal_tap(layout, cell, "ntap1", tap_left, tap_right, y)
-        rectangle(layout, cell, "Metal1", left_bus[0], y + 0.08, tap_left + 0.5, y + 0.92)
-        rectangle(layout, cell, "Metal1", tap_right - 0.5, y + 0.08, right_bus[1], y + 0.92)
-        for x1, x2 in vbias_buses:
-            via_stack(layout, cell, "Metal1", "Metal3", x1, y + 0.08, x2, y + 0.92)
-
-    # Run the same tracks over every row, so that each unit sees the same metal above it
-    for row in range(rows):
-        y = snap(array_bottom + row * ROW_PITCH)
-        low, high = y + GATE_TRACK[0], y + GATE_TRACK[1]
-        rectangle(layout, cell, "Metal2", stack_left - 0.5, low, bleed_right + 0.5, high)
-        via_array(layout, cell, "Metal3", buses["iref"][0], low, buses["iref"][1], high)
-        low, high = y + track_centre(0) - TRACK_HALF, y + track_centre(0) + TRACK_HALF
-        rectangle(layout, cell, "Metal2", left_bus[0], low, right_bus[1], high)
-        for x1, x2 in vbias_buses:
-            via_array(layout, cell, "Metal3", x1, low, x2, high)
-        for index in range(1, len(STACK_TRACKS)):
-            low, high = y + track_centre(index) - TRACK_HALF, y + track_centre(index) + TRACK_HALF
-            stack_bus = buses[STACK_TRACKS[index]]
-            bleed_bus = buses[BLEED_TRACKS[index]]
-            rectangle(layout, cell, "Metal2", stack_left - 0.5, low, stack_bus[1], high)
-            via_array(layout, cell, "Metal3", stack_bus[0], low, stack_bus[1], high)
-            rectangle(layout, cell, "Metal2", bleed_bus[0], low, bleed_right + 0.5, high)
-            via_array(layout, cell, "Metal3", bleed_bus[0], low, bleed_bus[1], high)
-
-    # Drop every bus to its rail
-    array_top = snap(array_bottom + (rows - 1) * ROW_PITCH + ROW_PITCH + TAP_BELOW + 1.0)
-    for net, (x1, x2) in list(buses.items()) + [("vbias", left_bus), ("vbias", right_bus)]:
-        top = array_top - 0.08 if net == "vbias" else array_bottom + (rows - 1) * ROW_PITCH + track_centre(5) + TRACK_HALF
-        drops.append((net, x1, x2, snap(top)))
 
     # Device row, NMOS on the left
-    nmos_devices = []
-    for bit in range(4):
-        nmos_devices.append(("nmosHV", {"w": "0.5u", "l": "20u", "ng": "1"}, "gnd", f"trim{bit}", "vbias"))
-        nmos_devices.append(("nmosHV", {"w": "1u", "l": "0.45u", "ng": "1"}, "gnd", f"bit{bit}_n", f"trim{bit}"))
-    nmos_column = stack_left - 1.0
-    nmos_right = place_devices(layout, cell, nmos_devices, nmos_column + 2.0, device_bottom, drops)
+    nmos_column = snap(stack_left - 1.0)
+    pull_right, pull_top = place_pull_downs(layout, cell, nmos_column + 2.0, device_bottom, drops)
+    logic_nmos = [("nmosHV", short_channel(width, fingers), source, drain, gate)
+                  for width, fingers, source, drain, gate in LOGIC_NMOS]
+    nmos_right = place_devices(layout, cell, logic_nmos, pull_right + DEVICE_GAP, device_bottom, drops)
     nmos_end = snap(nmos_right + 1.0)
 
-    # Stack switches left of the channel
-    switch_sizes = [("20u", "2"), ("40u", "4"), ("80u", "8"), ("160u", "16")]
-    switches = [("pmosHV", {"w": width, "l": "0.45u", "ng": fingers}, f"stack_bit{bit}", "top", f"bit{bit}_n")
-                for bit, (width, fingers) in enumerate(switch_sizes)]
+    # Stack switches and logic PMOS left of the channel
+    devices = [WELL_TIE]
+    devices += [("pmosHV", short_channel(width, fingers), source, "top", gate) for source, width, fingers, gate in STACK_SWITCHES]
+    devices += [WELL_TIE]
+    devices += [("pmosHV", short_channel(width, fingers), source, drain, gate)
+                for width, fingers, source, drain, gate in LOGIC_PMOS]
     well_left = snap(nmos_end + 1.0 + 1.2)
-    switch_right = place_devices(layout, cell, switches, well_left + WELL_MARGIN, device_bottom, drops)
-    if switch_right > buses["top"][0] - METAL3_GAP:
-        raise ValueError(f"stack switches end at {switch_right}, past the channel at {buses['top'][0]}")
+    left_end = place_devices(layout, cell, devices, well_left + WELL_MARGIN, device_bottom, drops)
+    if left_end > stack_buses["stack_fixed"][0] - METAL3_GAP:
+        raise ValueError(f"left devices end at {left_end}, past the channel at {stack_buses['stack_fixed'][0]}")
 
-    # Bleed switches and inverter PMOS right of the channel
-    bleed_sizes = [("5u", "1"), ("10u", "1"), ("20u", "2"), ("40u", "4")]
-    right_devices = [("pmosHV", {"w": width, "l": "0.45u", "ng": fingers}, f"bleed_bit{bit}", "bleed_gate", f"bit{bit}_n")
-                     for bit, (width, fingers) in enumerate(bleed_sizes)]
-    right_devices += [("pmosHV", {"w": "1u", "l": "0.45u", "ng": "1"}, "vbias", f"bit{bit}_n", f"trim{bit}")
-                      for bit in range(4)]
-    well_right = snap(bleed_right + 1.6)
-    devices_right = place_devices(layout, cell, right_devices, bleed_left, device_bottom, drops)
-    if devices_right > well_right - WELL_MARGIN:
-        raise ValueError(f"right devices end at {devices_right}, past the well at {well_right - WELL_MARGIN}")
-    print(f"trim_mirror: device row from {nmos_column:.2f} to {devices_right:.2f} um")
+    # Bleed switches right of the channel
+    devices = [WELL_TIE]
+    devices += [("pmosHV", short_channel(width, fingers), source, "bleed_gate", gate)
+                for source, width, fingers, gate in BLEED_SWITCHES]
+    well_right = snap(max(bleed_right + 1.6, right_bus[1]))
+    right_end = place_devices(layout, cell, devices, bleed_left, device_bottom, drops)
+    if right_end > well_right - WELL_MARGIN:
+        raise ValueError(f"right devices end at {right_end}, past the well at {well_right - WELL_MARGIN}")
+    device_top = max(box[3] for box in drops)
+    print(f"trim_mirror: device row from {nmos_column:.2f} to {right_end:.2f} um, {device_top - device_bottom:.2f} um high")
 
-    # Wells and thick oxide
-    well_bottom = snap(array_bottom + TAP_BELOW - 1.0)
-    well_top = snap(array_top + 1.0)
+    # Draw the two common-centroid arrays
+    array_bottom = snap(device_top + ROW_GAP - TAP_BELOW)
+    stack.draw(cell, stack_left, array_bottom)
+    bleed.draw(cell, bleed_left, array_bottom)
+    stack.draw_rows(cell, left_bus, stack_buses, (snap(stack_left - 0.6), stack_buses["vbias"][1]))
+    bleed.draw_rows(cell, right_bus, bleed_buses, (bleed_buses["vbias"][0], snap(bleed_right + 0.6)))
+    print(f"trim_mirror: stack array {stack.rows} x {STACK['columns']}, bleed array {bleed.rows} x {BLEED['columns']} units")
+    for name, plan in (("stack", stack.plan), ("bleed", bleed.plan)):
+        for row in plan:
+            print(f"trim_mirror: {name} row " + " ".join(net.split("_")[-1][:5].rjust(5) for net in row))
+
+    # Drop every bus to its rail
+    array_top = max(stack.top, bleed.top)
+    for array, buses in ((stack, stack_buses), (bleed, bleed_buses)):
+        for net, (x1, x2) in buses.items():
+            drops.append((net, x1, x2, snap((array_top if net == "iref" else array.top) - 0.08)))
+    for x1, x2 in (left_bus, right_bus):
+        drops.append(("vbias", x1, x2, snap(array_top - 0.08)))
+
+    # Wells and thick oxide, the array well kept clear of every unit
+    well_bottom = snap(array_bottom - WELL_EDGE)
+    well_top = snap(max(stack.unit_top, bleed.unit_top) + WELL_EDGE)
     outline(layout, cell, kit.LAYERS["NWell"], stack_left - 1.6, well_bottom, well_right, well_top)
-    outline(layout, cell, kit.LAYERS["NWell"], well_left, device_bottom - WELL_MARGIN, well_right, well_bottom + 0.5)
-    outline(layout, cell, THICK_OXIDE, nmos_column - 0.6, device_bottom - 1.3, well_right, well_top)
+    outline(layout, cell, kit.LAYERS["NWell"], well_left, device_bottom + TIE_ROW - WELL_ENCLOSURE, well_right, well_bottom + 0.5)
+
+    # Well tie row under the device row, tied to the channel's vbias buses
+    tie_row = snap(device_bottom + TIE_ROW)
+    horizontal_tap(layout, cell, "ntap1", well_left + 1.0, well_right - 1.0, tie_row)
+    for net, x1, x2, _ in drops:
+        if net == "vbias" and x1 in (stack_buses["vbias"][0], bleed_buses["vbias"][0]):
+            via_stack(layout, cell, "Metal1", "Metal3", x1, tie_row + 0.08, x2, tie_row + 0.92)
+    outline(layout, cell, THICK_OXIDE, nmos_column - 0.6, substrate_row - 0.3, well_right + 0.3, well_top)
 
     # Substrate ties round the NMOS, and a row under the whole device row
     # The ring's taps stop short of each other and meet on Metal1 only, because overlapping
     # tap cells merge their contacts into bars that the deck refuses.
-    ring_top = snap(device_bottom + 2.5)
+    ring_top = snap(max(pull_top, device_bottom + 11.5) + 1.0)
     horizontal_tap(layout, cell, "ptap1", nmos_column, nmos_end + 1.0, ring_top)
     for column in (nmos_column, nmos_end):
         vertical_tap(layout, cell, "ptap1", column, device_bottom - 0.9, ring_top - 0.6)
