@@ -1,0 +1,102 @@
+"""Power-down testbench"""
+
+from lahar import enable, netlist, rf
+from lahar.benches import common
+
+EDGE = 10e-9
+
+# Wake-up runs without RF, one from a short sleep and one after power-up asleep
+RUNNING = 0.8e-6
+SLEEP = 0.5e-6
+ASLEEP = 0.8e-6
+TAIL = 3e-6
+FINAL = 200e-9
+WAKE_STEP = 2e-9
+
+# RF windows round each edge, from the operating point with the tone running
+INPUT_DBM = -5.0
+LEAD = 5e-9
+AFTER_FALL = 15e-9
+AFTER_RISE = 40e-9
+# Give every node 1 Tohm to ground. With EN at 0 the extracted core's operating point
+# otherwise stops on the driver, whose terminals all sit at ground in sleep.
+SHUNT = ".option rshunt=1e12"
+
+
+def enable_wave(points):
+    """A PWL wave of the EN driver from (time, level) pairs, the level as a share of VBIAS."""
+    return "pwl(" + " ".join(f"{time:.4e} {{{level}*vbias}}" for time, level in points) + ")"
+
+
+def wake(at, result, name, wave, stop):
+    """Run one wake-up without RF and measure it from the VCCPA current."""
+    body = common.fixture(at, code=result.code, waves={"en": wave})
+    control = [f"tran 1n {stop:.4e} 0 {WAKE_STEP:.4e}", f"wrdata {name}.dat v(en) i(vmeter_vccpa)"]
+    common.simulate(at, name, common.deck(at, f"{name} at {at.name}", body, "\n".join(control)))
+    record = common.read_record(at, f"{name}.dat")
+    measured = enable.wake_up(record["time"], record["v(en)"], record["i(vmeter_vccpa)"], FINAL)
+    common.check_bias(result, measured.final, tolerance=0.01)
+    common.say(f"{at.name}: {name} settles {measured.time * 1e9:.1f} ns after EN rises, "
+               f"peak {measured.peak * 1e3:.2f} mA against {measured.final * 1e3:.3f} mA")
+    return record, measured
+
+
+def window(at, result, name, levels, stop):
+    """Run one RF window round an EN edge and return the highest Vce of a carrying npn13G2 after the edge."""
+    amplitude = rf.source_peak(INPUT_DBM, common.SOURCE_OHMS)
+    wave = enable_wave([(0, levels[0]), (LEAD, levels[0]), (LEAD + EDGE, levels[1])])
+    body = common.fixture(at, code=result.code, rf=common.sine(amplitude), ramp=False, waves={"en": wave})
+
+    # Save every npn13G2's collector, emitter and collector current
+    terminals = netlist.npn_terminals(common.flat_text(at, body), "xdut")
+    carrying = {path: f"@q.{path}.qnpn13g2[ic]" for path, _, _ in terminals}
+    nodes = sorted({node for _, *pair in terminals for node in pair if node})
+    saved = ["v(en)", "i(vmeter_vccpa)", *nodes, *carrying.values()]
+    body += "\n" + "\n".join([SHUNT] + [f".save {vector}" for vector in saved])
+    control = [f"tran {common.RF_STEP:.4e} {stop:.4e} 0 {common.RF_STEP:.4e}", f"wrdata {name}.dat {' '.join(saved)}"]
+    common.simulate(at, name, common.deck(at, f"{name} at {at.name}", body, "\n".join(control)))
+
+    record = common.read_record(at, f"{name}.dat")
+    vce, path, time = enable.highest_vce(record, terminals, start=LEAD, carrying=carrying)
+    common.say(f"{at.name}: {name} highest Vce {vce:.3f} V at {path}, {(time - LEAD) * 1e9:.2f} ns after the edge starts")
+    return vce
+
+
+def run(at):
+    result, readings = common.trimmed(at)
+
+    # Sleep briefly from the trimmed, running state, then wake
+    rise = RUNNING + SLEEP
+    short = enable_wave([(0, 0), (common.RAMP, 1), (RUNNING, 1), (RUNNING + EDGE, 0), (rise, 0), (rise + EDGE, 1)])
+    record, brief = wake(at, result, "wake_short", short, rise + TAIL)
+    running = common.window_mean(record["time"], record["i(vmeter_vccpa)"], RUNNING - FINAL, RUNNING)
+    common.check_bias(result, running, tolerance=0.01)
+
+    # Power up asleep, so that the held sink gate starts uncharged, then wake
+    asleep = enable_wave([(0, 0), (ASLEEP, 0), (ASLEEP + EDGE, 1)])
+    _, cold = wake(at, result, "wake_long", asleep, ASLEEP + TAIL)
+
+    # Watch the devices under a tone while EN falls and while it rises
+    falling = window(at, result, "window_fall", (1, 0), LEAD + EDGE + AFTER_FALL)
+    rising = window(at, result, "window_rise", (0, 1), LEAD + EDGE + AFTER_RISE)
+
+    # Give the worse of each pair of cases, and both
+    times = {"short": brief.time, "long": cold.time}
+    overshoots = {"short": brief.overshoot_pct, "long": cold.overshoot_pct}
+    vces = {"fall": falling, "rise": rising}
+    for figures, what in ((times, "wake time"), (overshoots, "overshoot"), (vces, "Vce")):
+        common.say(f"{at.name}: worst {what} in the {enable.worst(figures)[0]} case")
+    common.show("wake_time_us", enable.worst(times)[1] * 1e6)
+    common.show("wake_time_short_us", brief.time * 1e6)
+    common.show("wake_time_long_us", cold.time * 1e6)
+    common.show("wake_overshoot_pct", enable.worst(overshoots)[1])
+    common.show("wake_overshoot_short_pct", brief.overshoot_pct)
+    common.show("wake_overshoot_long_pct", cold.overshoot_pct)
+    common.show("vce_max_v", enable.worst(vces)[1])
+    common.show("vce_fall_v", falling)
+    common.show("vce_rise_v", rising)
+    common.show("code", result.code)
+
+
+if __name__ == "__main__":
+    common.main(run)

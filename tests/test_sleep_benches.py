@@ -1,0 +1,44 @@
+"""Tests of the sleep and power-down testbenches' own parts."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from lahar.benches import common, powerdown, sleep
+
+
+def corner():
+    return common.Corner("typical", 2.0, 3.0, Path("header.spice"), Path("cells.spice"), Path("."))
+
+
+def levels(wave):
+    """The (time, share of VBIAS) pairs of an EN wave."""
+    pairs = re.findall(r"([-+.0-9e]+) \{([0-9.]+)\*vbias\}", wave)
+    return [(float(time), float(level)) for time, level in pairs]
+
+
+def test_every_pin_driver_has_a_meter():
+    text = common.fixture(corner(), code=15, waves={"en": "dc 0"})
+    drivers = {line.split()[0] for line in text.splitlines() if line.startswith(("vmeter_", "vdrive_"))}
+    assert {vector[2:-1] for vector, _ in sleep.METERS.values()} == drivers
+    assert {pin: sign for pin, (_, sign) in sleep.METERS.items()} == {
+        "vcc": 1, "vccpa": 1, "vbias": 1, "trim0": -1, "trim1": -1, "trim2": -1, "trim3": -1, "en": -1}
+
+
+def test_short_sleep_falls_then_rises():
+    rise = powerdown.RUNNING + powerdown.SLEEP
+    wave = powerdown.enable_wave([(0, 0), (common.RAMP, 1), (powerdown.RUNNING, 1),
+                                  (powerdown.RUNNING + powerdown.EDGE, 0), (rise, 0), (rise + powerdown.EDGE, 1)])
+    assert wave.startswith("pwl(") and wave.endswith(")")
+    times, shares = zip(*levels(wave))
+    assert times == pytest.approx([0, 200e-9, 0.8e-6, 0.81e-6, 1.3e-6, 1.31e-6])
+    assert shares == (0, 1, 1, 0, 0, 1)
+
+
+@pytest.mark.parametrize("name", ["sleep", "powerdown"])
+def test_bench_needs_signoff(name, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        common.main({"sleep": sleep, "powerdown": powerdown}[name].run)
+    assert stop.value.code == 1
