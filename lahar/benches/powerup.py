@@ -55,6 +55,10 @@ def run(at):
     _, opened = settled(at, "trim_open", result.code, trim_open=True)
     code_zero = trim.parse_reading(readings[0])
 
+    # Hold EN at 0 with both rails up, then leave EN open
+    _, asleep = settled(at, "enable_low", result.code, waves={"en": "dc 0"})
+    _, floating = settled(at, "enable_open", result.code, enable_open=True)
+
     # Kick VCCPA by 20 mV from the operating point and watch the output ring down
     kick = {"vccpa": "pwl(0 {vdd} 1n {vdd} 1.02n {vdd+0.02})"}
     body = common.fixture(at, code=result.code, ramp=False, waves=kick)
@@ -71,6 +75,8 @@ def run(at):
     common.show("iq_no_iref_ma", missing * 1e3)
     common.show("iq_unbiased_ma", unbiased * 1e3)
     common.show("trim_open_error_pct", abs(opened - code_zero) / code_zero * 100)
+    common.show("iq_sleep_ua", asleep * 1e6)
+    common.show("iq_enable_open_ua", floating * 1e6)
     common.show("idle_output_dbm", rf.dbm(rest, common.LOAD_OHMS))
     common.show("idle_decay_db", 20 * numpy.log10(rest / kicked))
     common.show("code", result.code)
