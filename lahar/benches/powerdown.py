@@ -18,9 +18,10 @@ INPUT_DBM = -5.0
 LEAD = 5e-9
 AFTER_FALL = 15e-9
 AFTER_RISE = 40e-9
-# Give every node 1 Tohm to ground. With EN at 0 the extracted core's operating point
-# otherwise stops on the driver, whose terminals all sit at ground in sleep.
-SHUNT = ".option rshunt=1e12"
+# Solve a deck that starts asleep with Sparse 1.3 in place of KLU. With EN at 0 the
+# driver's terminals all sit at ground, and KLU's operating point stopped on it at both
+# cold corners on the schematic and at typical on the extracted core.
+ASLEEP_SOLVER = ".option sparse"
 
 
 def enable_wave(points):
@@ -52,13 +53,14 @@ def window(at, result, name, levels, stop):
     carrying = {path: f"@q.{path}.qnpn13g2[ic]" for path, _, _ in terminals}
     nodes = sorted({node for _, *pair in terminals for node in pair if node})
     saved = ["v(en)", "i(vmeter_vccpa)", *nodes, *carrying.values()]
-    body += "\n" + "\n".join([SHUNT] + [f".save {vector}" for vector in saved])
+    body += "\n" + "\n".join([ASLEEP_SOLVER] * (levels[0] == 0) + [f".save {vector}" for vector in saved])
     control = [f"tran {common.RF_STEP:.4e} {stop:.4e} 0 {common.RF_STEP:.4e}", f"wrdata {name}.dat {' '.join(saved)}"]
     common.simulate(at, name, common.deck(at, f"{name} at {at.name}", body, "\n".join(control)))
 
     record = common.read_record(at, f"{name}.dat")
     vce, path, time = enable.highest_vce(record, terminals, start=LEAD, carrying=carrying)
-    common.say(f"{at.name}: {name} highest Vce {vce:.3f} V at {path}, {(time - LEAD) * 1e9:.2f} ns after the edge starts")
+    common.say(f"{at.name}: {name} highest Vce {vce:.3f} V at {path}, "
+               f"{(time - LEAD) * 1e9:.2f} ns after the edge starts")
     return vce
 
 

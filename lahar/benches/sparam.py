@@ -3,7 +3,7 @@
 import numpy
 
 from lahar import stability
-from lahar.benches import common
+from lahar.benches import common, powerdown
 
 BAND = (2.4e9, 2.5e9)
 WIDE = (1e8, 1e10)
@@ -46,6 +46,13 @@ def run(at):
     common.simulate(at, "sparam_return", common.deck(at, f"sparam with ground return at {at.name}", body,
                                                       "\n".join(control)))
 
+    # Sweep the band again with EN at 0
+    body = common.fixture(at, code=result.code, ramp=False, ports=True, waves={"en": "dc 0"})
+    body += "\n" + powerdown.ASLEEP_SOLVER
+    control = ["op", "print i(vmeter_vccpa)", f"sp lin 21 {BAND[0]:.4e} {BAND[1]:.4e}", f"wrdata asleep.dat {VECTORS}"]
+    log = common.simulate(at, "sparam_asleep", common.deck(at, f"sparam asleep at {at.name}", body, "\n".join(control)))
+    common.say(f"{at.name}: asleep, the output draws {common.printed(log, 'i(vmeter_vccpa)') * 1e6:.4f} uA")
+
     # Judge match and gain in the band, K to 10 GHz and mu to 30 GHz
     band = common.read_record(at, "band.dat")
     s = matrix(band)
@@ -60,6 +67,10 @@ def run(at):
     k_frequency = stability.in_band(wide["frequency"], wide["frequency"], *WIDE)
     mu, mu_ghz = lowest_mu(at, wide, "as fixtured")
     returned_mu, returned_ghz = lowest_mu(at, common.read_record(at, "returned.dat"), "with the ground return")
+    asleep = common.read_record(at, "asleep.dat")
+    asleep_centre = int(numpy.argmin(abs(asleep["frequency"] - common.FREQUENCY)))
+    if abs(asleep["frequency"][asleep_centre] - common.FREQUENCY) > 1e6:
+        raise common.BenchError("the sweep with EN at 0 has no point at 2.45 GHz")
 
     common.show("s21_db", float(stability.s_db(s[centre, 1, 0])))
     common.show("s11_db", float(numpy.max(stability.s_db(s[:, 0, 0]))))
@@ -67,6 +78,7 @@ def run(at):
     common.show("k_min", float(numpy.min(k)))
     common.show("k_min_ghz", float(k_frequency[numpy.argmin(k)] / 1e9))
     common.show("delta_max", float(numpy.max(delta)))
+    common.show("isolation_db", float(stability.s_db(asleep["s_2_1"][asleep_centre])))
     common.show("mu_min_30ghz", mu)
     common.show("mu_min_30ghz_at_ghz", mu_ghz)
     common.show("mu_min_30ghz_return", returned_mu)
