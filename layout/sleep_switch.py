@@ -36,7 +36,7 @@ PIN_BAND = 3.2
 PIN_GAP = 0.5
 VCC_PIN = (45.0, 55.0)
 GROUND_PIN = (20.0, 23.0)
-ENABLE_PIN = (-2.35, -0.35)
+GATE_PIN = (-2.35, -0.35)
 
 
 def box(layout, cell, name, x1, y1, x2, y2):
@@ -146,7 +146,7 @@ def draw(layout):
         "vcc": db.DBox(left + VCC_PIN[0], band[0], left + VCC_PIN[1], band[1]),
         "vcc_switched": db.DBox(column[0], band[0], column[1], band[1]),
         "gnd": db.DBox(left + GROUND_PIN[0], band[0], left + GROUND_PIN[1], band[1]),
-        "enable_n": db.DBox(left + ENABLE_PIN[0], band[0], left + ENABLE_PIN[1], band[1]),
+        "sleep_gate": db.DBox(left + GATE_PIN[0], band[0], left + GATE_PIN[1], band[1]),
     }
     # Join the vcc pin and the column in metal alone, so that their vias keep clear of the collectors'
     vcc = pins["vcc"]
@@ -158,11 +158,11 @@ def draw(layout):
     ground = pins["gnd"]
     box(layout, cell, "Metal1", ground.left, guard[3] - TAP + 0.08, ground.right, band[1])
     stack(layout, cell, "Metal1", "Metal4", ground.left, band[0], ground.right, band[1])
-    enable = pins["enable_n"]
+    gate = pins["sleep_gate"]
     gate_top = fingers[-1].top
     stack(layout, cell, "Metal1", "Metal2", left + GATE_STRIP[0], gate_top - 1.0, left + GATE_STRIP[1], gate_top)
     box(layout, cell, "Metal2", left + GATE_STRIP[0], gate_top - 1.0, left + GATE_STRIP[1], band[1])
-    stack(layout, cell, "Metal2", "Metal4", enable.left, band[0], enable.right, band[1])
+    stack(layout, cell, "Metal2", "Metal4", gate.left, band[0], gate.right, band[1])
     for net, area in pins.items():
         for metal in ["Metal3", "Metal4"]:
             kit.label(layout, cell, metal, net, area.left, area.bottom, area.right, area.top)

@@ -39,59 +39,85 @@ TIE_HEIGHT = 45.0
 TIE_ROW = -2.6
 WELL_ENCLOSURE = 0.62
 
+# Least PWell between the vbias wells and the vcc well (NW.b1)
+ISLAND_SPACE = 1.8
+
 STACK = {
     "unit": {"w": "40u", "l": "2u", "ng": "2"},
     "rows": 3, "columns": 23, "row_pitch": 22.8, "track_pitch": 3.2, "track_half": 0.6,
-    "tracks": ["vbias", "stack_fixed", "stack_bit0", "stack_bit1", "stack_bit2", "stack_bit3"],
+    "tracks": ["vbias", "stack_out", "stack_bit0", "stack_bit1", "stack_bit2", "stack_bit3"],
 }
 BLEED = {
     "unit": {"w": "10u", "l": "2u", "ng": "1"},
     "rows": 5, "columns": 13, "row_pitch": 12.8, "track_pitch": 1.6, "track_half": 0.4,
-    "tracks": ["vbias", "bleed_fixed", "bleed_bit0", "bleed_bit1", "bleed_bit2", "bleed_bit3"],
+    "tracks": ["vbias", "bleed_out", "bleed_bit0", "bleed_bit1", "bleed_bit2", "bleed_bit3"],
 }
 
 # Metal3 buses between the arrays, left to right, with iref shared
 STACK_BUSES = [
-    ("stack_fixed", 1.5), ("stack_bit3", 0.8), ("stack_bit2", 0.8), ("stack_bit1", 0.8), ("stack_bit0", 0.8),
+    ("stack_out", 1.5), ("stack_bit3", 0.8), ("stack_bit2", 0.8), ("stack_bit1", 0.8), ("stack_bit0", 0.8),
     ("vbias", 2.0), ("iref", 0.8),
 ]
 BLEED_BUSES = [
     ("iref", 0.8), ("vbias", 2.0),
-    ("bleed_fixed", 1.0), ("bleed_bit3", 0.8), ("bleed_bit2", 0.8), ("bleed_bit1", 0.8), ("bleed_bit0", 0.8),
+    ("bleed_out", 1.0), ("bleed_bit3", 0.8), ("bleed_bit2", 0.8), ("bleed_bit1", 0.8), ("bleed_bit0", 0.8),
 ]
 OUTER_BUS = 2.0
 
-# Drain switches as (unit group, width, fingers, gate)
+# Drain switches as (source, drain, width, fingers, gate). The bits join the fixed units'
+# drains, and one enable switch per mirror passes the sum on.
 STACK_SWITCHES = [
-    ("stack_fixed", "360u", "8", "enable_n"),
-    ("stack_bit3", "160u", "4", "bit3_n"),
-    ("stack_bit2", "80u", "2", "bit2_n"),
-    ("stack_bit1", "40u", "1", "bit1_n"),
-    ("stack_bit0", "20u", "1", "bit0_n"),
+    ("stack_out", "top", "360u", "8", "mirror_off"),
+    ("stack_bit3", "stack_out", "160u", "4", "bit3_n"),
+    ("stack_bit2", "stack_out", "80u", "2", "bit2_n"),
+    ("stack_bit1", "stack_out", "40u", "1", "bit1_n"),
+    ("stack_bit0", "stack_out", "20u", "1", "bit0_n"),
 ]
 BLEED_SWITCHES = [
-    ("bleed_fixed", "88u", "2", "enable_n"),
-    ("bleed_bit3", "40u", "1", "bit3_n"),
-    ("bleed_bit2", "20u", "1", "bit2_n"),
-    ("bleed_bit1", "10u", "1", "bit1_n"),
-    ("bleed_bit0", "5u", "1", "bit0_n"),
+    ("bleed_out", "bleed_gate", "88u", "2", "bleed_off"),
+    ("bleed_bit3", "bleed_out", "40u", "1", "bit3_n"),
+    ("bleed_bit2", "bleed_out", "20u", "1", "bit2_n"),
+    ("bleed_bit1", "bleed_out", "10u", "1", "bit1_n"),
+    ("bleed_bit0", "bleed_out", "5u", "1", "bit0_n"),
 ]
 
-# Input pull-downs as (drain, gate), stacked in a staggered column
+# Starved devices and the sleep clamp as (width, length). These follow circuits/bias.spice
+# while its soft switching is tuned, so keep each size here and nowhere else.
+STARVED = {
+    "soft_p": ("0.5u", "10u"),
+    "soft_n": ("0.5u", "10u"),
+    "sleep_gate_p": ("0.5u", "20u"),
+    "sleep_gate_n": ("0.5u", "2u"),
+    "sleep_clamp": ("0.5u", "5u"),
+}
+
+
+def starved(name):
+    width, length = STARVED[name]
+    return {"w": width, "l": length, "ng": "1"}
+
+
+# Long NMOS as (parameters, drain, gate), sources on gnd, stacked in a staggered column:
+# the input pull-downs, then the starved devices and the sleep clamp
 PULL_DOWN = {"w": "0.5u", "l": "20u", "ng": "1"}
-PULL_DOWNS = [("en", "vbias")] + [(f"trim{bit}", "enable") for bit in range(4)]
+LONG_NMOS = (
+    [(PULL_DOWN, "en", "vbias")] + [(PULL_DOWN, f"trim{bit}", "enable") for bit in range(4)]
+    + [(starved("soft_n"), "mirror_off", "enable"), (starved("sleep_gate_n"), "sleep_gate", "enable"),
+       (starved("sleep_clamp"), "vcc_switched", "sleep_gate")]
+)
 PULL_STEP = (1.2, 3.2)
 
-# Enable inverters, trim NAND gates, hold switch and sleep clamp as (width, fingers, source, drain, gate)
+# Enable inverters, trim NAND gates, bleed switch inverter and hold switch as
+# (width, fingers, source, drain, gate)
 LOGIC_NMOS = (
-    [("10u", "1", "gnd", "enable_n", "en"), ("2u", "1", "gnd", "enable", "enable_n")]
+    [("2u", "1", "gnd", "enable_n", "en"), ("2u", "1", "gnd", "enable", "enable_n")]
     + [device for bit in range(4) for device in (
         ("2u", "1", f"nand{bit}", f"bit{bit}_n", f"trim{bit}"),
         ("2u", "1", "gnd", f"nand{bit}", "enable"))]
-    + [("4u", "1", "bleed_gate", "sink_gate", "enable"), ("2u", "1", "gnd", "vcc_switched", "enable_n")]
+    + [("1u", "1", "gnd", "bleed_off", "enable"), ("4u", "1", "bleed_gate", "sink_gate", "enable")]
 )
 LOGIC_PMOS = (
-    [("20u", "2", "vbias", "enable_n", "en"), ("4u", "1", "vbias", "enable", "enable_n")]
+    [("4u", "1", "vbias", "enable_n", "en"), ("4u", "1", "vbias", "enable", "enable_n")]
     + [device for bit in range(4) for device in (
         ("1u", "1", "vbias", f"bit{bit}_n", f"trim{bit}"),
         ("1u", "1", "vbias", f"bit{bit}_n", "enable"))]
@@ -100,12 +126,13 @@ LOGIC_PMOS = (
 # Rails of Metal4 below the device row, from the top down
 RAILS = (
     [("gnd", 1.5), ("vbias", 1.5)]
-    + [(f"stack_bit{bit}", 0.6) for bit in range(4)] + [("stack_fixed", 1.0)]
-    + [(f"bleed_bit{bit}", 0.6) for bit in range(4)] + [("bleed_fixed", 0.6)]
+    + [(f"stack_bit{bit}", 0.6) for bit in range(4)] + [("stack_out", 1.0)]
+    + [(f"bleed_bit{bit}", 0.6) for bit in range(4)] + [("bleed_out", 0.6)]
     + [(f"bit{bit}_n", 0.6) for bit in range(4)]
     + [(f"nand{bit}", 0.6) for bit in range(4)]
     + [(f"trim{bit}", 0.6) for bit in range(4)]
-    + [("en", 0.6), ("enable", 0.6), ("enable_n", 0.6), ("sink_gate", 0.6), ("vcc_switched", 0.6)]
+    + [("en", 0.6), ("enable", 0.6), ("enable_n", 0.6), ("mirror_off", 0.6), ("bleed_off", 0.6)]
+    + [("sleep_gate", 0.6), ("sink_gate", 0.6), ("vcc_switched", 0.6), ("vcc", 0.6)]
     + [("top", 1.5), ("bleed_gate", 1.0), ("iref", 0.6)]
 )
 RAIL_GAP = 0.6
@@ -114,7 +141,7 @@ RAIL_BASE = 3.5
 PIN_SIZE = 2.0
 PIN_RISER = 1.0
 PINS = ["gnd", "en", "trim0", "trim1", "trim2", "trim3", "vbias", "iref",
-        "vcc_switched", "enable_n", "top", "sink_gate", "bleed_gate"]
+        "vcc_switched", "vcc", "sleep_gate", "top", "sink_gate", "bleed_gate"]
 
 
 def snap(value):
@@ -216,13 +243,13 @@ def centroid_plan(rows, columns, centre_net, cross_net, pair_quota):
 
 
 def stack_plan():
-    quota = {"stack_fixed": 17, "stack_bit0": 1, "stack_bit1": 2, "stack_bit2": 4, "stack_bit3": 8}
-    return centroid_plan(STACK["rows"], STACK["columns"], "stack_fixed", "iref", quota)
+    quota = {"stack_out": 17, "stack_bit0": 1, "stack_bit1": 2, "stack_bit2": 4, "stack_bit3": 8}
+    return centroid_plan(STACK["rows"], STACK["columns"], "stack_out", "iref", quota)
 
 
 def bleed_plan():
-    quota = {"bleed_fixed": 15, "bleed_bit0": 1, "bleed_bit1": 2, "bleed_bit2": 4, "bleed_bit3": 8}
-    return centroid_plan(BLEED["rows"], BLEED["columns"], "bleed_fixed", "bleed_fixed", quota)
+    quota = {"bleed_out": 15, "bleed_bit0": 1, "bleed_bit1": 2, "bleed_bit2": 4, "bleed_bit3": 8}
+    return centroid_plan(BLEED["rows"], BLEED["columns"], "bleed_out", "bleed_out", quota)
 
 
 # Unit arrays
@@ -422,15 +449,45 @@ def place_devices(layout, cell, devices, x, y, drops):
     return x - DEVICE_GAP
 
 
-def place_pull_downs(layout, cell, x, y, drops):
-    """Stack the long pull-downs, each one step right of the one below, so that their drops pass."""
+def drop_places(layout, pcell, parameters):
+    """The x ranges of a device's gate, source and drain drops, relative to the x it is placed at."""
+    scratch = layout.create_cell("scratch")
+    found = []
+    wire_device(layout, scratch, Transistor(layout, scratch, pcell, parameters, 0.0, 0.0), "source", "drain", "gate", found)
+    layout.delete_cell(scratch.cell_index())
+    return [(role, x1, x2) for role, x1, x2, _ in found]
+
+
+def clear_of(lines, taken):
+    """Whether each Metal3 line keeps its gap from the taken ones, or overlaps one of its own net."""
+    for net, x1, x2 in lines:
+        for other, left, right in taken:
+            apart = x2 + METAL3_GAP <= left or x1 >= right + METAL3_GAP
+            if not apart and not (net == other and x1 < right and left < x2):
+                return False
+    return True
+
+
+def place_column(layout, cell, x, y, drops):
+    """Stack the long NMOS one step up each, and each at least one step right of the one below.
+
+    A device moves further right until its drops pass those of every device below it.
+    """
+    taken = []
     right = x
-    for index, (drain, gate) in enumerate(PULL_DOWNS):
-        transistor = Transistor(layout, cell, "nmosHV", PULL_DOWN,
-                                snap(x + index * PULL_STEP[0]), snap(y + index * PULL_STEP[1]))
-        right = max(right, wire_device(layout, cell, transistor, "gnd", drain, gate, drops))
-    top = snap(y + (len(PULL_DOWNS) - 1) * PULL_STEP[1] + 0.5 + SOURCE_BAR[1])
-    return right, top
+    left = snap(x - PULL_STEP[0])
+    for index, (parameters, drain, gate) in enumerate(LONG_NMOS):
+        nets = {"gate": gate, "source": "gnd", "drain": drain}
+        places = drop_places(layout, "nmosHV", parameters)
+        left = snap(left + PULL_STEP[0])
+        while not clear_of([(nets[role], left + x1, left + x2) for role, x1, x2 in places], taken):
+            left = snap(left + 0.1)
+        transistor = Transistor(layout, cell, "nmosHV", parameters, left, snap(y + index * PULL_STEP[1]))
+        found = []
+        right = max(right, wire_device(layout, cell, transistor, "gnd", drain, gate, found))
+        taken += [(net, x1, x2) for net, x1, x2, _ in found]
+        drops += found
+    return right, snap(transistor.top + SOURCE_BAR[1])
 
 
 def free_place(desired, width, taken):
@@ -484,7 +541,7 @@ def draw(layout):
 
     # Device row, NMOS on the left
     nmos_column = snap(stack_left - 1.0)
-    pull_right, pull_top = place_pull_downs(layout, cell, nmos_column + 2.0, device_bottom, drops)
+    pull_right, pull_top = place_column(layout, cell, nmos_column + 2.0, device_bottom, drops)
     logic_nmos = [("nmosHV", short_channel(width, fingers), source, drain, gate)
                   for width, fingers, source, drain, gate in LOGIC_NMOS]
     nmos_right = place_devices(layout, cell, logic_nmos, pull_right + DEVICE_GAP, device_bottom, drops)
@@ -492,25 +549,43 @@ def draw(layout):
 
     # Stack switches and logic PMOS left of the channel
     devices = [WELL_TIE]
-    devices += [("pmosHV", short_channel(width, fingers), source, "top", gate) for source, width, fingers, gate in STACK_SWITCHES]
+    devices += [("pmosHV", short_channel(width, fingers), source, drain, gate)
+                for source, drain, width, fingers, gate in STACK_SWITCHES]
     devices += [WELL_TIE]
     devices += [("pmosHV", short_channel(width, fingers), source, drain, gate)
                 for width, fingers, source, drain, gate in LOGIC_PMOS]
+    devices += [("pmosHV", starved("soft_p"), "vbias", "mirror_off", "enable")]
     well_left = snap(nmos_end + 1.0 + 1.2)
     left_end = place_devices(layout, cell, devices, well_left + WELL_MARGIN, device_bottom, drops)
-    if left_end > stack_buses["stack_fixed"][0] - METAL3_GAP:
-        raise ValueError(f"left devices end at {left_end}, past the channel at {stack_buses['stack_fixed'][0]}")
+    if left_end > stack_buses["stack_out"][0] - METAL3_GAP:
+        raise ValueError(f"left devices end at {left_end}, past the channel at {stack_buses['stack_out'][0]}")
 
-    # Bleed switches right of the channel
+    # Bleed switches and their enable inverter's PMOS right of the channel
     devices = [WELL_TIE]
-    devices += [("pmosHV", short_channel(width, fingers), source, "bleed_gate", gate)
-                for source, width, fingers, gate in BLEED_SWITCHES]
+    devices += [("pmosHV", short_channel(width, fingers), source, drain, gate)
+                for source, drain, width, fingers, gate in BLEED_SWITCHES]
+    devices += [("pmosHV", short_channel("2u", "1"), "vbias", "bleed_off", "enable")]
     well_right = snap(max(bleed_right + 1.6, right_bus[1]))
     right_end = place_devices(layout, cell, devices, bleed_left, device_bottom, drops)
-    if right_end > well_right - WELL_MARGIN:
-        raise ValueError(f"right devices end at {right_end}, past the well at {well_right - WELL_MARGIN}")
+    device_well_right = snap(right_end + WELL_MARGIN)
+
+    # Sleep gate PMOS in a well of its own, since its source and body are on vcc
+    island_left = snap(device_well_right + ISLAND_SPACE)
+    count = len(drops)
+    island_end = place_devices(layout, cell, [("pmosHV", starved("sleep_gate_p"), "vcc", "sleep_gate", "enable")],
+                               island_left + WELL_MARGIN, device_bottom, drops)
+    island_top = snap(max(box[3] for box in drops[count:]))
+    island_right = snap(island_end + WELL_MARGIN)
+    if island_end + METAL3_GAP > right_bus[0]:
+        raise ValueError(f"the vcc well's device ends at {island_end}, past the outer bus at {right_bus[0]}")
+
+    # Tie the vcc well between the device's drops
+    island_drops = [(x1, x2) for _, x1, x2, _ in drops[count:]]
+    island_tie = snap(free_place((island_left + island_end) / 2, 0.84, island_drops) - 0.42)
+    if island_tie < island_left + 1.0 or island_tie + 0.84 > island_right - 1.0:
+        raise ValueError(f"no room for the vcc well's tie between the drops from {island_left} to {island_right}")
     device_top = max(box[3] for box in drops)
-    print(f"trim_mirror: device row from {nmos_column:.2f} to {right_end:.2f} um, {device_top - device_bottom:.2f} um high")
+    print(f"trim_mirror: device row from {nmos_column:.2f} to {island_right:.2f} um, {device_top - device_bottom:.2f} um high")
 
     # Draw the two common-centroid arrays
     array_bottom = snap(device_top + ROW_GAP - TAP_BELOW)
@@ -535,11 +610,17 @@ def draw(layout):
     well_bottom = snap(array_bottom - WELL_EDGE)
     well_top = snap(max(stack.unit_top, bleed.unit_top) + WELL_EDGE)
     outline(layout, cell, kit.LAYERS["NWell"], stack_left - 1.6, well_bottom, well_right, well_top)
-    outline(layout, cell, kit.LAYERS["NWell"], well_left, device_bottom + TIE_ROW - WELL_ENCLOSURE, well_right, well_bottom + 0.5)
+    outline(layout, cell, kit.LAYERS["NWell"], well_left, device_bottom + TIE_ROW - WELL_ENCLOSURE, device_well_right, well_bottom + 0.5)
+    if island_top + ISLAND_SPACE > well_bottom:
+        raise ValueError(f"the vcc well reaches {island_top}, too close to the array well at {well_bottom}")
+    outline(layout, cell, kit.LAYERS["NWell"], island_left, device_bottom + TIE_ROW - WELL_ENCLOSURE, island_right, island_top)
 
-    # Well tie row under the device row, tied to the channel's vbias buses
+    # Well tie rows under the device row, tied to the channel's vbias buses and to vcc
     tie_row = snap(device_bottom + TIE_ROW)
-    horizontal_tap(layout, cell, "ntap1", well_left + 1.0, well_right - 1.0, tie_row)
+    horizontal_tap(layout, cell, "ntap1", well_left + 1.0, device_well_right - 1.0, tie_row)
+    horizontal_tap(layout, cell, "ntap1", island_left + 1.0, island_right - 1.0, tie_row)
+    via_stack(layout, cell, "Metal1", "Metal3", island_tie, tie_row + 0.08, island_tie + 0.84, tie_row + 0.92)
+    drops.append(("vcc", island_tie, snap(island_tie + 0.84), snap(tie_row + 0.92)))
     for net, x1, x2, _ in drops:
         if net == "vbias" and x1 in (stack_buses["vbias"][0], bleed_buses["vbias"][0]):
             via_stack(layout, cell, "Metal1", "Metal3", x1, tie_row + 0.08, x2, tie_row + 0.92)
