@@ -6,40 +6,56 @@
 * Tie the pull-down gate to vbias so that an open EN reads 0 and the macro
 * sleeps. EN is at 0 then, so this one draws nothing in sleep.
 xpull_enable en vbias gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 20/10 um drives the 5 pF of the feed switch's gate in about 10 ns
-xenable_p1 enable_n en vbias vbias sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xenable_n1 enable_n en gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xenable_p1 enable_n en vbias vbias sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xenable_n1 enable_n en gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xenable_p2 enable enable_n vbias vbias sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xenable_n2 enable enable_n gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* Soft switching
+* Ramp the stack's enable switch over some 30 ns, and move VCD only while the
+* array is off, so that the array current never steps. A step of 24 mA rang
+* the choke and put the upper devices near 3 V, and a step of VCD coupled
+* through C_is into the array bases. Starved devices slew mirror_off, so the
+* stack ramps up some 50 ns after EN rises and down some 150 ns after it
+* falls. The sleep switch closes within about 40 ns, before the stack ramps
+* up, and opens through 0.5/20 um some 1 us after EN falls, long after the
+* stack is off. Its gate swings to VCC, not VBIAS, to shorten that wait.
+xsoft_p mirror_off enable vbias vbias sg13_hv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsoft_n mirror_off enable gnd gnd sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsleep_gate_p sleep_gate enable vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsleep_gate_n sleep_gate enable gnd gnd sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Switch the bleed copy one gate after the sink hold, so that the hold opens
+* while the bleed still flows, and the sink gate is charged at wake-up long
+* before the stack ramps up, even after a sleep long enough for it to leak away
+xbleed_off_p bleed_off enable vbias vbias sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbleed_off_n bleed_off enable gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * Trim inputs
 * EN gates each pull-down, so a TRIM pin held at VBIAS draws nothing in
-* sleep. A pin that is open in sleep floats, but the NAND's series NMOS is
-* then off, so its gate can draw no crowbar current. At 0.5/20 um a
-* pull-down draws at most 10 uA, a 10 mV drop across the bench's 1 kohm.
+* sleep. A keeper of 0.5/20 um then holds a pin that reads 0 at 0, so an
+* open pin neither floats nor draws crowbar current in its inverter. At
+* 0.5/20 um a pull-down or keeper draws at most 10 uA, a 10 mV drop across
+* the bench's 1 kohm. The bits follow TRIM alone, since the enable switches
+* behind them do the gating.
 xpull0 trim0 enable gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnand_p0a bit0_n trim0 vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnand_p0b bit0_n enable vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnand_n0a bit0_n trim0 nand0 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnand_n0b nand0 enable gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkeep0 trim0 bit0_n gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinvert_p0 bit0_n trim0 vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvert_n0 bit0_n trim0 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 xpull1 trim1 enable gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnand_p1a bit1_n trim1 vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnand_p1b bit1_n enable vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnand_n1a bit1_n trim1 nand1 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnand_n1b nand1 enable gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkeep1 trim1 bit1_n gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinvert_p1 bit1_n trim1 vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvert_n1 bit1_n trim1 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 xpull2 trim2 enable gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnand_p2a bit2_n trim2 vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnand_p2b bit2_n enable vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnand_n2a bit2_n trim2 nand2 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnand_n2b nand2 enable gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkeep2 trim2 bit2_n gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinvert_p2 bit2_n trim2 vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvert_n2 bit2_n trim2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 xpull3 trim3 enable gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnand_p3a bit3_n trim3 vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnand_p3b bit3_n enable vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnand_n3a bit3_n trim3 nand3 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnand_n3b nand3 enable gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkeep3 trim3 bit3_n gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinvert_p3 bit3_n trim3 vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvert_n3 bit3_n trim3 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Reference diode, 4 units
 * Every mirror unit is 40/2 um in two fingers. L = 2 um gives about
@@ -52,59 +68,60 @@ xreference3 iref iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p 
 xreference4 iref iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 
 * Stack mirror, 35 fixed units
-xstack1 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack2 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack3 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack4 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack5 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack6 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack7 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack8 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack9 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack10 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack11 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack12 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack13 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack14 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack15 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack16 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack17 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack18 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack19 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack20 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack21 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack22 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack23 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack24 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack25 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack26 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack27 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack28 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack29 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack30 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack31 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack32 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack33 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack34 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack35 stack_fixed iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack1 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack2 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack3 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack4 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack5 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack6 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack7 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack8 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack9 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack10 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack11 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack12 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack13 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack14 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack15 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack16 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack17 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack18 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack19 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack20 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack21 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack22 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack23 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack24 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack25 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack26 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack27 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack28 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack29 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack30 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack31 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack32 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack33 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack34 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xstack35 stack_out iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 
-* Give each switch 10 um of width per unit it carries, which keeps its drop
-* under 70 mV. The switches sit in the drain path, so the shared gate line
-* never sees the code, and stays at its operating point in sleep while IREF
-* flows. A bit conducts only while both its TRIM pin and EN are 1.
-xstack_switch_fixed top enable_n stack_fixed vbias sg13_hv_pmos w=360u l=0.45u ng=8 as=81.9p ad=68.4p ps=453.6u pd=363u
+* Give each bit switch 10 um of width per unit it carries, which keeps its
+* drop under 70 mV. The bits join the fixed units at stack_out, and the enable
+* switch passes the sum to top, 126 mV at code 15. The switches sit in the
+* drain path, so the shared gate line never sees the code, and stays at its
+* operating point in sleep while IREF flows.
+xstack_switch_enable top mirror_off stack_out vbias sg13_hv_pmos w=360u l=0.45u ng=8 as=81.9p ad=68.4p ps=453.6u pd=363u
 
 * Stack mirror bit 0, 2 units
 xstack_bit0_1 stack_bit0 iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 xstack_bit0_2 stack_bit0 iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack_switch0 top bit0_n stack_bit0 vbias sg13_hv_pmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xstack_switch0 stack_out bit0_n stack_bit0 vbias sg13_hv_pmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * Stack mirror bit 1, 4 units
 xstack_bit1_1 stack_bit1 iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 xstack_bit1_2 stack_bit1 iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 xstack_bit1_3 stack_bit1 iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 xstack_bit1_4 stack_bit1 iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack_switch1 top bit1_n stack_bit1 vbias sg13_hv_pmos w=40u l=0.45u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xstack_switch1 stack_out bit1_n stack_bit1 vbias sg13_hv_pmos w=40u l=0.45u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * Stack mirror bit 2, 8 units
 xstack_bit2_1 stack_bit2 iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
@@ -115,7 +132,7 @@ xstack_bit2_5 stack_bit2 iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p 
 xstack_bit2_6 stack_bit2 iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 xstack_bit2_7 stack_bit2 iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 xstack_bit2_8 stack_bit2 iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack_switch2 top bit2_n stack_bit2 vbias sg13_hv_pmos w=80u l=0.45u ng=2 as=27.2p ad=15.2p ps=161.4u pd=80.76u
+xstack_switch2 stack_out bit2_n stack_bit2 vbias sg13_hv_pmos w=80u l=0.45u ng=2 as=27.2p ad=15.2p ps=161.4u pd=80.76u
 
 * Stack mirror bit 3, 16 units
 xstack_bit3_1 stack_bit3 iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
@@ -134,7 +151,7 @@ xstack_bit3_13 stack_bit3 iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p
 xstack_bit3_14 stack_bit3 iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 xstack_bit3_15 stack_bit3 iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 xstack_bit3_16 stack_bit3 iref vbias vbias sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xstack_switch3 top bit3_n stack_bit3 vbias sg13_hv_pmos w=160u l=0.45u ng=4 as=42.4p ad=30.4p ps=242.1u pd=161.5u
+xstack_switch3 stack_out bit3_n stack_bit3 vbias sg13_hv_pmos w=160u l=0.45u ng=4 as=42.4p ad=30.4p ps=242.1u pd=161.5u
 
 * Diode stack
 * D1 and D2 have four Nx = 1 devices each, the emitter area of one output
@@ -204,54 +221,54 @@ xfeed_pulldown feed gnd gnd rppd w=0.5u l=39u
 
 * Bleed copy, 35 fixed quarter units
 * A quarter unit is one finger of 10/2 um, 7.5 uA.
-xbleed1 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed2 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed3 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed4 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed5 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed6 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed7 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed8 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed9 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed10 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed11 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed12 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed13 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed14 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed15 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed16 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed17 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed18 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed19 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed20 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed21 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed22 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed23 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed24 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed25 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed26 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed27 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed28 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed29 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed30 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed31 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed32 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed33 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed34 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed35 bleed_fixed iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed_switch_fixed bleed_gate enable_n bleed_fixed vbias sg13_hv_pmos w=88u l=0.45u ng=2 as=29.92p ad=16.72p ps=177.4u pd=88.76u
+xbleed1 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed2 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed3 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed4 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed5 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed6 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed7 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed8 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed9 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed10 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed11 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed12 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed13 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed14 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed15 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed16 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed17 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed18 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed19 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed20 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed21 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed22 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed23 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed24 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed25 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed26 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed27 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed28 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed29 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed30 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed31 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed32 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed33 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed34 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed35 bleed_out iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed_switch_enable bleed_gate bleed_off bleed_out vbias sg13_hv_pmos w=88u l=0.45u ng=2 as=29.92p ad=16.72p ps=177.4u pd=88.76u
 
 * Bleed copy bit 0, 2 quarter units
 xbleed_bit0_1 bleed_bit0 iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xbleed_bit0_2 bleed_bit0 iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed_switch0 bleed_gate bit0_n bleed_bit0 vbias sg13_hv_pmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xbleed_switch0 bleed_out bit0_n bleed_bit0 vbias sg13_hv_pmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * Bleed copy bit 1, 4 quarter units
 xbleed_bit1_1 bleed_bit1 iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xbleed_bit1_2 bleed_bit1 iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xbleed_bit1_3 bleed_bit1 iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xbleed_bit1_4 bleed_bit1 iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed_switch1 bleed_gate bit1_n bleed_bit1 vbias sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xbleed_switch1 bleed_out bit1_n bleed_bit1 vbias sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * Bleed copy bit 2, 8 quarter units
 xbleed_bit2_1 bleed_bit2 iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -262,7 +279,7 @@ xbleed_bit2_5 bleed_bit2 iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p a
 xbleed_bit2_6 bleed_bit2 iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xbleed_bit2_7 bleed_bit2 iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xbleed_bit2_8 bleed_bit2 iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed_switch2 bleed_gate bit2_n bleed_bit2 vbias sg13_hv_pmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xbleed_switch2 bleed_out bit2_n bleed_bit2 vbias sg13_hv_pmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * Bleed copy bit 3, 16 quarter units
 xbleed_bit3_1 bleed_bit3 iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -281,7 +298,7 @@ xbleed_bit3_13 bleed_bit3 iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p 
 xbleed_bit3_14 bleed_bit3 iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xbleed_bit3_15 bleed_bit3 iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xbleed_bit3_16 bleed_bit3 iref vbias vbias sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbleed_switch3 bleed_gate bit3_n bleed_bit3 vbias sg13_hv_pmos w=40u l=0.45u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xbleed_switch3 bleed_out bit3_n bleed_bit3 vbias sg13_hv_pmos w=40u l=0.45u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * Bleed sink, 1 to 4
 * Units of 160/2 um stay saturated down to 0.3 V at 400 uA. The diode
@@ -301,10 +318,10 @@ xbleed_hold bleed_gate enable sink_gate gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.
 * One switch feeds R_drop, the IDRV chain and QF's collector, so that in
 * sleep no npn13G2 holds VCC across it. 2000/0.45 um drops about 30 mV at
 * every corner, which the driver mirror's emitter resistor makes up.
-xsleep_switch vcc_switched enable_n vcc vcc sg13_hv_pmos w=2000u l=0.45u ng=20 as=410p ad=380p ps=2208u pd=2008u
+xsleep_switch vcc_switched sleep_gate vcc vcc sg13_hv_pmos w=2000u l=0.45u ng=20 as=410p ad=380p ps=2208u pd=2008u
 * Hold the switched node at ground in sleep, so that VCD and QF's collector
 * do not float up on the switch's leakage
-xsleep_clamp vcc_switched enable_n gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsleep_clamp vcc_switched sleep_gate gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Driver reference
 * Feed IDRV from VCC through 17 copies of the R_drop unit, so that the
