@@ -84,7 +84,7 @@ BLEED_SWITCHES = [
 # Starved devices and the sleep clamp as (width, length). These follow circuits/bias.spice
 # while its soft switching is tuned, so keep each size here and nowhere else.
 STARVED = {
-    "soft_p": ("0.5u", "10u"),
+    "soft_p": ("0.5u", "5u"),
     "soft_n": ("0.5u", "10u"),
     "sleep_gate_p": ("0.5u", "20u"),
     "sleep_gate_n": ("0.5u", "2u"),
@@ -98,29 +98,27 @@ def starved(name):
 
 
 # Long NMOS as (parameters, drain, gate), sources on gnd, stacked in a staggered column:
-# the input pull-downs, then the starved devices and the sleep clamp
+# the input pull-downs, the trim keepers, then the starved devices and the sleep clamp
 PULL_DOWN = {"w": "0.5u", "l": "20u", "ng": "1"}
+KEEPER = {"w": "0.5u", "l": "20u", "ng": "1"}
 LONG_NMOS = (
     [(PULL_DOWN, "en", "vbias")] + [(PULL_DOWN, f"trim{bit}", "enable") for bit in range(4)]
+    + [(KEEPER, f"trim{bit}", f"bit{bit}_n") for bit in range(4)]
     + [(starved("soft_n"), "mirror_off", "enable"), (starved("sleep_gate_n"), "sleep_gate", "enable"),
        (starved("sleep_clamp"), "vcc_switched", "sleep_gate")]
 )
 PULL_STEP = (1.2, 3.2)
 
-# Enable inverters, trim NAND gates, bleed switch inverter and hold switch as
+# Enable inverters, trim inverters, bleed switch inverter and hold switch as
 # (width, fingers, source, drain, gate)
 LOGIC_NMOS = (
     [("2u", "1", "gnd", "enable_n", "en"), ("2u", "1", "gnd", "enable", "enable_n")]
-    + [device for bit in range(4) for device in (
-        ("2u", "1", f"nand{bit}", f"bit{bit}_n", f"trim{bit}"),
-        ("2u", "1", "gnd", f"nand{bit}", "enable"))]
+    + [("1u", "1", "gnd", f"bit{bit}_n", f"trim{bit}") for bit in range(4)]
     + [("1u", "1", "gnd", "bleed_off", "enable"), ("4u", "1", "bleed_gate", "sink_gate", "enable")]
 )
 LOGIC_PMOS = (
     [("4u", "1", "vbias", "enable_n", "en"), ("4u", "1", "vbias", "enable", "enable_n")]
-    + [device for bit in range(4) for device in (
-        ("1u", "1", "vbias", f"bit{bit}_n", f"trim{bit}"),
-        ("1u", "1", "vbias", f"bit{bit}_n", "enable"))]
+    + [("1u", "1", "vbias", f"bit{bit}_n", f"trim{bit}") for bit in range(4)]
 )
 
 # Rails of Metal4 below the device row, from the top down
@@ -129,7 +127,6 @@ RAILS = (
     + [(f"stack_bit{bit}", 0.6) for bit in range(4)] + [("stack_out", 1.0)]
     + [(f"bleed_bit{bit}", 0.6) for bit in range(4)] + [("bleed_out", 0.6)]
     + [(f"bit{bit}_n", 0.6) for bit in range(4)]
-    + [(f"nand{bit}", 0.6) for bit in range(4)]
     + [(f"trim{bit}", 0.6) for bit in range(4)]
     + [("en", 0.6), ("enable", 0.6), ("enable_n", 0.6), ("mirror_off", 0.6), ("bleed_off", 0.6)]
     + [("sleep_gate", 0.6), ("sink_gate", 0.6), ("vcc_switched", 0.6), ("vcc", 0.6)]
