@@ -179,7 +179,47 @@ def trim_line(folder, out, source):
     save(axes, out / "trim.png", source)
 
 
-PLOTS = {"sparameters": sparameters, "compression": compression_curve, "trim": trim_line, "model": model_curve}
+def slowest_wake(folder):
+    """The corner whose wake_time row is the longest in a run's values.csv."""
+    path = folder / "values.csv"
+    try:
+        rows = list(csv.DictReader(path.read_text().splitlines()))
+    except (OSError, csv.Error) as error:
+        raise PlotError(f"cannot read {path}: {error}") from None
+    times = {}
+    for row in rows:
+        if row.get("row") != "wake_time":
+            continue
+        try:
+            times[row["where"]] = real_number(float(row["value"]), f"{path}: wake_time at {row['where']}")
+        except (KeyError, TypeError, ValueError):
+            raise PlotError(f"{path}: a wake_time line is garbled: {row}") from None
+    if not times:
+        raise PlotError(f"{path} holds no wake_time row")
+    return max(times, key=times.get)
+
+
+def wake_up(folder, out, source):
+    """Plot the output current after EN rises, for a part powered up asleep, at typical and the slowest corner."""
+    slowest = slowest_wake(folder)
+    axes = figure(f"Wake-up after a power-up asleep, typical and {slowest}")
+    for corner in dict.fromkeys(["typical", slowest]):
+        record = waves.read_wrdata(folder / "powerdown" / corner / "wake_long.dat")
+        time, enable, current = record["time"], record["v(en)"], record["i(vmeter_vccpa)"]
+        rising = numpy.nonzero(enable > enable.max() / 2)[0]
+        if len(rising) == 0:
+            raise PlotError(f"EN never rises in the {corner} wake-up record")
+        start = time[rising[0]]
+        shown_part = (time >= start - 50e-9) & (time <= start + 600e-9)
+        axes.plot((time[shown_part] - start) * 1e9, current[shown_part] * 1e3, label=corner)
+    axes.set_xlabel("time after EN crosses half of VBIAS (ns)")
+    axes.set_ylabel("VCCPA current (mA)")
+    axes.legend(loc="lower right")
+    save(axes, out / "wakeup.png", source.replace("typical corner", f"typical and {slowest} corners"))
+
+
+PLOTS = {"sparameters": sparameters, "compression": compression_curve, "trim": trim_line, "model": model_curve,
+         "wakeup": wake_up}
 
 
 def main():

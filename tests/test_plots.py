@@ -80,3 +80,28 @@ def test_command_fails_clearly_without_the_model_sweep(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert "plots failed: cannot read the model sweep" in done.stderr
+
+
+def write_values(folder, lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "values.csv").write_text("\n".join(["row,where,value,unit,netlist"] + lines) + "\n")
+    return folder
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_wake_is_the_longest_wake_time_in_either_order(tmp_path, order):
+    lines = ["wake_time,typical,0.17,us,schematic", "wake_time,slow_hot,0.31,us,schematic",
+             "sleep_current,fast_hot,0.9,uA,schematic"]
+    assert plots.slowest_wake(write_values(tmp_path, lines[::order])) == "slow_hot"
+
+
+def test_slowest_wake_refuses_a_run_without_wake_time(tmp_path):
+    with pytest.raises(plots.PlotError, match="no wake_time row"):
+        plots.slowest_wake(write_values(tmp_path, ["sleep_current,typical,0.1,uA,schematic"]))
+    with pytest.raises(plots.PlotError, match="cannot read"):
+        plots.slowest_wake(tmp_path / "missing")
+
+
+def test_slowest_wake_refuses_a_garbled_figure(tmp_path):
+    with pytest.raises(plots.PlotError, match="garbled"):
+        plots.slowest_wake(write_values(tmp_path, ["wake_time,typical,fast,us,schematic"]))
