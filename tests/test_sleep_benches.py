@@ -3,6 +3,7 @@
 import re
 from pathlib import Path
 
+import numpy
 import pytest
 
 from lahar.benches import common, powerdown, sleep
@@ -42,3 +43,14 @@ def test_bench_needs_signoff(name, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         common.main({"sleep": sleep, "powerdown": powerdown}[name].run)
     assert stop.value.code == 1
+
+
+def test_window_must_end_where_the_output_stage_settles():
+    time = numpy.linspace(0, 30e-9, 3001)
+    off = {"time": time, "i(vmeter_vccpa)": 24e-3 * numpy.exp(-time / 2e-9)}
+    powerdown.ended(corner(), "window_fall", off, 0.0, 0.24e-3)
+    still_on = {"time": time, "i(vmeter_vccpa)": 24e-3 * numpy.exp(-time / 20e-9)}
+    with pytest.raises(common.BenchError, match="window_fall is too short"):
+        powerdown.ended(corner(), "window_fall", still_on, 0.0, 0.24e-3)
+    with pytest.raises(common.BenchError, match="too short"):
+        powerdown.ended(corner(), "window_rise", off, 31e-3, 4.65e-3)

@@ -1,6 +1,6 @@
 """Power-down testbench"""
 
-from lahar import enable, netlist, rf
+from lahar import MeasurementError, enable, netlist, rf
 from lahar.benches import common
 
 EDGE = 10e-9
@@ -9,7 +9,7 @@ EDGE = 10e-9
 RUNNING = 0.8e-6
 SLEEP = 0.5e-6
 ASLEEP = 0.8e-6
-TAIL = 3e-6
+TAIL = 2.5e-6
 FINAL = 200e-9
 WAKE_STEP = 2e-9
 
@@ -17,7 +17,12 @@ WAKE_STEP = 2e-9
 INPUT_DBM = -5.0
 LEAD = 5e-9
 AFTER_FALL = 15e-9
-AFTER_RISE = 40e-9
+AFTER_RISE = 30e-9
+CYCLES = 8
+# Each window must end with the output stage off, or back within this share of its
+# current under the tone before EN fell
+ASLEEP_SHARE = 0.01
+AWAKE_SHARE = 0.15
 # Solve a deck that starts asleep with Sparse 1.3 in place of KLU. With EN at 0 the
 # driver's terminals all sit at ground, and KLU's operating point stopped on it at both
 # cold corners on the schematic and at typical on the extracted core.
@@ -61,7 +66,17 @@ def window(at, result, name, levels, stop):
     vce, path, time = enable.highest_vce(record, terminals, start=LEAD, carrying=carrying)
     common.say(f"{at.name}: {name} highest Vce {vce:.3f} V at {path}, "
                f"{(time - LEAD) * 1e9:.2f} ns after the edge starts")
-    return vce
+    return vce, record
+
+
+def ended(at, name, record, expected, tolerance):
+    """Check that a window ends with the output current settled where it should be."""
+    current = rf.mean(record["time"], record["i(vmeter_vccpa)"], common.FREQUENCY, CYCLES)
+    common.say(f"{at.name}: {name} ends at {current * 1e3:.3f} mA")
+    try:
+        enable.settled(expected, current, tolerance)
+    except MeasurementError as error:
+        raise common.BenchError(f"{name} is too short to hold the whole change: {error}") from None
 
 
 def run(at):
@@ -79,8 +94,13 @@ def run(at):
     _, cold = wake(at, result, "wake_long", asleep, ASLEEP + TAIL)
 
     # Watch the devices under a tone while EN falls and while it rises
-    falling = window(at, result, "window_fall", (1, 0), LEAD + EDGE + AFTER_FALL)
-    rising = window(at, result, "window_rise", (0, 1), LEAD + EDGE + AFTER_RISE)
+    falling, fall = window(at, result, "window_fall", (1, 0), LEAD + EDGE + AFTER_FALL)
+    rising, rise = window(at, result, "window_rise", (0, 1), LEAD + EDGE + AFTER_RISE)
+
+    # Check that the output stage is off at the end of one and back at the end of the other
+    toned = common.window_mean(fall["time"], fall["i(vmeter_vccpa)"], LEAD - CYCLES / common.FREQUENCY, LEAD)
+    ended(at, "window_fall", fall, 0.0, ASLEEP_SHARE * result.current)
+    ended(at, "window_rise", rise, toned, AWAKE_SHARE * toned)
 
     # Give the worse of each pair of cases, and both
     times = {"short": brief.time, "long": cold.time}
