@@ -14,16 +14,22 @@ xenable_n2 enable enable_n gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.
 * Soft switching
 * Ramp the stack's enable switch over some 30 ns, and move VCD only while the
 * array is off, so that the array current never steps. A step of 24 mA rang
-* the choke and put the upper devices near 3 V, and a step of VCD coupled
+* the choke and put the upper devices near 3 V, and a fast step of VCD coupled
 * through C_is into the array bases. Starved devices slew mirror_off, so the
-* stack ramps up some 50 ns after EN rises and down some 150 ns after it
-* falls. The sleep switch closes within about 40 ns, before the stack ramps
-* up, and opens through 0.5/20 um some 1 us after EN falls, long after the
-* stack is off. Its gate swings to VCC, not VBIAS, to shorten that wait.
+* stack ramps down some 100 ns after EN falls. The sleep switch closes through
+* 0.5/4 um some 50 to 100 ns after EN rises, slowly enough that VCD does not
+* kick the bases, and the stack ramps up only after that. It opens through
+* 0.5/20 um some 1 us after EN falls, long after the stack is off. Its gate
+* swings to VCC, not VBIAS, to shorten the wait at wake-up.
 xsoft_p mirror_off enable vbias vbias sg13_hv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsoft_n mirror_off enable gnd gnd sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsoft_n mirror_off enable soft gnd sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsoft_ready soft ready gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsleep_gate_p sleep_gate enable vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsleep_gate_n sleep_gate enable gnd gnd sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsleep_gate_n sleep_gate enable gnd gnd sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Let the stack ramp up only once the sleep switch conducts. This inverter
+* runs from VCC, since sleep_gate rises only to VCC.
+xready_p ready sleep_gate vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xready_n ready sleep_gate gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Switch the bleed copy one gate after the sink hold, so that the hold opens
 * while the bleed still flows, and the sink gate is charged at wake-up long
 * before the stack ramps up, even after a sleep long enough for it to leak away
