@@ -62,11 +62,12 @@ def stubs(pins_below, pins_above, tracks):
 
 
 def clashes(found):
-    """Pairs of stubs of different nets that would touch on Metal5."""
+    """Pairs of stubs that would come too close on Metal5, of different nets or of one net apart."""
     bad = []
     for index, (net, box) in enumerate(found):
         for other_net, other in found[index + 1:]:
-            if net != other_net and box.enlarged(STUB_SPACE, STUB_SPACE).overlaps(other):
+            near = box.enlarged(STUB_SPACE, STUB_SPACE).overlaps(other)
+            if near and (net != other_net or not box.overlaps(other)):
                 bad.append((net, other_net))
     return bad
 

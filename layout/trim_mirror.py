@@ -87,7 +87,7 @@ STARVED = {
     "soft_p": ("0.5u", "5u"),
     "soft_n": ("0.5u", "10u"),
     "sleep_gate_p": ("0.5u", "20u"),
-    "sleep_gate_n": ("0.5u", "2u"),
+    "sleep_gate_n": ("0.5u", "4u"),
     "sleep_clamp": ("0.5u", "5u"),
 }
 
@@ -97,23 +97,24 @@ def starved(name):
     return {"w": width, "l": length, "ng": "1"}
 
 
-# Long NMOS as (parameters, drain, gate), sources on gnd, stacked in a staggered column:
-# the input pull-downs, the trim keepers, then the starved devices and the sleep clamp
+# Long NMOS as (parameters, source, drain, gate), stacked in a staggered column: the input
+# pull-downs, the trim keepers, then the starved devices and the sleep clamp
 PULL_DOWN = {"w": "0.5u", "l": "20u", "ng": "1"}
 KEEPER = {"w": "0.5u", "l": "20u", "ng": "1"}
 LONG_NMOS = (
-    [(PULL_DOWN, "en", "vbias")] + [(PULL_DOWN, f"trim{bit}", "enable") for bit in range(4)]
-    + [(KEEPER, f"trim{bit}", f"bit{bit}_n") for bit in range(4)]
-    + [(starved("soft_n"), "mirror_off", "enable"), (starved("sleep_gate_n"), "sleep_gate", "enable"),
-       (starved("sleep_clamp"), "vcc_switched", "sleep_gate")]
+    [(PULL_DOWN, "gnd", "en", "vbias")] + [(PULL_DOWN, "gnd", f"trim{bit}", "enable") for bit in range(4)]
+    + [(KEEPER, "gnd", f"trim{bit}", f"bit{bit}_n") for bit in range(4)]
+    + [(starved("soft_n"), "soft", "mirror_off", "enable"), (starved("sleep_gate_n"), "gnd", "sleep_gate", "enable"),
+       (starved("sleep_clamp"), "gnd", "vcc_switched", "sleep_gate")]
 )
 PULL_STEP = (1.2, 3.2)
 
-# Enable inverters, trim inverters, bleed switch inverter and hold switch as
-# (width, fingers, source, drain, gate)
+# Enable inverters, trim inverters, the soft switch's ready gate, the bleed switch inverter
+# and the hold switch as (width, fingers, source, drain, gate)
 LOGIC_NMOS = (
     [("2u", "1", "gnd", "enable_n", "en"), ("2u", "1", "gnd", "enable", "enable_n")]
     + [("1u", "1", "gnd", f"bit{bit}_n", f"trim{bit}") for bit in range(4)]
+    + [("1u", "1", "gnd", "soft", "ready"), ("1u", "1", "gnd", "ready", "sleep_gate")]
     + [("1u", "1", "gnd", "bleed_off", "enable"), ("4u", "1", "bleed_gate", "sink_gate", "enable")]
 )
 LOGIC_PMOS = (
@@ -129,7 +130,7 @@ RAILS = (
     + [(f"bit{bit}_n", 0.6) for bit in range(4)]
     + [(f"trim{bit}", 0.6) for bit in range(4)]
     + [("en", 0.6), ("enable", 0.6), ("enable_n", 0.6), ("mirror_off", 0.6), ("bleed_off", 0.6)]
-    + [("sleep_gate", 0.6), ("sink_gate", 0.6), ("vcc_switched", 0.6), ("vcc", 0.6)]
+    + [("soft", 0.6), ("ready", 0.6), ("sleep_gate", 0.6), ("sink_gate", 0.6), ("vcc_switched", 0.6), ("vcc", 0.6)]
     + [("top", 1.5), ("bleed_gate", 1.0), ("iref", 0.6)]
 )
 RAIL_GAP = 0.6
@@ -456,11 +457,15 @@ def drop_places(layout, pcell, parameters):
 
 
 def clear_of(lines, taken):
-    """Whether each Metal3 line keeps its gap from the taken ones, or overlaps one of its own net."""
+    """Whether each Metal3 line keeps its gap from the taken ones, or lies on one of its own net.
+
+    Lines of one net that only partly overlap are refused too, since their via arrays at the
+    rail would then sit too close.
+    """
     for net, x1, x2 in lines:
         for other, left, right in taken:
             apart = x2 + METAL3_GAP <= left or x1 >= right + METAL3_GAP
-            if not apart and not (net == other and x1 < right and left < x2):
+            if not apart and not (net == other and x1 == left and x2 == right):
                 return False
     return True
 
@@ -473,15 +478,15 @@ def place_column(layout, cell, x, y, drops):
     taken = []
     right = x
     left = snap(x - PULL_STEP[0])
-    for index, (parameters, drain, gate) in enumerate(LONG_NMOS):
-        nets = {"gate": gate, "source": "gnd", "drain": drain}
+    for index, (parameters, source, drain, gate) in enumerate(LONG_NMOS):
+        nets = {"gate": gate, "source": source, "drain": drain}
         places = drop_places(layout, "nmosHV", parameters)
         left = snap(left + PULL_STEP[0])
         while not clear_of([(nets[role], left + x1, left + x2) for role, x1, x2 in places], taken):
             left = snap(left + 0.1)
         transistor = Transistor(layout, cell, "nmosHV", parameters, left, snap(y + index * PULL_STEP[1]))
         found = []
-        right = max(right, wire_device(layout, cell, transistor, "gnd", drain, gate, found))
+        right = max(right, wire_device(layout, cell, transistor, source, drain, gate, found))
         taken += [(net, x1, x2) for net, x1, x2, _ in found]
         drops += found
     return right, snap(transistor.top + SOURCE_BAR[1])
@@ -566,11 +571,12 @@ def draw(layout):
     right_end = place_devices(layout, cell, devices, bleed_left, device_bottom, drops)
     device_well_right = snap(right_end + WELL_MARGIN)
 
-    # Sleep gate PMOS in a well of its own, since its source and body are on vcc
+    # Sleep gate and ready PMOS in a well of their own, since their sources and body are on vcc
     island_left = snap(device_well_right + ISLAND_SPACE)
     count = len(drops)
-    island_end = place_devices(layout, cell, [("pmosHV", starved("sleep_gate_p"), "vcc", "sleep_gate", "enable")],
-                               island_left + WELL_MARGIN, device_bottom, drops)
+    devices = [("pmosHV", starved("sleep_gate_p"), "vcc", "sleep_gate", "enable"),
+               ("pmosHV", short_channel("1u", "1"), "vcc", "ready", "sleep_gate")]
+    island_end = place_devices(layout, cell, devices, island_left + WELL_MARGIN, device_bottom, drops)
     island_top = snap(max(box[3] for box in drops[count:]))
     island_right = snap(island_end + WELL_MARGIN)
     if island_end + METAL3_GAP > right_bus[0]:
