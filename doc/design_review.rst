@@ -389,3 +389,83 @@ corners), its Vce under the swing (at most 1.36 V), the mirror's tracking of VCC
 the rppd corner, the input match (S11 at worst -19.8 dB), the interstage tuning (the
 gain peak stays at 3.98 GHz), Rollett K and delta, start-up with either rail order, and DC
 power (68.2 mW at typical).
+
+Review of the plan for sleep, the second band and every block drawn
+-------------------------------------------------------------------
+
+One reviewer read the specification, the plan's part on sleep, the 5.4 GHz band and
+the drawing of the remaining blocks, the built circuits, benches and design notes,
+and worked each case by hand against the kit's model cards, with no simulation.
+Sleep and wake-up are built. E2, E3, E7 and E8 belong to the 5.4 GHz band, which is
+not built yet, so their fixes and tests are not in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With EN at 0, R_drop carries no current, so VCD and, through L_is, the
+       driver's collectors sit at VCC over grounded emitters. QF's emitter is
+       pulled to ground with its collector on VCC, and the driver's base hangs on
+       an unbiased diode mirror.
+     - Serious
+     - One sg13_hv PMOS sleep switch (2000/0.45 um) feeds R_drop, the IDRV chain
+       and QF's collector, and opens in sleep. An NMOS clamp holds the switched
+       node at ground in sleep. The lower array devices, which sit above 1.6 V in
+       sleep, keep their bases at the emitter level through R_B and the 20 kohm
+       feed pull-down.
+     - Row mode_change_vce, and vce_max_v of the sleep bench.
+   * - E2
+     - Keeping C_out and switching only the shunt inductors costs the 2.45 GHz
+       band 0.8 to 1.9 dB.
+     - Serious
+     - Not built yet. The networks are to keep their 2.45 GHz sizes and switch in
+       parallel inductance or part of a split series capacitor.
+     - Rows s21, op1db and model_op1db_error, once the band is built.
+   * - E3
+     - A band switch whose source sits on VCCPA cannot turn on at slow_hot.
+     - Serious
+     - Not built yet. Every band switch is to have its source at GND.
+     - Rows s21 and op1db in both bands at slow_hot, once the band is built.
+   * - E4
+     - A mode-change bench through a whole sleep and wake cycle under RF needs
+       37 minutes to 3.4 hours a corner on the extracted core.
+     - Serious
+     - The powerdown bench records short RF windows round each EN edge, and takes
+       the 1 % return from wake-up runs without RF at 2 ns steps. Each new bench
+       was timed at one corner before it joined CI.
+     - The run time in the README.
+   * - E5
+     - Each TRIM pull-down draws up to 10 uA from a pin held at VBIAS, so TRIM at
+       code 15 in sleep draws up to 40 uA against 1 uA.
+     - Serious
+     - EN gates the TRIM pull-downs. A keeper of 0.5/20 um on each pin holds a
+       pin that reads 0 at 0, so an open pin does not float in sleep.
+     - Row sleep_current, with TRIM at codes 0 and 15.
+   * - E6
+     - At wake-up QF turns on within about 2 ns, but the bleed sink's 7 pF gate
+       charges in about 20 ns, so the array overshoots to about 45 mA.
+     - Minor
+     - A switch opens the sink diode's gate in sleep, so that the sink gate
+       holds its operating point, and the bleed copy is switched one gate later.
+       At wake-up the bleed copy starts at once and charges the sink gate, while
+       the stack ramps up only after the sleep switch conducts.
+     - wake_overshoot_pct of the powerdown bench, from a short sleep and from a
+       power-up asleep, and row mode_change_vce.
+   * - E7
+     - The inductor models' Q at 5.4 GHz is 4.5 for the choke and 22 for the
+       others, not 10.
+     - Minor
+     - Not built yet. Both models are to be fitted to a Q of 10 at both bands.
+     - A test of each model's Q at both frequencies, once the band is built.
+   * - E8
+     - A collector swing of 1.2 V would put the band switches' upper terminals at
+       2.05 V.
+     - Minor
+     - Not built yet. The plan uses the measured swing of about 0.7 V.
+     - The switch voltages that the compression benches are to print.

@@ -15,9 +15,9 @@ RFIN ── C_in ──┬── 4 x npn13G2 CE ──┬── C_is ──┬�
                │                    │          │   + trim mirror       │           │
             VBD (bypassed)      VCD (bypassed) │                     VCCPA        GND
                ▲                    ▲          │
-         diode mirror        R_drop from VCC   └── R_B from QF ◄── bias ◄── IREF, TRIM[3:0], VBIAS
-               ▲
-               └──────────── IDRV ◄── 17 x R_drop from VCC
+         diode mirror        R_drop            └── R_B from QF ◄── bias ◄── IREF, TRIM[3:0], EN, VBIAS
+               ▲                    ▲
+               └──────────── IDRV ◄─┴─ 17 x R_drop ◄── sleep switch ◄── VCC
 ```
 
 ## Results
@@ -120,6 +120,7 @@ A missing corner or a garbled log stops the trim table with an error.
 | VBIAS | supply | 2.7 to 3.3 V | trim mirror and diode stack |
 | IREF | input | about VBIAS minus 1 V | 120 uA sunk by the test system from a PMOS diode |
 | TRIM0 to TRIM3 | input | 0 V or VBIAS, static | trim code, TRIM3 the most significant bit. An open pin reads 0 |
+| EN | input | 0 V or VBIAS, edges down to 10 ns | 1 runs the macro, 0 puts it to sleep. An open pin reads 0, so an unconnected macro sleeps |
 | GND | ground | | one ground for RF and DC |
 
 ## Blocks
@@ -133,7 +134,7 @@ each size beside the device.
 | `driver.spice` | four Nx = 6 npn13G2 cells in common emitter with 150 ohm degeneration, and the diode mirror that sets VBD from IDRV |
 | `interstage.spice` | L_is to VCD with its damping resistor, R_drop from VCC, and C_is to the output bases |
 | `output_array.spice` | sixteen cascode cells of Nx = 4 npn13G2 with 25 ohm ballast, the 625 ohm base feed R_B, and the cascode base network |
-| `bias.spice` | the trim mirror, the diode stack D1 over D2, the follower QF with its tracking bleed, and the IDRV resistor from VCC |
+| `bias.spice` | the trim mirror with its EN-gated drain switches, the diode stack D1 over D2, the follower QF with its tracking bleed and held sink gate, the sleep switch, and the IDRV resistor |
 | `output_core.spice` | the output array and its bias, the cell that will be drawn |
 | `output_match.spice` | the choke L_ch from VCCPA, C_out in series and L_out at RFOUT |
 | `inductor.spice` | the lumped inductor with a Q of 10 at 2.45 GHz, and the choke with at most 1 ohm DC resistance |
@@ -213,14 +214,15 @@ available input power.
 The output array and its bias form one drawn core, output_core. `layout/output_core.py`
 is a klayout.db script that draws it with the kit's PCells, one device at a time,
 and writes `build/layout/output_core.gds` (`make layout`). The GDS is never committed.
-Three parts are drawn as subcells and joined by the top script.
+Four parts are drawn as subcells and joined by the top script.
 
 | File | Subcell | Contents |
 |---|---|---|
-| `layout/cascode_array.py` | cascode_array | the sixteen cascode cells in two rows of eight, D2, D1 and QF at the centre of the common-emitter rows, a dummy at each row end, R_B and its sixteen copies side by side, and the ballasts at one orientation |
-| `layout/trim_mirror.py` | trim_mirror | the stack mirror and the bleed copy as two common-centroid arrays of unit PMOS devices with the reference at the centre and dummies round the edge, the switches, inverters and pull-downs |
-| `layout/sink_passives.py` | sink_passives | the 1 to 4 bleed sink with the diode at its centre, the IDRV string, the feed pull-down, the cascode base feed and the four bypass capacitors |
-| `layout/output_core.py` | output_core | the three parts, a channel of TopMetal1 tracks that joins the nets they share, and the port labels |
+| `layout/cascode_array.py` | cascode_array | the sixteen cascode cells in two rows of eight, D2, D1 and QF at the centre of the common-emitter rows, a dummy outline without an emitter window at each row end, R_B and its sixteen copies side by side, and the ballasts at one orientation |
+| `layout/trim_mirror.py` | trim_mirror | the stack mirror (3 x 23 units) and the bleed copy (5 x 13 quarter units) as two common-centroid arrays with the reference at the centre and a dummy of gate poly alone at each row end, the bit and enable switches, the enable, soft-switching and ready inverters (the last with its PMOS in a well on VCC), the TRIM inverters with their keepers, and the pull-downs |
+| `layout/sink_passives.py` | sink_passives | the 1 to 4 bleed sink with the diode at its centre and a poly dummy at each end, the IDRV string, the feed pull-down, the cascode base feed and the four bypass capacitors |
+| `layout/sleep_switch.py` | sleep_switch | the 2000/0.45 um PMOS sleep switch with its well ties and wide source and drain bars |
+| `layout/output_core.py` | output_core | the four parts, a channel of TopMetal1 tracks that joins the nets they share, and the port labels |
 | `layout/kit.py` | | PCell placement, vias and labels |
 
 Each part keeps to Metal1 to Metal4 outside the bypass capacitors, and the top
