@@ -21,8 +21,8 @@ xenable_n2 enable enable_n gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.
 * kick the bases, and the stack ramps up only after that. It opens through
 * 0.5/20 um some 1 us after EN falls, long after the stack is off. Its gate
 * swings to VCC, not VBIAS, to shorten the wait at wake-up.
-xsoft_p mirror_off enable vbias vbias sg13_hv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsoft_n mirror_off enable soft gnd sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsoft_p mirror_off enable vbias vbias sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsoft_n mirror_off enable soft gnd sg13_hv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsoft_ready soft ready gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsleep_gate_p sleep_gate enable vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsleep_gate_n sleep_gate enable gnd gnd sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -84,8 +84,8 @@ BLEED_SWITCHES = [
 # Starved devices and the sleep clamp as (width, length). These follow circuits/bias.spice
 # while its soft switching is tuned, so keep each size here and nowhere else.
 STARVED = {
-    "soft_p": ("0.5u", "5u"),
-    "soft_n": ("0.5u", "10u"),
+    "soft_p": ("0.5u", "2u"),
+    "soft_n": ("0.5u", "5u"),
     "sleep_gate_p": ("0.5u", "20u"),
     "sleep_gate_n": ("0.5u", "4u"),
     "sleep_clamp": ("0.5u", "5u"),
