@@ -63,7 +63,10 @@ def window(at, result, name, levels, stop):
     common.simulate(at, name, common.deck(at, f"{name} at {at.name}", body, "\n".join(control)))
 
     record = common.read_record(at, f"{name}.dat")
-    vce, path, time = enable.highest_vce(record, terminals, start=LEAD, carrying=carrying)
+    try:
+        vce, path, time = enable.highest_vce(record, terminals, start=LEAD, carrying=carrying)
+    except MeasurementError as error:
+        raise common.BenchError(f"{name} holds no carrying device after the edge: {error}") from None
     common.say(f"{at.name}: {name} highest Vce {vce:.3f} V at {path}, "
                f"{(time - LEAD) * 1e9:.2f} ns after the edge starts")
     return vce, record

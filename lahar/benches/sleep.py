@@ -3,8 +3,11 @@
 from lahar import enable, netlist
 from lahar.benches import common
 
-STOP = 1.2e-6
+# Run long enough for the sleep switch's gate to charge after a power-up asleep. At
+# fast_hot the VCC current still fell from 5.6 to 0.8 uA between 0.4 and 1.2 us.
+STOP = 3e-6
 WINDOW = 100e-9
+STEP = 20e-9
 # The fixture's ideal reference sinks exactly this once its ramp is over
 IREF_A = 120e-6
 CODES = (0, 15)
@@ -26,7 +29,7 @@ def case(at, name, code, reference):
     terminals = netlist.npn_terminals(common.flat_text(at, body), "xdut")
     nodes = sorted({node for _, *pair in terminals for node in pair if node})
     vectors = [vector for vector, _ in METERS.values()] + nodes
-    control = [f"tran 1n {STOP:.4e} 0 5n", f"wrdata {name}.dat {' '.join(vectors)}"]
+    control = [f"tran 1n {STOP:.4e} 0 {STEP:.4e}", f"wrdata {name}.dat {' '.join(vectors)}"]
     common.simulate(at, name, common.deck(at, f"{name} at {at.name}", body, "\n".join(control)))
     record = common.read_record(at, f"{name}.dat")
 
