@@ -125,6 +125,45 @@ def wake_up(time, enable, current, final_window, tolerance=0.01):
     return Wake(edge, max(entered, edge) - edge, final, peak, (peak - final) / final * 100)
 
 
+def turn_off(time, enable, current, threshold):
+    """Time from the first falling edge of EN in a record to where the current stays under threshold.
+
+    The edge is where EN first falls through half its swing. The current must be above the
+    threshold at the edge, and must end under it.
+    """
+    time = _vector(time, "time")
+    enable = _vector(enable, "EN", len(time))
+    current = _vector(current, "current", len(time))
+    if len(time) < 2 or numpy.any(numpy.diff(time) <= 0):
+        raise MeasurementError("time must hold at least 2 points and be strictly increasing")
+    threshold = real_number(threshold, "threshold")
+    if threshold <= 0:
+        raise MeasurementError(f"threshold {threshold!r} A must be positive")
+
+    # Find the first falling edge of EN
+    low, high = float(numpy.min(enable)), float(numpy.max(enable))
+    if high - low <= 0:
+        raise MeasurementError("EN never changes in the record")
+    level = (low + high) / 2
+    falling = numpy.nonzero((enable[:-1] >= level) & (enable[1:] < level))[0]
+    if len(falling) == 0:
+        raise MeasurementError("EN never falls in the record")
+    index = falling[0]
+    share = (enable[index] - level) / (enable[index] - enable[index + 1])
+    edge = float(time[index] + share * (time[index + 1] - time[index]))
+
+    # Find where the current last leaves the band above the threshold
+    if float(numpy.interp(edge, time, current)) <= threshold:
+        raise MeasurementError("the current is already under the threshold at the edge, so the part was not awake")
+    after = numpy.nonzero(time > edge)[0]
+    above = after[current[after] > threshold]
+    if not len(above) or above[-1] + 1 >= len(time):
+        raise MeasurementError("the current does not fall under the threshold before the record ends")
+    last = int(above[-1])
+    fraction = (current[last] - threshold) / (current[last] - current[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last])) - edge
+
+
 def highest_vce(waves, terminals, start=None, carrying=None, threshold=CARRYING_A):
     """Return (vce, path, time) of the highest collector-emitter voltage from start on.
 

@@ -160,3 +160,36 @@ def test_garbled_vce_record_is_refused(change, carrying, message):
     change(record)
     with pytest.raises(MeasurementError, match=message):
         enable.highest_vce(record, TERMINALS, carrying=carrying)
+
+
+def switched_off(delay=100e-9, ramp=20e-9):
+    """EN falls at 1 us and the current ramps from 24 mA to 0 after a delay, sampled every ns."""
+    time = numpy.arange(0, 3e-6, 1e-9)
+    enable_wave = numpy.where(time < 1e-6, 3.0, 0.0)
+    current = 24e-3 * numpy.clip(1 - (time - 1e-6 - delay) / ramp, 0, 1)
+    return time, enable_wave, current
+
+
+def test_turn_off_runs_from_the_falling_edge():
+    time, enable_wave, current = switched_off()
+    # The current passes 0.24 mA at 99 % of its 20 ns ramp after 100 ns
+    assert enable.turn_off(time, enable_wave, current, 0.24e-3) == pytest.approx(119.8e-9, abs=1e-9)
+    assert enable.turn_off(time, enable_wave, current, 0.24e-3) != pytest.approx(2 * 119.8e-9, abs=1e-9)
+
+
+def test_turn_off_counts_the_last_exit_from_above():
+    time, enable_wave, current = switched_off()
+    current = current + numpy.where((time > 1.5e-6) & (time < 1.6e-6), 1e-3, 0.0)
+    assert enable.turn_off(time, enable_wave, current, 0.24e-3) == pytest.approx(600e-9, abs=2e-9)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda time, wave, current: (time, wave[::-1], current), "was not awake|never falls"),
+    (lambda time, wave, current: (time, wave * 0, current), "never changes"),
+    (lambda time, wave, current: (time, wave, current + 1e-3), "does not fall under"),
+    (lambda time, wave, current: (time, wave, current[:-1]), "points where time has"),
+    (lambda time, wave, current: (time, wave, numpy.where(time > 2e-6, numpy.nan, current)), "non-finite"),
+])
+def test_garbled_turn_off_record_is_refused(change, message):
+    with pytest.raises(MeasurementError, match=message):
+        enable.turn_off(*change(*switched_off()), 0.24e-3)

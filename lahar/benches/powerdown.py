@@ -9,20 +9,25 @@ EDGE = 10e-9
 RUNNING = 0.8e-6
 SLEEP = 0.5e-6
 ASLEEP = 0.8e-6
-TAIL = 2.5e-6
+TAIL = 1.5e-6
 FINAL = 200e-9
 WAKE_STEP = 2e-9
 
-# RF windows round each edge, from the operating point with the tone running
+# RF windows round each edge, from the operating point with the tone running. Each lasts
+# as long as the output current takes, in the runs without RF, to fall under a share of
+# its trimmed value after EN falls, or to come back within a share of its final value
+# after EN rises, and a margin more. Each must then end with the output stage off, or back
+# within that share of its current under the tone before EN fell.
 INPUT_DBM = -5.0
 LEAD = 5e-9
-AFTER_FALL = 15e-9
-AFTER_RISE = 30e-9
+MARGIN = 10e-9
 CYCLES = 8
-# Each window must end with the output stage off, or back within this share of its
-# current under the tone before EN fell
 ASLEEP_SHARE = 0.01
 AWAKE_SHARE = 0.15
+# Step the windows at 1/32 of a cycle, half the RF step of the other benches, to keep the
+# bench within its CPU time. A sine's peak read at 32 points a cycle is at most 0.5 % of
+# its swing low, about 4 mV of Vce at the collectors' 0.7 V swing.
+WINDOW_STEP = 2 * common.RF_STEP
 # Solve a deck that starts asleep with Sparse 1.3 in place of KLU. With EN at 0 the
 # driver's terminals all sit at ground, and KLU's operating point stopped on it at both
 # cold corners on the schematic and at typical on the extracted core.
@@ -59,7 +64,7 @@ def window(at, result, name, levels, stop):
     nodes = sorted({node for _, *pair in terminals for node in pair if node})
     saved = ["v(en)", "i(vmeter_vccpa)", *nodes, *carrying.values()]
     body += "\n" + "\n".join([ASLEEP_SOLVER] * (levels[0] == 0) + [f".save {vector}" for vector in saved])
-    control = [f"tran {common.RF_STEP:.4e} {stop:.4e} 0 {common.RF_STEP:.4e}", f"wrdata {name}.dat {' '.join(saved)}"]
+    control = [f"tran {WINDOW_STEP:.4e} {stop:.4e} 0 {WINDOW_STEP:.4e}", f"wrdata {name}.dat {' '.join(saved)}"]
     common.simulate(at, name, common.deck(at, f"{name} at {at.name}", body, "\n".join(control)))
 
     record = common.read_record(at, f"{name}.dat")
@@ -94,11 +99,18 @@ def run(at):
 
     # Power up asleep, so that the held sink gate starts uncharged, then wake
     asleep = enable_wave([(0, 0), (ASLEEP, 0), (ASLEEP + EDGE, 1)])
-    _, cold = wake(at, result, "wake_long", asleep, ASLEEP + TAIL)
+    cold_record, cold = wake(at, result, "wake_long", asleep, ASLEEP + TAIL)
+
+    # Time the windows from the runs without RF
+    off = enable.turn_off(record["time"], record["v(en)"], record["i(vmeter_vccpa)"], ASLEEP_SHARE * result.current)
+    back = enable.wake_up(cold_record["time"], cold_record["v(en)"], cold_record["i(vmeter_vccpa)"], FINAL,
+                          AWAKE_SHARE).time
+    common.say(f"{at.name}: without RF the output is off {off * 1e9:.1f} ns after EN falls, "
+               f"and back within {AWAKE_SHARE:.0%} {back * 1e9:.1f} ns after EN rises")
 
     # Watch the devices under a tone while EN falls and while it rises
-    falling, fall = window(at, result, "window_fall", (1, 0), LEAD + EDGE + AFTER_FALL)
-    rising, rise = window(at, result, "window_rise", (0, 1), LEAD + EDGE + AFTER_RISE)
+    falling, fall = window(at, result, "window_fall", (1, 0), LEAD + EDGE / 2 + off + MARGIN)
+    rising, rise = window(at, result, "window_rise", (0, 1), LEAD + EDGE / 2 + back + MARGIN)
 
     # Check that the output stage is off at the end of one and back at the end of the other
     toned = common.window_mean(fall["time"], fall["i(vmeter_vccpa)"], LEAD - CYCLES / common.FREQUENCY, LEAD)
