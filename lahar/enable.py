@@ -129,7 +129,8 @@ def turn_off(time, enable, current, threshold):
     """Time from the first falling edge of EN in a record to where the current stays under threshold.
 
     The edge is where EN first falls through half its swing. The current must be above the
-    threshold at the edge, and must end under it.
+    threshold at the edge, and must stay under it from some point on until EN rises again
+    or the record ends.
     """
     time = _vector(time, "time")
     enable = _vector(enable, "EN", len(time))
@@ -155,10 +156,12 @@ def turn_off(time, enable, current, threshold):
     # Find where the current last leaves the band above the threshold
     if float(numpy.interp(edge, time, current)) <= threshold:
         raise MeasurementError("the current is already under the threshold at the edge, so the part was not awake")
-    after = numpy.nonzero(time > edge)[0]
+    rising = numpy.nonzero((enable[index + 1:-1] < level) & (enable[index + 2:] >= level))[0]
+    end = index + 2 + int(rising[0]) if len(rising) else len(time)
+    after = numpy.arange(index + 1, end)
     above = after[current[after] > threshold]
-    if not len(above) or above[-1] + 1 >= len(time):
-        raise MeasurementError("the current does not fall under the threshold before the record ends")
+    if not len(above) or above[-1] + 1 >= end:
+        raise MeasurementError("the current does not fall under the threshold before EN rises or the record ends")
     last = int(above[-1])
     fraction = (current[last] - threshold) / (current[last] - current[last + 1])
     return float(time[last] + fraction * (time[last + 1] - time[last])) - edge

@@ -177,6 +177,16 @@ def test_turn_off_runs_from_the_falling_edge():
     assert enable.turn_off(time, enable_wave, current, 0.24e-3) != pytest.approx(2 * 119.8e-9, abs=1e-9)
 
 
+def test_turn_off_ends_where_en_rises_again():
+    time, enable_wave, current = switched_off()
+    enable_wave = numpy.where(time > 2e-6, 3.0, enable_wave)
+    current = numpy.where(time > 2.05e-6, 24e-3, current)
+    assert enable.turn_off(time, enable_wave, current, 0.24e-3) == pytest.approx(119.8e-9, abs=1e-9)
+    late = numpy.where(time > 1.9e-6, 24e-3, current)
+    with pytest.raises(MeasurementError, match="before EN rises"):
+        enable.turn_off(time, enable_wave, late, 0.24e-3)
+
+
 def test_turn_off_counts_the_last_exit_from_above():
     time, enable_wave, current = switched_off()
     current = current + numpy.where((time > 1.5e-6) & (time < 1.6e-6), 1e-3, 0.0)
