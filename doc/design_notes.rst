@@ -826,3 +826,108 @@ the upper device's base-collector junction carries a large forward current and t
 ballast left its model's voltage range. The sweep now runs down from the supply to
 1.2 V under it, so that each point starts from the one before, and the knee lies
 well inside it (0.99 to 1.21 V over the corners).
+
+Sign-off over its CPU time
+--------------------------
+
+A ``.ci/run`` on a clean clone of a408634 took 36.7 minutes of wall time on 8 cores
+and 244 minutes of CPU, so a 2-core machine would need about 122 minutes, over CI's
+limit of 120. Device evaluation of the extracted core dominated. Three steps bring
+the cost down before sleep adds its benches.
+
+The benches now run with KLU (``klu`` in ``[spice] options``). No bench runs a
+``.noise`` analysis, which KLU would break. On the old extracted core, all eight
+benches of ``make typical`` (``signoff sim signoff/lahar_drive.toml function sparam
+compression quiescent drift twotone model powerup --corner typical --samples 0``)
+took 62 CPU-minutes with Sparse 1.3 and 44 with KLU, run side by side in two copies.
+Every printed figure agreed to its last printed digit but three. iq_code15_ma moved
+by one in its last digit (30.604 against 30.605 mA). op1db_error_db read 0.23126
+against 0.2313 dB, the difference of two powers that agree in every printed digit.
+settle_error_pct read 0.012261 against 0.012553 %, a difference of about 70 nA in
+24 mA, inside the 1e-3 reltol of the powerup bench's DC records. The sparam bench
+gave the same figures to every printed digit.
+
+On the redrawn core, KLU's default pivot threshold stopped the operating point of
+the sparam bench's run with the ground return at typical ("singular matrix" at a
+PMOS internal node, then every gmin and source step failed). Sparse found it. With
+``pivrel=1e-2`` KLU converged, and its S-parameters matched those of Sparse within
+1e-8, so the option is set in both configurations.
+
+The mirror units now have two fingers of 20 um in place of four of 10 um, the sink
+units four of 40 um in place of sixteen of 10 um, and the switches 40 to 100 um
+fingers. Each unit keeps its gate area, so its mismatch is unchanged, since the kit
+scales each device's mismatch with its area. The mirror arrays' dummies are gate poly
+alone beside the edge units, and the cascode array's end dummies are npn13G2
+outlines without an emitter window, so neither extracts as a device. The extracted
+core fell from 860 devices (627 PMOS, 120 NMOS, 45 npn13G2, 277 of them shorted
+dummies) to 405 (256, 37 and 44, none shorted) with the first EN logic and the
+sleep switch, and to 409 (255, 42 and 44) with the soft switching below. The
+untrimmed spread at code 8 (quiescent bench, 20 samples at typical, extracted core
+of the first redraw) was 2.60 % sigma/mean before and 3.53 % after with the fixed
+seeds of signoff, and 3.41 % before and 3.50 % after with ``--seed 2``. The spread
+moves as much between draws as between the two layouts, because the npn13G2 area
+mismatch dominates and the changed device count hands each device another draw.
+The trimmed current stayed within 23.54 to 24.45 mA in all four sets.
+
+With the redrawn core, all nine benches of the typical corner (the eight above and
+sleep) took 19.3 CPU-minutes in one ``signoff sim`` with ``-j 6`` on the extracted
+core, against 44 with KLU and 62 with Sparse on the old core.
+
+The power sweeps of the compression and model benches stop at the first step past
+the 1 dB point, since later steps bear on no row. The compression bench lost its
+-20, -15 and -13.5 dBm steps, which bore on no row either, and runs -7 to -5 dBm
+only if -8 dBm has not reached the 1 dB point.
+
+Sleep switch drop and the driver current
+----------------------------------------
+
+The sleep switch, 2000/0.45 um of sg13_hv PMOS, drops about 30 mV at every corner
+(4.9 to 5.5 ohm at the slow corners, 3.2 to 3.7 ohm at the fast ones, at 7 mA). It
+feeds the IDRV chain too, so the driver's current fell from 4.850 to 4.742 mA at
+typical (quiescent bench, schematic), which would have moved the model's error at
+slow_hot towards its limit and the driver_current row at slow_cold towards 3.8 mA.
+The driver mirror's emitter resistor went from 807 to 834 ohm, which gives 4.841,
+3.908 and 6.006 mA at typical, slow_cold and fast_hot against 4.850, 3.929 and
+6.009 mA before the switch. The driver's idle Vce fell by about 25 mV (1.085 V at
+typical), because VCD follows the switched node.
+
+Array current stepped at sleep and wake-up
+------------------------------------------
+
+The first EN design switched everything at the edge of EN: the mirror's drain
+switches and the sleep switch from enable_n, the sink hold from enable. The
+powerdown bench (``signoff sim signoff/lahar_drive.toml powerdown``, schematic, five
+corners) read a wake-up peak of 138 to 248 mA against a final 24 mA, and a Vce of
+1.88 to 3.38 V in the window after EN rose and 1.50 to 1.89 V in the window after
+it fell. A run of the wake-up at typical with the inner nodes saved showed the
+cause. The sleep switch raised the switched node from 0 to 2 V in about 3 ns, so
+VCD and the driver's collector followed, and C_is pushed the array bases to 1.2 V
+against 0.87 V at the operating point. The array current stepped, and the choke
+rang. The held sink gate also read 0.78 V against 0.91 V at the operating point,
+because the bleed copy stopped before the hold opened.
+
+The fix has three parts, reached in two steps.
+
+1. The bits now join the fixed units behind one enable switch for each mirror, and
+   follow their TRIM pins alone, so the bit switches no longer move at an EN edge.
+   A keeper on each TRIM pin holds an open pin at 0 in sleep, where EN has turned
+   the pull-down off. Starved devices drive the stack's enable switch (mirror_off),
+   so the stack current ramps over some 30 ns. The bleed copy is switched one gate
+   after the sink hold. The sleep switch opens through 0.5/20 um, about 1 us after
+   EN falls, long after the stack is off. After this step, a wake-up from a short
+   sleep peaked at 27.9 mA at typical, but a wake-up after power-up asleep still
+   peaked at 170 mA, since the sleep switch still closed in a few ns and a sleep of
+   0.5 us had not yet opened it.
+2. The sleep switch now closes through 0.5/4 um with its gate swinging to VCC, so
+   the switched node rises over some 10 to 20 ns, and an inverter on its gate
+   (ready) lets the stack ramp up only once it conducts. The wake-up after power-up
+   asleep then peaked at 33.0, 30.2 and 28.7 mA at fast_cold, typical and slow_hot,
+   against 24.5, 23.9 and 24.2 mA final, and came within 1 % in 254, 294 and 371 ns
+   (schematic). Between the two steps, a 0.5/2 um pull-down still let the switched
+   node step at fast_cold, with a 63 mA peak.
+
+In the same runs the window after EN fell read 1.689 V at fast_cold 9 ns after the
+edge began, before the output current had moved at all. The -5 dBm tone alone, 3.5
+dB past the 1 dB point there, puts the upper cascode devices over 1.6 V at the fast
+corners, whatever sleep and wake-up do. The row mode_change_vce therefore rests on
+the output stage's swing under that drive, not on the switching.
