@@ -54,3 +54,32 @@ def test_window_must_end_where_the_output_stage_settles():
         powerdown.ended(corner(), "window_fall", still_on, 0.0, 0.24e-3)
     with pytest.raises(common.BenchError, match="too short"):
         powerdown.ended(corner(), "window_rise", off, 31e-3, 4.65e-3)
+
+
+def test_asleep_deck_tries_each_solver_until_the_operating_point_converges(tmp_path, monkeypatch):
+    at = common.Corner("typical", 2.0, 3.0, Path("header.spice"), Path("cells.spice"), tmp_path)
+    tried = []
+
+    def simulate(at, name, text, fails=2, message="doAnalyses: TRAN:  Timestep too small; initial timepoint"):
+        tried.append(text)
+        (at.folder / f"{name}.log").write_text(message if len(tried) <= fails else "done")
+        if len(tried) <= fails:
+            raise common.BenchError(f"ngspice failed in {name}")
+        return "done"
+
+    monkeypatch.setattr(common, "simulate", simulate)
+    assert powerdown.simulate_asleep(at, "window_rise", "title", "* body", "tran 1n 2n") == "done"
+    assert len(tried) == 3
+    assert ".option sparse\n" in tried[0] and ".option sparse gmin=1e-11" in tried[1] and ".option" not in tried[2]
+
+    # Give up after the last setting, and retry nothing but an operating point
+    tried.clear()
+    monkeypatch.setattr(common, "simulate", lambda *args: simulate(*args, fails=9))
+    with pytest.raises(common.BenchError):
+        powerdown.simulate_asleep(at, "window_rise", "title", "* body", "tran 1n 2n")
+    assert len(tried) == len(powerdown.ASLEEP_SOLVERS)
+    tried.clear()
+    monkeypatch.setattr(common, "simulate", lambda *args: simulate(*args, message="Error: no such vector v(en)"))
+    with pytest.raises(common.BenchError):
+        powerdown.simulate_asleep(at, "window_rise", "title", "* body", "tran 1n 2n")
+    assert len(tried) == 1

@@ -1,5 +1,7 @@
 """Power-down testbench"""
 
+import re
+
 from lahar import MeasurementError, enable, netlist, rf
 from lahar.benches import common
 
@@ -28,15 +30,33 @@ AWAKE_SHARE = 0.15
 # bench within its CPU time. A sine's peak read at 32 points a cycle is at most 0.5 % of
 # its swing low, about 4 mV of Vce at the collectors' 0.7 V swing.
 WINDOW_STEP = 2 * common.RF_STEP
-# Solve a deck that starts asleep with Sparse 1.3 in place of KLU. With EN at 0 the
-# driver's terminals all sit at ground, and KLU's operating point stopped on it at both
-# cold corners on the schematic and at typical on the extracted core.
-ASLEEP_SOLVER = ".option sparse"
+# Try these solver settings in turn on a deck that starts asleep. With EN at 0 the
+# driver's terminals all sit at ground, and the operating point stops on it under one
+# setting or another at some corners and codes. Of 30 sleeping operating points (five
+# corners, both netlists, three codes), KLU missed six and Sparse one, and Sparse with a
+# gmin of 1e-11 none.
+ASLEEP_SOLVERS = (".option sparse", ".option sparse gmin=1e-11", "", ".option gmin=1e-11")
+OPERATING_POINT = re.compile(r"initial timepoint|DC solution failed|operating point failed|"
+                             r"op simulation\(s\) aborted", re.I)
 
 
 def enable_wave(points):
     """A PWL wave of the EN driver from (time, level) pairs, the level as a share of VBIAS."""
     return "pwl(" + " ".join(f"{time:.4e} {{{level}*vbias}}" for time, level in points) + ")"
+
+
+def simulate_asleep(at, name, title, body, control):
+    """Run a deck that starts asleep under each solver setting in turn until its operating point converges."""
+    for solver in ASLEEP_SOLVERS:
+        try:
+            return common.simulate(at, name, common.deck(at, title, body + "\n" + solver, control))
+        except common.BenchError as error:
+            log = (at.folder / f"{name}.log").read_text(errors="replace")
+            if not OPERATING_POINT.search(log):
+                raise
+            failed = error
+            common.say(f"{at.name}: {name} found no operating point with '{solver or 'the configured solver'}'")
+    raise failed
 
 
 def wake(at, result, name, wave, stop):
@@ -63,9 +83,12 @@ def window(at, result, name, levels, stop):
     carrying = {path: f"@q.{path}.qnpn13g2[ic]" for path, _, _ in terminals}
     nodes = sorted({node for _, *pair in terminals for node in pair if node})
     saved = ["v(en)", "i(vmeter_vccpa)", *nodes, *carrying.values()]
-    body += "\n" + "\n".join([ASLEEP_SOLVER] * (levels[0] == 0) + [f".save {vector}" for vector in saved])
-    control = [f"tran {WINDOW_STEP:.4e} {stop:.4e} 0 {WINDOW_STEP:.4e}", f"wrdata {name}.dat {' '.join(saved)}"]
-    common.simulate(at, name, common.deck(at, f"{name} at {at.name}", body, "\n".join(control)))
+    body += "\n" + "\n".join(f".save {vector}" for vector in saved)
+    control = "\n".join([f"tran {WINDOW_STEP:.4e} {stop:.4e} 0 {WINDOW_STEP:.4e}", f"wrdata {name}.dat {' '.join(saved)}"])
+    if levels[0]:
+        common.simulate(at, name, common.deck(at, f"{name} at {at.name}", body, control))
+    else:
+        simulate_asleep(at, name, f"{name} at {at.name}", body, control)
 
     record = common.read_record(at, f"{name}.dat")
     try:

@@ -48,9 +48,8 @@ def run(at):
 
     # Sweep the band again with EN at 0
     body = common.fixture(at, code=result.code, ramp=False, ports=True, waves={"en": "dc 0"})
-    body += "\n" + powerdown.ASLEEP_SOLVER
     control = ["op", "print i(vmeter_vccpa)", f"sp lin 21 {BAND[0]:.4e} {BAND[1]:.4e}", f"wrdata asleep.dat {VECTORS}"]
-    log = common.simulate(at, "sparam_asleep", common.deck(at, f"sparam asleep at {at.name}", body, "\n".join(control)))
+    log = powerdown.simulate_asleep(at, "sparam_asleep", f"sparam asleep at {at.name}", body, "\n".join(control))
     common.say(f"{at.name}: asleep, the output draws {common.printed(log, 'i(vmeter_vccpa)') * 1e6:.4f} uA")
 
     # Judge match and gain in the band, K to 10 GHz and mu to 30 GHz
