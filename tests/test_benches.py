@@ -1,6 +1,7 @@
 """Tests of the testbench fixtures."""
 
 import importlib
+import subprocess
 import re
 from pathlib import Path
 
@@ -124,3 +125,26 @@ def test_fixture_drives_enable_through_one_kilohm():
     assert not any(line.startswith(("vdrive_en", "ren ")) for line in opened)
     asleep = common.fixture(corner(), code=8, waves={"en": "dc 0"}).splitlines()
     assert "vdrive_en drive_en 0 dc 0" in asleep
+
+
+def test_dc_record_that_stops_on_a_time_step_runs_once_more(tmp_path, monkeypatch):
+    at = common.Corner("typical", 2.0, 3.0, Path("header.spice"), Path("cells.spice"), tmp_path)
+    decks = []
+
+    def ngspice(command, cwd, stdout, stderr):
+        text = (cwd / command[-1]).read_text()
+        decks.append(text)
+        stops = common.DC_OPTIONS in text or "reltol=1e-4" in text
+        stdout.write("doAnalyses: TRAN:  Timestep too small\n" if stops else "done\n")
+        return subprocess.CompletedProcess(command, 1 if stops else 0)
+
+    monkeypatch.setattr(common.subprocess, "run", ngspice)
+    assert common.simulate(at, "staircase", f"* deck\n{common.DC_OPTIONS}\n") == "done\n"
+    assert [common.DC_OPTIONS in deck for deck in decks] == [True, False]
+    assert common.DC_RETRY_OPTIONS in decks[1]
+
+    # A deck without the loose options, or with another error, is not run again
+    decks.clear()
+    with pytest.raises(common.BenchError, match="exit code 1"):
+        common.simulate(at, "rf", "* deck\n.option reltol=1e-4\n")
+    assert len(decks) == 1

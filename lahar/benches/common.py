@@ -25,6 +25,11 @@ RF_STEP = 1 / FREQUENCY / 64
 # Loosen the step control for DC records alone. Against the corner's reltol of 1e-4 the
 # staircase readings moved by under 0.01 % and the run took a fifth of the time.
 DC_OPTIONS = ".option reltol=1e-3 trtol=20"
+# Rerun a DC record that stops on a time step with ngspice's own trtol of 7. One mismatch
+# sample of the quiescent bench stopped on QF as the rails came up with trtol=20, and ran
+# with 7, which takes about ten times as long, so only a failed record pays for it.
+DC_RETRY_OPTIONS = ".option reltol=1e-3 trtol=7"
+TIME_STEP = re.compile(r"timestep too small", re.I)
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|unable to open|undefined parameter|could not find", re.I | re.M)
 
@@ -140,7 +145,10 @@ def deck(at, title, body, control):
 
 
 def simulate(at, name, text):
-    """Run one deck in the corner's folder and return its log; any ngspice error raises."""
+    """Run one deck in the corner's folder and return its log; any ngspice error raises.
+
+    A DC record that stops on a time step runs once more with DC_RETRY_OPTIONS.
+    """
     path = at.folder / f"{name}.sp"
     path.write_text(text)
     log = at.folder / f"{name}.log"
@@ -149,6 +157,9 @@ def simulate(at, name, text):
         done = subprocess.run(["ngspice", "-b", path.name], cwd=at.folder, stdout=stream, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
     if done.returncode != 0 or (found := ERRORS.search(output)):
+        if DC_OPTIONS in text and TIME_STEP.search(output):
+            say(f"{at.name}: {name} stopped on a time step, so it runs again with {DC_RETRY_OPTIONS}")
+            return simulate(at, name, text.replace(DC_OPTIONS, DC_RETRY_OPTIONS))
         where = found.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
         raise BenchError(f"ngspice failed in {name} ({where}); see {log}")
     return output
