@@ -929,5 +929,12 @@ The fix has three parts, reached in two steps.
 In the same runs the window after EN fell read 1.689 V at fast_cold 9 ns after the
 edge began, before the output current had moved at all. The -5 dBm tone alone, 3.5
 dB past the 1 dB point there, puts the upper cascode devices over 1.6 V at the fast
-corners, whatever sleep and wake-up do. The row mode_change_vce therefore rests on
-the output stage's swing under that drive, not on the switching.
+corners, whatever sleep and wake-up do.
+
+The whole signoff run on the extracted core (commit 3960657) read 1.424 to 1.637 V in
+the window after EN fell and 1.844 to 2.053 V in the window after EN rose, so the
+row mode_change_vce stays open in signoff/pending. After wake-up under the tone the
+output current overshoots to 31 to 36 mA, against about 24 mA, before it settles,
+and the upper devices swing further with it. At slow_cold the driver reached
+1.855 V, since VCD reaches VCC before the driver's current builds up. These three
+attempts are the ones that the pending row names, and the last is the best.
