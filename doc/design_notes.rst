@@ -938,3 +938,33 @@ output current overshoots to 31 to 36 mA, against about 24 mA, before it settles
 and the upper devices swing further with it. At slow_cold the driver reached
 1.855 V, since VCD reaches VCC before the driver's current builds up. These three
 attempts are the ones that the pending row names, and the last is the best.
+
+Mismatch sample stopped on a time step
+--------------------------------------
+
+In the whole run of commit 3960657, the trim staircase of mismatch sample 4 stopped
+at 238 ns, as the rails came up, with "timestep too small" on one device of the
+follower QF, so iq_trimmed_mismatch had only 19 of its 20 values. The staircase runs
+with a loose step control (reltol 1e-3 and trtol 20), which the power-up of the soft
+switching and the sleep switch had made fragile. The same deck ran with ngspice's own
+trtol of 7, in about ten times the CPU time, and with a largest step of 2 ns in about
+six times. A DC record that stops on a time step now runs once more with trtol 7,
+so only a record that fails pays for it. Sample 4 then trimmed to 24.44 mA in
+``signoff sim signoff/lahar_drive.toml quiescent --corner typical --samples 4``
+(extracted core).
+
+A planted sleep fault that the bench could not finish
+-----------------------------------------------------
+
+The sleep-leak fault first tied the gate of the stack mirror's enable switch to
+ground, so that the mirror ran in sleep. In the faults check of the whole run of
+commit 3960657, the sleep bench on that faulted copy made no progress for more than
+13 minutes on its first case at typical and at slow_cold, where the clean bench
+takes under a minute for each. With the sleep switch open and its node clamped, the
+stack current drives the follower's base-collector junction forward, and ngspice
+crawls through that state. A fault whose run cannot finish is no catch. A slip on the
+bleed copy's enable switch was tried next on a scratch copy. It passed DRC and LVS,
+but the sleep bench read 0.0127 uA at typical, because a part powered up asleep has
+an uncharged sink gate, so the copy's current finds no path. The planted fault is now
+the slip of finding E5 of the review: the TRIM pull-downs' gates tied to VBIAS, ungated,
+in the schematic and the drawing script.

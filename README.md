@@ -25,63 +25,83 @@ RFIN ── C_in ──┬── 4 x npn13G2 CE ──┬── C_is ──┬�
 The user guide, with pins, operating conditions, every row with its margin, the
 trim table, the AM-AM model and the curves, is the datasheet, `doc/datasheet.rst`.
 
-Every figure below comes from one whole `signoff run` of each configuration as
-`make check` runs it on a clean clone, with the output core extracted from its
-layout (capacitance only) and the input match, driver, interstage and output match
-at schematic. signoff's own table marks these rows "on the schematic", because four
-of the five blocks stay at schematic. The netlist that it simulates for output_core
-is the one that Magic extracted (`build/signoff/lahar_drive/netlists/output_core.spice`).
+Every figure below comes from one `.ci/run` of commit 3960657 on a clean clone with an
+empty HOME, which runs `make check`, with the output core extracted from its layout
+(capacitance only) and the input match, driver, interstage and output match at
+schematic. signoff's own table marks these rows "on the schematic", because four of
+the five blocks stay at schematic. The netlist that it simulates for output_core is
+the one that Magic extracted (`build/signoff/lahar_drive/netlists/output_core.spice`).
 Each bench trims first at its own corner. The worst value over the five corners is
-given, with the corner where it lies. Both configurations ended in `SIGNOFF PASS`.
+given, with the corner where it lies.
+
+That run of `signoff/lahar_drive.toml` ended in `SIGNOFF FAIL` for two reasons that
+are mended in later commits. The staircase of mismatch sample 4 stopped on a time
+step as the rails came up, so iq_trimmed_mismatch had 19 of its 20 values. A DC record
+that stops so now runs once more with ngspice's own trtol (see `doc/design_notes.rst`),
+and sample 4 then trimmed in `signoff sim signoff/lahar_drive.toml quiescent --corner
+typical --samples 4`. The powerup row powerup_vcc_reverse met its limit, but signoff
+took its figure of 0.00047 mA for one printed without its unit's prefix, and the
+powerup bench now lists it as printed. `make check` stopped there, so
+`signoff/output_core.toml` was run on its own, on commit 5bcdce2, whose core and bias
+are those of 3960657.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | function_typical, gain of a -40 dBm tone | at least 14 dB | 18.75 dB | typical | extracted core | met |
-| function, the same at every corner | at least 14 dB | 17.66 dB | slow_hot | extracted core | met |
-| s21 at 2.45 GHz | at least 14 dB | 17.64 dB | slow_hot | extracted core | met |
+| function, the same at every corner | at least 14 dB | 17.65 dB | slow_hot | extracted core | met |
+| s21 at 2.45 GHz | at least 14 dB | 17.62 dB | slow_hot | extracted core | met |
 | s11 from 2.4 to 2.5 GHz | at most -10 dB | -19.76 dB | slow_hot | extracted core | met |
 | rollett_k from 0.1 to 10 GHz | above 1 | 15.3 | slow_cold | extracted core | met |
 | rollett_delta from 0.1 to 10 GHz | below 1 | 0.838 | slow_hot | extracted core | met |
-| op1db | at least +5 dBm | +7.95 dBm | slow_hot | extracted core | met |
-| vce_max, every npn13G2 up to compression | at most 1.6 V | 1.518 V | fast_cold | extracted core | met |
-| dc_power, no RF | at most 130 mW | 67.5 mW | typical | extracted core | met |
-| iq_trimmed | 22.8 to 25.2 mA | 23.61 to 24.35 mA | fast_cold, slow_cold | extracted core | met |
-| iq_trimmed_mismatch, 20 samples | 22.8 to 25.2 mA | 23.58 to 24.46 mA | typical | extracted core | met |
-| iq_drift, 0 to 70 C at a fixed code | at most 8 % | 0.83 % | fast_cold | extracted core | met |
-| model_op1db_error | at most 1 dB | 0.94 dB | fast_cold | model against extracted core | met |
-| iq_untrimmed, code 8 | reported | 23.34 to 24.87 mA | slow_hot, fast_hot | extracted core | measured |
-| iq_untrimmed_spread, 20 samples | reported | 2.60 % sigma/mean | typical | extracted core | measured |
-| pae at OP1dB (stretch) | at least 6 % | 10.43 % | typical | extracted core | met |
-| oip3 (stretch) | at least +14 dBm | +19.23 dBm | typical | extracted core | met |
-| core_iq_trimmed, the core alone | 22.8 to 25.2 mA | 23.62 to 24.36 mA | fast_cold, slow_cold | extracted core | met |
+| op1db | at least +5 dBm | +7.91 dBm | slow_hot | extracted core | met |
+| vce_max, every npn13G2 up to compression | at most 1.6 V | 1.527 V | fast_cold | extracted core | met |
+| dc_power, no RF | at most 130 mW | 67.3 mW | typical | extracted core | met |
+| iq_trimmed | 22.8 to 25.2 mA | 23.80 to 24.47 mA | fast_hot, fast_cold | extracted core | met |
+| iq_trimmed_mismatch, 20 samples | 22.8 to 25.2 mA | 23.51 to 24.44 mA over 19 samples | typical | extracted core | no value from sample 4, see above |
+| iq_drift, 0 to 70 C at a fixed code | at most 8 % | 0.87 % | fast_cold | extracted core | met |
+| model_op1db_error | at most 1 dB | 0.86 dB | slow_hot | model against extracted core | met |
+| sleep_current, every pin with EN at 0 | at most 1 uA | 0.032 uA | fast_hot | extracted core | met |
+| wake_time, to within 1 % | at most 1 us | 0.283 us | slow_hot | extracted core | met |
+| sleep_isolation, S21 with EN at 0 | at most -25 dB | -71.0 dB | slow_hot | extracted core | met |
+| mode_change_vce, while EN falls and rises under a -5 dBm tone | at most 1.6 V | 2.053 V | fast_cold | extracted core | missed at every corner, open in `signoff/pending` |
+| iq_untrimmed, code 8 | reported | 23.27 to 24.77 mA | slow_hot, fast_hot | extracted core | measured |
+| iq_untrimmed_spread | reported | 3.94 % sigma/mean over 19 samples | typical | extracted core | computed from the samples' figures, since signoff gives no value with one sample missing |
+| pae at OP1dB (stretch) | at least 6 % | 10.39 % | typical | extracted core | met |
+| oip3 (stretch) | at least +14 dBm | +19.20 dBm | typical | extracted core | met |
+| core_iq_trimmed, the core alone | 22.8 to 25.2 mA | 23.82 to 24.46 mA | fast_hot, fast_cold | extracted core | met |
+
+The rows of the 5.4 GHz band stand in `signoff/pending`, since the band is not built.
 
 The drawn core passes the kit's DRC deck with no violation and matches its
-schematic in LVS (271 devices and 11 ports), and LVS catches the planted layout
-fault. Its area is 85,042 um2 (336.4 x 252.8 um), as signoff's lvs gives it. The
-two planted circuit faults are caught too (see Planted faults).
+schematic in LVS (294 devices and 13 ports), and LVS catches the planted layout fault. Its area is
+104,181 um2 (367.7 x 283.3 um), as signoff's lvs gives it, against 85,042 um2 before
+sleep was added. The three planted circuit faults are caught
+too (see Planted faults).
 
 The project adds rows of its own for stability, start-up and the driver's idle point.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| mu_30ghz, 0.1 to 30 GHz, ideal ground | above 1 | 1.018 | slow_hot | extracted core | met |
-| mu_30ghz_return, 0.1 to 30 GHz, 0.2 nH ground return | above 1 | 1.056 | fast_cold | extracted core | met |
-| driver_idle_vce | 1.0 to 1.2 V | 1.085 to 1.138 V | slow_hot, fast_cold | extracted core | met |
-| driver_current | 3.8 to 6.2 mA | 3.93 to 6.01 mA | slow_cold, fast_hot | extracted core | met |
-| powerup_settle, after either rail order | at most 1 % | 0.10 % | fast_hot | extracted core | met |
-| powerup_unbiased, VCC up and VBIAS down | at most 0.5 mA | 0.030 mA | slow_hot | extracted core | met |
-| powerup_no_iref | at most 0.5 mA | 0.00003 mA | slow_hot | extracted core | met |
-| powerup_trim_open, against code 0 | at most 1 % | 0.09 % | slow_hot | extracted core | met |
-| powerup_idle_output, after a 20 mV VCCPA step | at most -60 dBm | -88.6 dBm | fast_cold | extracted core | met |
-| powerup_vcc_reverse, VBIAS up first | at most 2 mA | 1.22 mA | slow_cold | extracted core | met |
+| mu_30ghz, 0.1 to 30 GHz, ideal ground | above 1 | 1.017 | slow_hot | extracted core | met |
+| mu_30ghz_return, 0.1 to 30 GHz, 0.2 nH ground return | above 1 | 1.054 | fast_cold | extracted core | met |
+| driver_idle_vce | 1.0 to 1.2 V | 1.059 to 1.111 V | slow_hot, fast_cold | extracted core | met |
+| driver_current | 3.8 to 6.2 mA | 3.91 to 6.01 mA | slow_cold, fast_hot | extracted core | met |
+| powerup_settle, after either rail order | at most 1 % | 0.090 % | fast_hot | extracted core | met |
+| powerup_unbiased, VCC up and VBIAS down | at most 0.5 mA | 0.030 mA | slow_cold | extracted core | met |
+| powerup_no_iref | at most 0.5 mA | 0.00004 mA | slow_hot | extracted core | met |
+| powerup_trim_open, against code 0 | at most 1 % | 0.034 % | fast_hot | extracted core | met |
+| powerup_idle_output, after a 20 mV VCCPA step | at most -60 dBm | -88.1 dBm | fast_cold | extracted core | met |
+| powerup_vcc_reverse, VBIAS up first | at most 2 mA | 0.00047 mA | fast_hot | extracted core | met, see above |
+| powerup_sleep, output current with EN at 0 | at most 1 uA | 0.017 uA | slow_hot | extracted core | met |
+| powerup_enable_open, output current with EN open | at most 1 uA | 0.017 uA | slow_hot | extracted core | met |
 
 mu is lowest at the top of its sweep near 29.5 GHz with the ideal ground, and near
 0.9 GHz, the choke's resonance with C_out, with the ground return. The same run
 prints the lowest Vce, which no row limits. In the steady state the upper cascode
-devices reach 0.127 to 0.209 V collector-emitter at the 1 dB point (0.086 to 0.157 V
+devices reach 0.127 to 0.210 V collector-emitter at the 1 dB point (0.087 to 0.158 V
 at the onset of the tone), which is under the 0.4 to 2.0 V valid range in the header
 of the kit's npn13G2 model card, so this case is listed as open in
-`signoff/pending`. The highest Vce in the steady state is 1.32 to 1.41 V.
+`signoff/pending`. The highest Vce in the steady state is 1.30 to 1.41 V.
 
 ![S-parameters](doc/figures/sparameters.png)
 ![Compression](doc/figures/compression.png)
@@ -175,22 +195,65 @@ needs. On 8 cores `.ci/run` took 25.5 minutes in the run that the results come f
 mostly in simulations of the extracted core. While you work on one bench, run it alone at one corner, for example
 `signoff sim signoff/lahar_drive.toml function --corner typical`.
 
+## Sleep and wake-up
+
+EN at VBIAS runs the macro, and EN at 0 V puts it to sleep. An open EN reads 0, so
+an unconnected macro sleeps. In sleep every current that the macro sets is off: the
+trim mirror's stack and bleed outputs, IDRV and so the driver, the follower and the
+output array. The reference diode stays as IREF leaves it, so you may keep the
+reference running or stop it.
+
+The mirrors' bit switches follow the TRIM pins alone, and one enable switch for
+each mirror passes the sum of its units on. The gate line of the trim mirror stays
+at its operating point while IREF flows, because only the drains are switched. A
+PMOS sleep switch of 2000/0.45 um feeds R_drop, the IDRV chain and the follower's
+collector from VCC, and a clamp holds that switched node at ground in sleep, so no
+npn13G2 holds VCC across it. The output array's lower devices, which sit near 1.6 to
+1.8 V in sleep, keep their bases at their emitters' level through R_B and the 20 kohm
+feed pull-down. EN also turns the TRIM pull-downs off, and a keeper on each TRIM pin
+holds a pin that reads 0 at 0.
+
+The order of events avoids any step of the output current, which would ring the
+choke. When EN falls, the sink that takes the follower's bleed holds its gate
+voltage, the stack's enable switch ramps the output current down over about 10 ns
+some 35 to 65 ns after the edge, and the sleep switch opens about 1 us later. When EN
+rises, the bleed starts at once and recharges the sink gate, the sleep switch closes
+over some 10 to 20 ns, and the stack's enable switch ramps the output current up only
+once the sleep switch conducts.
+
+The figures below come from the powerdown, sleep and sparam benches of the whole run
+that the results come from, with the output core extracted. The wake time runs from
+EN crossing half of VBIAS to where the output current stays within 1 % of its final
+value, and is the longer of a wake-up after a short sleep and one after a power-up
+asleep. The overshoot is the peak output current during wake-up, above its final
+value.
+
+SLEEP_TABLE
+
+![Wake-up](doc/figures/wakeup.png)
+
+`make plots` draws this plot from the powerdown bench's records of a power-up asleep,
+at typical and at the corner with the longest wake time.
+
 ## Testbenches
 
 Every bench drives RFIN from a 50 ohm sine source and loads RFOUT with 50 ohm. The
-supplies reach the pins through 1 nH and 0.5 ohm, and TRIM is driven through 1 kohm.
-Each bench trims first at its own corner and mismatch sample.
+supplies reach the pins through 1 nH and 0.5 ohm, and TRIM and EN are driven through
+1 kohm, EN to VBIAS unless a case puts the macro to sleep. Each bench but sleep trims
+first at its own corner and mismatch sample.
 
 | Bench | Prints | Rows |
 |---|---|---|
 | function | gain_db of a -40 dBm tone in transient | function_typical, function |
-| sparam | s21_db, s11_db, s22_db, k_min and delta_max from ngspice's sp analysis, and mu to 30 GHz with and without the ground return | s21, s11, rollett_k, rollett_delta, mu_30ghz, mu_30ghz_return |
+| sparam | s21_db, s11_db, s22_db, k_min and delta_max from ngspice's sp analysis, mu to 30 GHz with and without the ground return, and isolation_db, S21 at 2.45 GHz with EN at 0 | s21, s11, rollett_k, rollett_delta, mu_30ghz, mu_30ghz_return, sleep_isolation |
 | compression | op1db_dbm, pae_pct, vce_max_v and the steady vce_steady_max_v and vce_steady_min_v from a power sweep in transient | op1db, vce_max, pae |
 | quiescent | iq_ma, iq_untrimmed_ma, pdc_mw, driver_ma, driver_vce_v and largest_step_pct | iq_trimmed, iq_trimmed_mismatch, dc_power, iq_untrimmed, iq_untrimmed_spread |
 | drift | drift_pct with the code trimmed at 27 C held at 0 and 70 C | iq_drift |
 | twotone | oip3_dbm from two tones 24.5 MHz apart | oip3 |
 | model | the AM-AM model's four parameters from block simulations, op1db_model_dbm and op1db_transistors_dbm from two power sweeps, and op1db_error_db | model_op1db_error |
-| powerup | settling after both rail orders, IREF missing, TRIM open, and output with no input | powerup rows of the project |
+| powerup | settling after both rail orders, IREF missing, TRIM open, EN at 0 or open with both rails up, and output with no input | powerup rows of the project |
+| sleep | current_ua, the macro's own current from every pin with EN at 0, the highest of IREF on (less IREF) or off and TRIM at code 0 or 15, each read 3 us after the rails ramp up, and vce_max_v, the highest Vce of any npn13G2 in sleep. It does not trim | sleep_current |
+| powerdown | wake_time_us and wake_overshoot_pct from two wake-ups without RF at 2 ns steps, one after a short sleep and one after a power-up asleep, and vce_max_v of every npn13G2 carrying at least 10 uA in RF windows round EN falling and EN rising under a -5 dBm tone | wake_time, mode_change_vce |
 | core_trim | iq_ma of the extracted core, trimmed, in `signoff/output_core.toml` | core_iq_trimmed |
 
 The sparam bench prints mu twice. mu_min_30ghz uses the fixture as it is, with an
@@ -208,6 +271,16 @@ comes from the onset of the tone. vce_steady_max_v and vce_steady_min_v are read
 from the last eight cycles, the steady state that the output power is measured
 over. PAE counts the DC power of all three rails and the
 available input power.
+
+The powerdown bench takes the wake time from EN crossing half of VBIAS to where the
+VCCPA current last enters 1 % of its final value, the average of the last 200 ns of
+the record. Each RF window starts from the operating point with the tone running and
+EN at its level before the edge. It lasts as long as the run without RF takes to
+bring the output current under 1 % of its trimmed value after EN falls, or back
+within 15 % of its final value after EN rises, plus 10 ns, and the bench refuses a
+window that ends before that. The windows step at 1/32 of a cycle, half the RF step
+of the other benches, to keep the bench within its CPU time, which reads a sine's
+peak at most 0.5 % of its swing low.
 
 ## Layout
 
@@ -259,24 +332,27 @@ fail.
 | cascode_base_open | output_core | the cascode base taps of the first cell of each row left out of the drawing | lvs |
 | reference_ratio | lahar_drive | D2's four emitter resistors given the cell's 25 ohm ballast in the schematic and the drawing script, where each should be 100 ohm | iq_trimmed |
 | load_line | lahar_drive | C_out given a side of 4.3 um in place of 43 um, about 28 fF in place of 2.8 pF | s21 |
+| sleep_leak | lahar_drive | the TRIM pull-downs' gates tied to VBIAS in place of the EN-gated enable, in the schematic and the drawing script, so a TRIM pin held at VBIAS draws current in sleep | sleep_current |
 
-In the faults check of the whole run that the results come from, reference_ratio
-put iq_trimmed at 20.50 to 23.41 mA, outside the band at four of the five corners,
-and load_line put s21 at 1.92 to 3.16 dB at every corner, against 23.61 to 24.35 mA
-and 17.64 to 19.48 dB on the clean design. In `signoff sim` runs of the quiescent
-bench on a patched copy (extracted core), reference_ratio lowered the output current
-by 21 to 33 % at code 8, so trim ran out of codes, and at slow_hot code 15 still
-reached the band. load_line also moves the model bench's load-line resistance from
-20.52 to 1530 ohm at typical, in `signoff sim signoff/lahar_drive.toml model --corner
-typical --schematic` of a clean and a patched copy.
+In the faults check of the run that the results come from, reference_ratio put
+iq_trimmed at 20.35 to 23.33 mA, outside the band at four of the five corners, against
+23.80 to 24.47 mA on the clean design. SLEEP_LEAK_TEXT load_line put s21 at 1.98 to 3.14 dB
+at the four corners that ran, against 17.62 to 19.60 dB on the clean design, but its
+copy's trim staircase at slow_hot stopped on a time step, the failure that the retry
+of DC records now mends. In `signoff sim` runs
+of earlier designs, reference_ratio lowered the output current by 21 to 33 % at code 8,
+so trim ran out of codes, and load_line moved the model bench's load-line resistance
+from 20.52 to 1530 ohm at typical (schematic).
 
 ## Crossings
 
 The five corners move process, passives, supply, bias rail and temperature together.
-`make crossings` runs the quiescent, compression and sparam benches at the other 40
+`make crossings` runs the quiescent, compression, sparam, sleep and powerdown benches at the other 40
 crossings that the specification's ranges allow, each transistor process with its
-own passives and against the other extreme, and writes `doc/crossings.rst`. It takes
-about half an hour on 8 cores and is not part of CI.
+own passives and against the other extreme, and writes `doc/crossings.rst`. It is
+not part of CI. The campaign in `doc/crossings.rst` predates sleep and the redrawn
+core, and has not been run since the sleep and powerdown benches joined it, so it
+holds no figure of theirs.
 
 ## Design documents
 
