@@ -228,7 +228,17 @@ value, and is the longer of a wake-up after a short sleep and one after a power-
 asleep. The overshoot is the peak output current during wake-up, above its final
 value.
 
-SLEEP_TABLE
+| Corner | Sleep current | Wake time | Overshoot | Isolation | Vce in sleep | Mode-change Vce |
+|---|---|---|---|---|---|---|
+| typical | 0.013 uA | 0.231 us | 42.8 % | -72.9 dB | 1.59 V | 1.954 V |
+| slow_cold | 0.012 uA | 0.230 us | 37.0 % | -71.3 dB | 1.42 V | 1.855 V |
+| slow_hot | 0.018 uA | 0.283 us | 32.5 % | -71.0 dB | 1.57 V | 1.844 V |
+| fast_cold | 0.010 uA | 0.204 us | 54.6 % | -74.9 dB | 1.64 V | 2.053 V |
+| fast_hot | 0.032 uA | 0.249 us | 47.3 % | -74.7 dB | 1.79 V | 2.048 V |
+
+The limits are 1 uA, 1 us and -25 dB, each met at every corner, and 1.6 V for the
+mode-change Vce, missed at every corner (see `signoff/pending`). The Vce in sleep is
+reached by the output array's lower devices, whose bases are held as above.
 
 ![Wake-up](doc/figures/wakeup.png)
 
@@ -336,7 +346,12 @@ fail.
 
 In the faults check of the run that the results come from, reference_ratio put
 iq_trimmed at 20.35 to 23.33 mA, outside the band at four of the five corners, against
-23.80 to 24.47 mA on the clean design. SLEEP_LEAK_TEXT load_line put s21 at 1.98 to 3.14 dB
+23.80 to 24.47 mA on the clean design. That run's faults check still held an earlier
+sleep_leak slip, on the stack mirror's enable switch, whose faulted sleep bench made
+no progress for over 13 minutes (see `doc/design_notes.rst`). The present sleep_leak
+slip passed DRC and LVS on a patched copy, and its sleep bench drew 25.6 uA at code 15
+at typical (`signoff sim signoff/lahar_drive.toml sleep --corner typical`, extracted
+core), against 0.013 uA on the clean design. load_line put s21 at 1.98 to 3.14 dB
 at the four corners that ran, against 17.62 to 19.60 dB on the clean design, but its
 copy's trim staircase at slow_hot stopped on a time step, the failure that the retry
 of DC records now mends. In `signoff sim` runs
