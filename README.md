@@ -191,8 +191,22 @@ Two commands do all the set-up on a fresh machine:
 | `make check` | runs what CI runs: the model's compilation, the unit tests, the core's drawing, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `make check` is the test command, and `.ci/run` calls it after installing what it
-needs. On 8 cores `.ci/run` took 25.5 minutes in the run that the results come from,
-mostly in simulations of the extracted core. While you work on one bench, run it alone at one corner, for example
+needs. CI aims at 30 minutes on 8 cores and must stay within 200 CPU-minutes, so that
+a 2-core machine still finishes inside CI's 120 minutes.
+
+| Run | Wall time on 8 cores | CPU time | Notes |
+|---|---|---|---|
+| `.ci/run` of a408634, before sleep | 36.7 min | 244 min | both configurations signed off |
+| `.ci/run` of 3960657, with sleep | 54.5 min | 210 min | stopped in the faults check of `signoff/lahar_drive.toml`, see below |
+| `signoff run signoff/output_core.toml` of 5bcdce2 | 4.0 min | 5.9 min | with `-j 2`, alongside other runs |
+
+The run of 3960657 spent 36.2 minutes in the rows of `signoff/lahar_drive.toml`. Its
+faults check then ran the first sleep_leak slip, whose faulted sleep bench made no
+progress, and it was stopped after 17 minutes on that bench, which holds about 34 of
+its CPU-minutes, so `signoff/output_core.toml` did not run in it. Both targets of the
+sign-off's time are missed. The powerdown bench is the largest new cost, at about
+10 CPU-minutes a corner, mostly in its two RF windows. While you work on one bench,
+run it alone at one corner, for example
 `signoff sim signoff/lahar_drive.toml function --corner typical`.
 
 ## Sleep and wake-up
