@@ -204,8 +204,11 @@ The run of 3960657 spent 36.2 minutes in the rows of `signoff/lahar_drive.toml`.
 faults check then ran the first sleep_leak slip, whose faulted sleep bench made no
 progress, and it was stopped after 17 minutes on that bench, which holds about 34 of
 its CPU-minutes, so `signoff/output_core.toml` did not run in it. Both targets of the
-sign-off's time are missed. The powerdown bench is the largest new cost, at about
-10 CPU-minutes a corner, mostly in its two RF windows. While you work on one bench,
+sign-off's time are missed. The powerdown bench is the largest new cost. In that run
+each corner took 20 to 23 minutes of wall time, with about 16 simulations sharing the
+8 cores, so roughly 11 CPU-minutes, over the 10 CPU-minutes a corner that a new bench
+may take, and most of it goes to the two RF windows. The sleep bench took about 100 s
+a corner. While you work on one bench,
 run it alone at one corner, for example
 `signoff sim signoff/lahar_drive.toml function --corner typical`.
 
