@@ -70,11 +70,7 @@ def wake_up(time, enable, current, final_window, tolerance=0.01):
     to where the current last enters the band of tolerance about its final value, and the
     overshoot is the current's peak after the edge above its final value.
     """
-    time = _vector(time, "time")
-    enable = _vector(enable, "EN", len(time))
-    current = _vector(current, "current", len(time))
-    if len(time) < 2 or numpy.any(numpy.diff(time) <= 0):
-        raise MeasurementError("time must hold at least 2 points and be strictly increasing")
+    time, enable, current = _record(time, enable, current)
     final_window = real_number(final_window, "final window")
     tolerance = real_number(tolerance, "tolerance")
     if final_window <= 0 or not 0 < tolerance < 1:
@@ -132,11 +128,7 @@ def turn_off(time, enable, current, threshold):
     threshold at the edge, and must stay under it from some point on until EN rises again
     or the record ends.
     """
-    time = _vector(time, "time")
-    enable = _vector(enable, "EN", len(time))
-    current = _vector(current, "current", len(time))
-    if len(time) < 2 or numpy.any(numpy.diff(time) <= 0):
-        raise MeasurementError("time must hold at least 2 points and be strictly increasing")
+    time, enable, current = _record(time, enable, current)
     threshold = real_number(threshold, "threshold")
     if threshold <= 0:
         raise MeasurementError(f"threshold {threshold!r} A must be positive")
@@ -202,6 +194,16 @@ def highest_vce(waves, terminals, start=None, carrying=None, threshold=CARRYING_
     if found is None:
         raise MeasurementError(f"no npn13G2 carries {threshold * 1e6:.3g} uA of collector current in the record")
     return found
+
+
+def _record(time, enable, current):
+    """Check a record of EN and a current against its time axis."""
+    time = _vector(time, "time")
+    enable = _vector(enable, "EN", len(time))
+    current = _vector(current, "current", len(time))
+    if len(time) < 2 or numpy.any(numpy.diff(time) <= 0):
+        raise MeasurementError("time must hold at least 2 points and be strictly increasing")
+    return time, enable, current
 
 
 def _average(time, values, start, stop):
