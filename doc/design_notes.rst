@@ -871,7 +871,11 @@ The trimmed current stayed within 23.54 to 24.45 mA in all four sets.
 
 With the redrawn core, all nine benches of the typical corner (the eight above and
 sleep) took 19.3 CPU-minutes in one ``signoff sim`` with ``-j 6`` on the extracted
-core, against 44 with KLU and 62 with Sparse on the old core.
+core, against 44 with KLU and 62 with Sparse on the old core. The whole ``.ci/run`` of commit 3960657,
+with the powerdown bench added, still took 54.5 minutes of wall time and 210
+CPU-minutes, and was stopped in its faults check (README, Getting started), so
+neither target of the sign-off's time is met yet. In that run the untrimmed spread
+was 3.94 % sigma/mean over the 19 mismatch samples that ran.
 
 The power sweeps of the compression and model benches stop at the first step past
 the 1 dB point, since later steps bear on no row. The compression bench lost its
