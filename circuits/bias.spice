@@ -12,12 +12,12 @@ xenable_p2 enable enable_n vbias vbias sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p a
 xenable_n2 enable enable_n gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Soft switching
-* Ramp the stack's enable switch over some 30 ns, and move VCD only while the
-* array is off, so that the array current never steps. A step of 24 mA rang
+* Ramp the stack's enable switch over some 10 ns, and move VCD only while the
+* array is off, so that the array current does not jump. A jump to 250 mA rang
 * the choke and put the upper devices near 3 V, and a fast step of VCD coupled
 * through C_is into the array bases. Starved devices slew mirror_off, so the
-* stack ramps down some 100 ns after EN falls. The sleep switch closes through
-* 0.5/4 um some 50 to 100 ns after EN rises, slowly enough that VCD does not
+* stack ramps down some 35 to 65 ns after EN falls. The sleep switch closes
+* through 0.5/4 um some 90 to 150 ns after EN rises, slowly enough that VCD does not
 * kick the bases, and the stack ramps up only after that. It opens through
 * 0.5/20 um some 1 us after EN falls, long after the stack is off. Its gate
 * swings to VCC, not VBIAS, to shorten the wait at wake-up.
