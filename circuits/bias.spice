@@ -17,7 +17,7 @@ xenable_n2 enable enable_n gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.
 * the choke and put the upper devices near 3 V, and a fast step of VCD coupled
 * through C_is into the array bases. Starved devices slew mirror_off, so the
 * stack ramps down some 35 to 65 ns after EN falls. The sleep switch closes
-* through 0.5/4 um some 90 to 150 ns after EN rises, slowly enough that VCD does not
+* through 0.5/4 um about 100 ns after EN rises, slowly enough that VCD does not
 * kick the bases, and the stack ramps up only after that. It opens through
 * 0.5/20 um some 1 us after EN falls, long after the stack is off. Its gate
 * swings to VCC, not VBIAS, to shorten the wait at wake-up.
