@@ -3,15 +3,17 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/output_core.gds
+EXTRACTED := build/extracted/output_core.spice
+MERGED := build/extracted/output_core_merged.spice
 MODEL := build/model/lahar_amam.osdi
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := function sparam compression quiescent drift twotone model powerup
 RUN := build/signoff/lahar_drive/spec
 
-.PHONY: all setup test model layout typical check signoff pending plots trim-table results datasheet linearity picture crossings clean
+.PHONY: all setup test model layout extracted typical check signoff pending plots trim-table results datasheet linearity picture crossings clean
 
-all: setup model test layout typical
+all: setup model test extracted typical
 
 # Install the Python packages that the benches and tests import
 setup:
@@ -33,12 +35,19 @@ layout: $(LAYOUT)
 $(LAYOUT): $(wildcard layout/*.py)
 	$(PYTHON_EXE) layout/output_core.py $@
 
+# Extract the drawn core and merge its parallel MOS fingers, which the benches simulate
+extracted: $(MERGED)
+
+$(MERGED): $(LAYOUT) lahar/parallel.py
+	signoff extract signoff/output_core.toml output_core -D merged= --to $(dir $@)
+	$(PYTHON) -m lahar.parallel $(EXTRACTED) $@
+
 # Run the whole chain at the typical corner and print its figures
 typical:
 	signoff sim signoff/lahar_drive.toml $(BENCHES) --corner typical --samples 0
 
 # Run what CI runs
-check: setup model test layout signoff pending
+check: setup model test extracted signoff pending
 
 signoff:
 	@for config in $(CONFIGS); do \
