@@ -882,6 +882,48 @@ the 1 dB point, since later steps bear on no row. The compression bench lost its
 -20, -15 and -13.5 dBm steps, which bore on no row either, and runs -7 to -5 dBm
 only if -8 dBm has not reached the 1 dB point.
 
+Extracted fingers simulated one by one
+--------------------------------------
+
+After the redraw, Magic's netlist of the core still lists each MOS finger as its own
+instance, 297 of them (255 PMOS and 42 NMOS), and ngspice evaluates each as a PSP
+device. The staircase deck of the function bench at typical, taken from the run
+folder of 3960657 and run alone, took 42.2 s, of which 31.9 s was matrix load, that
+is device evaluation. The powerdown bench took 22 minutes a corner in that run, and
+the whole signoff run about 210 CPU-minutes.
+
+``make extracted`` now runs ``signoff extract`` and then ``lahar/parallel.py``,
+which merges the fingers of each group that shares all four nets and every size
+into one instance with ``m`` set to the group's count, and gives it the mean
+junction areas and perimeters of its fingers. The core then holds 56 MOS
+instances. Both configurations name this netlist as the core's ``extracted``
+netlist, and signoff's pex check compares it with the schematic and with Magic's
+capacitance, which it keeps whole. The same staircase deck took 16.7 s, and its 16
+readings moved by at most 0.002 %.
+
+The table compares single benches at typical. The before column comes from the run
+folders of 3960657, and the after column from ``signoff sim signoff/lahar_drive.toml
+BENCH --corner typical`` on the tree of 4572892, both on the extracted core.
+
+=========================== =============== ================ ==============================================
+Bench at typical            Before          After            Figures
+=========================== =============== ================ ==============================================
+sleep                       98 s            32 s             current_ua 0.01260 against 0.01257
+compression                 279 s           99 s             every printed figure to its last digit
+quiescent, 20 samples       28 CPU-minutes  7.8 CPU-minutes  iq_ma 23.8912 against 23.8912
+powerdown                   1351 s          420 s            vce_rise_v 1.9541 against 1.9533 V
+=========================== =============== ================ ==============================================
+
+The kit draws each instance's threshold and mobility mismatch with a sigma that
+falls as the square root of m times its area, so a merged group keeps the spread of
+its whole area. Its 3 nm width and length offsets are drawn once for the group in
+place of once for each finger, which overstates the length part of a group's spread
+(3 nm in 2 um, 0.15 % of its current). The untrimmed spread at typical over 20
+samples read 3.86 % sigma/mean finger by finger (the project's CI run of 8b01177)
+and 3.50 % merged (the quiescent bench above). The draws differ between the two
+netlists, since each holds another number of instances, and the trimmed current
+stayed within 23.52 to 24.44 mA merged.
+
 Sleep switch drop and the driver current
 ----------------------------------------
 

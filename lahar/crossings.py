@@ -44,7 +44,7 @@ def write_config():
 
 
 def command(name):
-    # Simulate the schematics, since the extracted core takes about five times as long
+    # Simulate the schematics of the five blocks
     return ["signoff", "sim", str(CONFIG), *BENCHES, "--corner", name, "--samples", "0", "-j", "1", "--schematic",
             "--out", str(FOLDER / name)]
 

@@ -187,8 +187,8 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, compiles the AM-AM model, runs the unit tests, draws the core, and runs every bench at the typical corner with its figures printed |
-| `make check` | runs what CI runs: the model's compilation, the unit tests, the core's drawing, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make` | installs the Python packages, compiles the AM-AM model, runs the unit tests, draws and extracts the core, and runs every bench at the typical corner with its figures printed |
+| `make check` | runs what CI runs: the model's compilation, the unit tests, the core's drawing and extraction, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `make check` is the test command, and `.ci/run` calls it after installing what it
 needs. CI aims at 30 minutes on 8 cores and must stay within 200 CPU-minutes, so that
@@ -343,6 +343,12 @@ leaves two cascode bases open, and LVS must catch it, because trim would absorb 
 
 In `signoff/lahar_drive.toml`, output_core has its layout, so every row there runs on
 the whole chain with the extracted core and the other four blocks at schematic.
+`make extracted` writes the core's netlist that both configurations simulate. It
+runs `signoff extract` on the GDS, and then `lahar/parallel.py` merges each group of
+MOS fingers that share all four nets and every size into one instance with `m` set,
+which takes the core from 297 MOS instances to 56 and each bench to about a third of
+its time. signoff's pex check compares the merged netlist with the schematic and with
+Magic's capacitance.
 Extraction gives capacitance only, and the inductors are lumped models outside the
 core, so the stability figures come from a capacitance-only extraction with lumped
 inductors and leave out the inductance of the core's own wiring.
