@@ -1014,3 +1014,17 @@ but the sleep bench read 0.0127 uA at typical, because a part powered up asleep 
 an uncharged sink gate, so the copy's current finds no path. The planted fault is now
 the slip of finding E5 of the review: the TRIM pull-downs' gates tied to VBIAS, ungated,
 in the schematic and the drawing script.
+
+Fault builds that broke each other
+----------------------------------
+
+The faults check builds the layout of each planted fault in its own copy, and the
+copies build at the same time. In the project's CI run of 8b01177 the reference_ratio
+build failed, and in a ``.ci/run`` of ff78887 on this machine the sleep_leak build
+failed, each with "make: build/layout/output_core.gds Error 1", while the same builds
+passed when run alone. The log of the second showed the cause. When the kit's PCell
+library loads, it writes each preprocessed PCell module to a fixed name in the temp
+folder (``via_stack_code_pre.py``) and deletes it again, so one build deleted the
+other's file. ``layout/kit.py`` now loads the library with a temp folder of its own.
+Four drawings started together, three times over, failed once in twelve before the
+fix and never after it.

@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -37,7 +38,16 @@ def library():
     if _library is None:
         python = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
         sys.path += [python, os.path.join(python, "pycell4klayout-api", "source", "python")]
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        # Give the PCell library a temp folder of its own. It writes each preprocessed
+        # module under a fixed name in the temp folder and then deletes it, so two
+        # drawings that start together, as in the faults check, break each other.
+        with tempfile.TemporaryDirectory(prefix="pcells-") as folder:
+            shared, tempfile.tempdir = tempfile.tempdir, folder
+            try:
+                import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+            finally:
+                tempfile.tempdir = shared
         _library = db.Library.library_by_name("SG13_dev")
     return _library
 
