@@ -924,6 +924,13 @@ and 3.50 % merged (the quiescent bench above). The draws differ between the two
 netlists, since each holds another number of instances, and the trimmed current
 stayed within 23.52 to 24.44 mA merged.
 
+The whole ``.ci/run`` of 58ad337 on a clean clone then took 17.2 minutes of wall
+time on 8 cores and 84.0 CPU-minutes, within both targets. Of the 134 row figures
+that both runs gave, all moved by under 0.12 % against 3960657 but the sleep
+currents, by up to 0.5 %, and the powerup bench's settling and TRIM-open errors.
+Those are differences of 0.01 to 0.09 %, near the 1e-3 reltol of its DC records, and
+moved by up to a tenth of themselves.
+
 Sleep switch drop and the driver current
 ----------------------------------------
 

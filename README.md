@@ -25,25 +25,17 @@ RFIN ── C_in ──┬── 4 x npn13G2 CE ──┬── C_is ──┬�
 The user guide, with pins, operating conditions, every row with its margin, the
 trim table, the AM-AM model and the curves, is the datasheet, `doc/datasheet.rst`.
 
-Every figure below comes from one `.ci/run` of commit 3960657 on a clean clone with an
+Every figure below comes from one `.ci/run` of commit 58ad337 on a clean clone with an
 empty HOME, which runs `make check`, with the output core extracted from its layout
 (capacitance only) and the input match, driver, interstage and output match at
 schematic. signoff's own table marks these rows "on the schematic", because four of
 the five blocks stay at schematic. The netlist that it simulates for output_core is
-the one that Magic extracted (`build/signoff/lahar_drive/netlists/output_core.spice`).
-Each bench trims first at its own corner. The worst value over the five corners is
-given, with the corner where it lies.
-
-That run of `signoff/lahar_drive.toml` ended in `SIGNOFF FAIL` for two reasons that
-are mended in later commits. The staircase of mismatch sample 4 stopped on a time
-step as the rails came up, so iq_trimmed_mismatch had 19 of its 20 values. A DC record
-that stops so now runs once more with ngspice's own trtol (see `doc/design_notes.rst`),
-and sample 4 then trimmed in `signoff sim signoff/lahar_drive.toml quiescent --corner
-typical --samples 4`. The powerup row powerup_vcc_reverse met its limit, but signoff
-took its figure of 0.00047 mA for one printed without its unit's prefix, and the
-powerup bench now lists it as printed. `make check` stopped there, so
-`signoff/output_core.toml` was run on its own, on commit 5bcdce2, whose core and bias
-are those of 3960657.
+the one that Magic extracted, with its parallel MOS fingers merged
+(`build/extracted/output_core_merged.spice`, see Layout). Each bench trims first at
+its own corner and sample. The worst value over the five corners is given, with the
+corner where it lies. That run ended in `SIGNOFF OPEN` on `signoff/lahar_drive.toml`,
+where every failing item is on the list in `signoff/pending`, and in `SIGNOFF PASS`
+on `signoff/output_core.toml`.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -57,7 +49,7 @@ are those of 3960657.
 | vce_max, every npn13G2 up to compression | at most 1.6 V | 1.527 V | fast_cold | extracted core | met |
 | dc_power, no RF | at most 130 mW | 67.3 mW | typical | extracted core | met |
 | iq_trimmed | 22.8 to 25.2 mA | 23.80 to 24.47 mA | fast_hot, fast_cold | extracted core | met |
-| iq_trimmed_mismatch, 20 samples | 22.8 to 25.2 mA | 23.51 to 24.44 mA over 19 samples | typical | extracted core | no value from sample 4, see above |
+| iq_trimmed_mismatch, 20 samples | 22.8 to 25.2 mA | 23.52 to 24.44 mA | typical | extracted core | met |
 | iq_drift, 0 to 70 C at a fixed code | at most 8 % | 0.87 % | fast_cold | extracted core | met |
 | model_op1db_error | at most 1 dB | 0.86 dB | slow_hot | model against extracted core | met |
 | sleep_current, every pin with EN at 0 | at most 1 uA | 0.032 uA | fast_hot | extracted core | met |
@@ -65,10 +57,10 @@ are those of 3960657.
 | sleep_isolation, S21 with EN at 0 | at most -25 dB | -71.0 dB | slow_hot | extracted core | met |
 | mode_change_vce, while EN falls and rises under a -5 dBm tone | at most 1.6 V | 2.053 V | fast_cold | extracted core | missed at every corner, open in `signoff/pending` |
 | iq_untrimmed, code 8 | reported | 23.27 to 24.77 mA | slow_hot, fast_hot | extracted core | measured |
-| iq_untrimmed_spread | reported | 3.94 % sigma/mean over 19 samples | typical | extracted core | computed from the samples' figures, since signoff gives no value with one sample missing |
+| iq_untrimmed_spread | reported | 3.50 % sigma/mean over 20 samples | typical | extracted core | measured |
 | pae at OP1dB (stretch) | at least 6 % | 10.39 % | typical | extracted core | met |
 | oip3 (stretch) | at least +14 dBm | +19.20 dBm | typical | extracted core | met |
-| core_iq_trimmed, the core alone | 22.8 to 25.2 mA | 23.82 to 24.46 mA | fast_hot, fast_cold | extracted core | met |
+| core_iq_trimmed, the core alone | 22.8 to 25.2 mA | 23.83 to 24.46 mA | fast_hot, fast_cold | extracted core | met |
 
 The rows of the 5.4 GHz band stand in `signoff/pending`, since the band is not built.
 
@@ -91,7 +83,7 @@ The project adds rows of its own for stability, start-up and the driver's idle p
 | powerup_no_iref | at most 0.5 mA | 0.00004 mA | slow_hot | extracted core | met |
 | powerup_trim_open, against code 0 | at most 1 % | 0.034 % | fast_hot | extracted core | met |
 | powerup_idle_output, after a 20 mV VCCPA step | at most -60 dBm | -88.1 dBm | fast_cold | extracted core | met |
-| powerup_vcc_reverse, VBIAS up first | at most 2 mA | 0.00047 mA | fast_hot | extracted core | met, see above |
+| powerup_vcc_reverse, VBIAS up first | at most 2 mA | 0.00047 mA | fast_hot | extracted core | met |
 | powerup_sleep, output current with EN at 0 | at most 1 uA | 0.017 uA | slow_hot | extracted core | met |
 | powerup_enable_open, output current with EN open | at most 1 uA | 0.017 uA | slow_hot | extracted core | met |
 
@@ -197,18 +189,15 @@ a 2-core machine still finishes inside CI's 120 minutes.
 | Run | Wall time on 8 cores | CPU time | Notes |
 |---|---|---|---|
 | `.ci/run` of a408634, before sleep | 36.7 min | 244 min | both configurations signed off |
-| `.ci/run` of 3960657, with sleep | 54.5 min | 210 min | stopped in the faults check of `signoff/lahar_drive.toml`, see below |
-| `signoff run signoff/output_core.toml` of 5bcdce2 | 4.0 min | 5.9 min | with `-j 2`, alongside other runs |
+| `.ci/run` of 3960657, with sleep | 54.5 min | 210 min | stopped in the faults check of `signoff/lahar_drive.toml` |
+| `.ci/run` of 58ad337, with the core's fingers merged | 17.2 min | 84.0 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml` |
 
-The run of 3960657 spent 36.2 minutes in the rows of `signoff/lahar_drive.toml`. Its
-faults check then ran the first sleep_leak slip, whose faulted sleep bench made no
-progress, and it was stopped after 17 minutes on that bench, which holds about 34 of
-its CPU-minutes, so `signoff/output_core.toml` did not run in it. Both targets of the
-sign-off's time are missed. The powerdown bench is the largest new cost. In that run
-each corner took 20 to 23 minutes of wall time, with about 16 simulations sharing the
-8 cores, so roughly 11 CPU-minutes, over the 10 CPU-minutes a corner that a new bench
-may take, and most of it goes to the two RF windows. The sleep bench took about 100 s
-a corner. While you work on one bench,
+The CPU time is the user and system time of `.ci/run` and everything it started. The
+run of 58ad337 spent 13.5 minutes in the rows of `signoff/lahar_drive.toml`, 1.9 in
+its faults check and about 2 in `signoff/output_core.toml`. The powerdown bench is the
+longest path, at 6.5 to 9.1 minutes a corner, and took 38.5 of the run's CPU-minutes.
+The sleep bench took under 40 s a corner. At 84 CPU-minutes, a 2-core machine needs
+roughly 45 minutes. While you work on one bench,
 run it alone at one corner, for example
 `signoff sim signoff/lahar_drive.toml function --corner typical`.
 
@@ -367,20 +356,14 @@ fail.
 | load_line | lahar_drive | C_out given a side of 4.3 um in place of 43 um, about 28 fF in place of 2.8 pF | s21 |
 | sleep_leak | lahar_drive | the TRIM pull-downs' gates tied to VBIAS in place of the EN-gated enable, in the schematic and the drawing script, so a TRIM pin held at VBIAS draws current in sleep | sleep_current |
 
-In the faults check of the run that the results come from, reference_ratio put
-iq_trimmed at 20.35 to 23.33 mA, outside the band at four of the five corners, against
-23.80 to 24.47 mA on the clean design. That run's faults check still held an earlier
-sleep_leak slip, on the stack mirror's enable switch, whose faulted sleep bench made
-no progress for over 13 minutes (see `doc/design_notes.rst`). The present sleep_leak
-slip passed DRC and LVS on a patched copy, and its sleep bench drew 25.6 uA at code 15
-at typical (`signoff sim signoff/lahar_drive.toml sleep --corner typical`, extracted
-core), against 0.013 uA on the clean design. load_line put s21 at 1.98 to 3.14 dB
-at the four corners that ran, against 17.62 to 19.60 dB on the clean design, but its
-copy's trim staircase at slow_hot stopped on a time step, the failure that the retry
-of DC records now mends. In `signoff sim` runs
-of earlier designs, reference_ratio lowered the output current by 21 to 33 % at code 8,
-so trim ran out of codes, and load_line moved the model bench's load-line resistance
-from 20.52 to 1530 ohm at typical (schematic).
+In the faults check of the run that the results come from, every planted fault was
+caught. reference_ratio put iq_trimmed at 20.35 to 23.33 mA, outside the band at four
+of the five corners, against 23.80 to 24.47 mA on the clean design. sleep_leak drew
+15.4 to 39.9 uA in sleep at the five corners, against 0.010 to 0.032 uA. load_line put
+s21 at 1.98 to 3.14 dB, against 17.62 to 19.60 dB. LVS found cascode_base_open's
+open bases as three nets of the layout where the schematic has one. A first
+sleep_leak slip, on the stack mirror's enable switch, is no longer planted, because
+its faulted sleep bench made no progress (see `doc/design_notes.rst`).
 
 ## Crossings
 
