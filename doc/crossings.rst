@@ -4,59 +4,61 @@ Crossings
 =========
 
 The five sign-off corners move process, passives, supply, bias rail and temperature together.
-This campaign runs the quiescent, compression and sparam benches at every other crossing
+This campaign runs the quiescent, compression, sparam, sleep and powerdown benches at every other crossing
 that the specification's ranges allow, on the schematics of the five blocks of
 ``signoff/lahar_drive.toml``. The transistor process runs with its own passives and
 against the other extreme of res, cap and hbt. Each crossing trims first, as every
 bench does. The campaign is not part of CI.
 
+The figures below come from its run on commit 58ad337.
+
 You rerun it with ``make crossings``, which runs every crossing as
-``signoff sim build/crossings/lahar_drive_crossings.toml quiescent compression sparam --corner NAME --samples 0 -j 1 --schematic --out build/crossings/NAME``
+``signoff sim build/crossings/lahar_drive_crossings.toml quiescent compression sparam sleep powerdown --corner NAME --samples 0 -j 1 --schematic --out build/crossings/NAME``
 
 A figure in bold missed a row of the configuration at that crossing. The last column
-names every row missed there.
+names every row missed there, and every row that got no figure because its bench failed.
 
-========================== ====== ====== ===== ========= ============ =================== ========= ========= ================ ================ ===== ====== ============ ========= ===========
-Crossing                   s21_db s11_db k_min delta_max mu_min_30ghz mu_min_30ghz_return op1db_dbm vce_max_v vce_steady_max_v vce_steady_min_v iq_ma pdc_mw driver_vce_v driver_ma Rows missed
-========================== ====== ====== ===== ========= ============ =================== ========= ========= ================ ================ ===== ====== ============ ========= ===========
-tt_typ_vcc1v9_vbias2v7_0c  19.43  -30    19.69 0.837     1.072        1.069               9.01      1.416     1.319            0.171            23.7  62.34  1.098        4.386     none       
-tt_typ_vcc1v9_vbias2v7_70c 18.37  -29.43 21.78 0.8372    1.07         1.069               8.621     1.333     1.293            0.1599           23.77 62.89  1.058        4.564     none       
-tt_typ_vcc1v9_vbias3v3_0c  19.44  -30    19.67 0.837     1.072        1.07                9.035     1.418     1.319            0.1709           23.8  63.76  1.098        4.386     none       
-tt_typ_vcc1v9_vbias3v3_70c 18.38  -29.43 21.76 0.8372    1.07         1.07                8.639     1.335     1.293            0.1599           23.86 64.29  1.058        4.564     none       
-tt_typ_vcc2v1_vbias2v7_0c  19.65  -30    19.23 0.8368    1.072        1.069               9.353     1.43      1.384            0.1623           24.14 71     1.153        5.183     none       
-tt_typ_vcc2v1_vbias2v7_70c 18.62  -29.44 21.23 0.837     1.069        1.069               8.928     1.407     1.403            0.152            24.23 71.61  1.115        5.342     none       
-tt_typ_vcc2v1_vbias3v3_0c  19.66  -30    19.21 0.8368    1.072        1.07                9.379     1.432     1.384            0.1622           24.24 72.45  1.153        5.183     none       
-tt_typ_vcc2v1_vbias3v3_70c 18.63  -29.44 21.22 0.837     1.069        1.071               8.95      1.407     1.403            0.152            24.32 73.03  1.115        5.342     none       
-ss_wcs_vcc1v9_vbias2v7_0c  19     -19.83 19.6  0.8374    1.068        1.072               8.577     1.396     1.342            0.2074           24.35 63.05  1.116        3.929     none       
-ss_wcs_vcc1v9_vbias2v7_70c 17.93  -19.66 21.84 0.8375    1.067        1.072               8.028     1.322     1.322            0.1905           24.25 63.22  1.085        4.049     none       
-ss_wcs_vcc1v9_vbias3v3_0c  19.02  -19.83 19.58 0.8374    1.068        1.073               8.606     1.397     1.342            0.2072           24.45 64.53  1.116        3.929     none       
-ss_wcs_vcc1v9_vbias3v3_70c 17.94  -19.66 21.82 0.8375    1.067        1.073               8.051     1.322     1.322            0.1904           24.34 64.67  1.085        4.049     none       
-ss_wcs_vcc2v1_vbias2v7_0c  19.11  -19.82 19.31 0.8372    1.068        1.072               8.64      1.411     1.411            0.1934           23.73 69.03  1.173        4.646     none       
-ss_wcs_vcc2v1_vbias2v7_70c 18.04  -19.66 21.5  0.8373    1.066        1.073               8.09      1.397     1.397            0.1791           23.63 69.15  1.146        4.742     none       
-ss_wcs_vcc2v1_vbias3v3_0c  19.12  -19.82 19.29 0.8372    1.068        1.073               8.667     1.411     1.411            0.1933           23.83 70.48  1.173        4.646     none       
-ss_wcs_vcc2v1_vbias3v3_70c 18.05  -19.66 21.48 0.8373    1.066        1.073               8.112     1.397     1.397            0.1791           23.71 70.57  1.146        4.742     none       
-ff_bcs_vcc1v9_vbias2v7_0c  19.92  -21.42 20.24 0.8366    1.078        1.06                9.693     1.515     1.396            0.1397           23.91 63.73  1.085        4.905     none       
-ff_bcs_vcc1v9_vbias2v7_70c 18.84  -21.67 22.27 0.8368    1.075        1.062               9.435     1.426     1.303            0.1315           24.14 64.66  1.04         5.135     none       
-ff_bcs_vcc1v9_vbias3v3_0c  19.93  -21.42 20.22 0.8366    1.079        1.061               9.717     1.515     1.397            0.1398           24    65.16  1.085        4.905     none       
-ff_bcs_vcc1v9_vbias3v3_70c 18.86  -21.67 22.25 0.8368    1.075        1.063               9.452     1.426     1.303            0.1315           24.23 66.06  1.04         5.135     none       
-ff_bcs_vcc2v1_vbias2v7_0c  20.04  -21.43 19.97 0.8364    1.077        1.062               9.792     1.533     1.403            0.1339           23.51 70.66  1.138        5.794     none       
-ff_bcs_vcc2v1_vbias2v7_70c 18.98  -21.68 21.94 0.8366    1.074        1.064               9.543     1.444     1.414            0.1255           23.82 71.8   1.094        6.009     none       
-ff_bcs_vcc2v1_vbias3v3_0c  20.05  -21.43 19.95 0.8364    1.078        1.063               9.813     1.532     1.403            0.1339           23.61 72.05  1.138        5.794     none       
-ff_bcs_vcc2v1_vbias3v3_70c 19     -21.68 21.92 0.8366    1.074        1.065               9.558     1.444     1.413            0.1255           23.9  73.16  1.094        6.009     none       
-ss_bcs_vcc1v9_vbias2v7_0c  19.93  -21.42 20.23 0.8366    1.079        1.059               9.713     1.515     1.396            0.1398           23.98 63.86  1.085        4.905     none       
-ss_bcs_vcc1v9_vbias2v7_70c 18.85  -21.67 22.25 0.8368    1.075        1.061               9.448     1.426     1.302            0.1315           24.2  64.76  1.04         5.135     none       
-ss_bcs_vcc1v9_vbias3v3_0c  19.94  -21.42 20.21 0.8366    1.079        1.06                9.735     1.515     1.397            0.1398           24.08 65.28  1.085        4.905     none       
-ss_bcs_vcc1v9_vbias3v3_70c 18.87  -21.67 22.23 0.8368    1.075        1.063               9.46      1.426     1.304            0.1315           24.29 66.16  1.04         5.135     none       
-ss_bcs_vcc2v1_vbias2v7_0c  20.05  -21.43 19.95 0.8364    1.078        1.061               9.807     1.532     1.403            0.1339           23.59 70.79  1.138        5.794     none       
-ss_bcs_vcc2v1_vbias2v7_70c 18.99  -21.68 21.92 0.8366    1.074        1.063               9.554     1.444     1.413            0.1255           23.88 71.9   1.094        6.009     none       
-ss_bcs_vcc2v1_vbias3v3_0c  20.06  -21.43 19.93 0.8364    1.078        1.062               9.829     1.532     1.403            0.1339           23.68 72.18  1.138        5.794     none       
-ss_bcs_vcc2v1_vbias3v3_70c 19     -21.68 21.9  0.8366    1.074        1.065               9.569     1.444     1.413            0.1255           23.96 73.27  1.094        6.009     none       
-ff_wcs_vcc1v9_vbias2v7_0c  19     -19.83 19.61 0.8374    1.068        1.073               8.561     1.396     1.342            0.2075           24.29 62.96  1.116        3.929     none       
-ff_wcs_vcc1v9_vbias2v7_70c 17.92  -19.66 21.84 0.8375    1.067        1.073               8.018     1.323     1.322            0.1905           24.21 63.16  1.085        4.049     none       
-ff_wcs_vcc1v9_vbias3v3_0c  19.01  -19.83 19.59 0.8374    1.068        1.073               8.59      1.396     1.342            0.2073           24.39 64.44  1.116        3.929     none       
-ff_wcs_vcc1v9_vbias3v3_70c 17.93  -19.66 21.82 0.8375    1.067        1.073               8.041     1.322     1.322            0.1905           24.3  64.62  1.085        4.049     none       
-ff_wcs_vcc2v1_vbias2v7_0c  19.11  -19.82 19.32 0.8372    1.067        1.073               8.623     1.411     1.411            0.1935           23.68 68.94  1.173        4.646     none       
-ff_wcs_vcc2v1_vbias2v7_70c 18.04  -19.66 21.51 0.8373    1.066        1.073               8.08      1.397     1.397            0.1791           23.59 69.09  1.145        4.742     none       
-ff_wcs_vcc2v1_vbias3v3_0c  19.12  -19.82 19.3  0.8372    1.068        1.073               8.667     1.411     1.411            0.1934           23.77 70.39  1.173        4.646     none       
-ff_wcs_vcc2v1_vbias3v3_70c 18.05  -19.66 21.49 0.8373    1.066        1.073               8.102     1.397     1.397            0.1791           23.68 70.51  1.145        4.742     none       
-========================== ====== ====== ===== ========= ============ =================== ========= ========= ================ ================ ===== ====== ============ ========= ===========
+========================== ====== ====== ===== ========= ============ =================== ========= ===================== ================ ================ ===== ====== ============ ========= ========== =============== ============ ================== =================== ====================================================
+Crossing                   s21_db s11_db k_min delta_max mu_min_30ghz mu_min_30ghz_return op1db_dbm compression.vce_max_v vce_steady_max_v vce_steady_min_v iq_ma pdc_mw driver_vce_v driver_ma current_ua sleep.vce_max_v wake_time_us wake_overshoot_pct powerdown.vce_max_v Rows missed or not measured                         
+========================== ====== ====== ===== ========= ============ =================== ========= ===================== ================ ================ ===== ====== ============ ========= ========== =============== ============ ================== =================== ====================================================
+tt_typ_vcc1v9_vbias2v7_0c  19.41  -30    19.66 0.837     1.072        1.067               8.984     1.414                 1.305            0.1715           23.6  62.12  1.075        4.373     0.01779    1.437           0.2615       38.23              **1.852**           mode_change_vce                                     
+tt_typ_vcc1v9_vbias2v7_70c 18.34  -29.43 21.75 0.8372    1.069        1.07                8.591     1.331                 1.267            0.1603           23.69 62.67  1.033        4.533     0.03358    1.593           no figure    no figure          no figure           mode_change_vce not measured, wake_time not measured
+tt_typ_vcc1v9_vbias3v3_0c  19.42  -30    19.65 0.837     1.072        1.069               9.005     1.416                 1.306            0.1713           23.7  63.55  1.075        4.374     0.01778    1.437           0.2292       48.43              **1.852**           mode_change_vce                                     
+tt_typ_vcc1v9_vbias3v3_70c 18.35  -29.43 21.74 0.8372    1.07         1.071               8.613     1.333                 1.267            0.1603           23.78 64.08  1.033        4.535     0.03364    1.593           0.2831       41.7               **1.849**           mode_change_vce                                     
+tt_typ_vcc2v1_vbias2v7_0c  19.64  -30.01 19.19 0.8369    1.071        1.067               9.328     1.428                 1.357            0.1623           24.04 70.8   1.125        5.187     0.01714    1.637           0.2797       38.1               **2.054**           mode_change_vce                                     
+tt_typ_vcc2v1_vbias2v7_70c 18.6   -29.45 21.19 0.837     1.069        1.07                8.908     1.408                 1.403            0.152            24.15 71.4   1.086        5.326     0.03252    1.792           no figure    no figure          no figure           mode_change_vce not measured, wake_time not measured
+tt_typ_vcc2v1_vbias3v3_0c  19.65  -30.01 19.18 0.8369    1.071        1.068               9.355     1.43                  1.357            0.1624           24.14 72.25  1.125        5.187     0.01706    1.637           0.2402       48.31              **2.046**           mode_change_vce                                     
+tt_typ_vcc2v1_vbias3v3_70c 18.61  -29.45 21.18 0.837     1.069        1.071               8.927     1.407                 1.403            0.1521           24.24 72.83  1.086        5.329     0.03259    1.792           0.2965       41.26              **2.08**            mode_change_vce                                     
+ss_wcs_vcc1v9_vbias2v7_0c  18.99  -19.84 19.58 0.8375    1.068        1.072               8.545     1.394                 1.317            0.2084           24.27 62.84  1.092        3.907     0.018      1.427           no figure    no figure          no figure           mode_change_vce not measured, wake_time not measured
+ss_wcs_vcc1v9_vbias2v7_70c 17.9   -19.66 21.82 0.8376    1.067        1.073               7.985     1.314                 1.295            0.1915           24.19 63.01  1.059        4.009     0.02515    1.581           no figure    no figure          no figure           mode_change_vce not measured, wake_time not measured
+ss_wcs_vcc1v9_vbias3v3_0c  19     -19.84 19.56 0.8375    1.068        1.073               8.574     1.395                 1.317            0.2082           24.37 64.33  1.092        3.908     0.01799    1.427           0.23         45.13              **1.847**           mode_change_vce                                     
+ss_wcs_vcc1v9_vbias3v3_70c 17.91  -19.66 21.8  0.8376    1.067        1.074               8.019     1.315                 1.295            0.1914           24.28 64.47  1.059        4.012     0.02512    1.581           0.2848       39.22              **1.843**           mode_change_vce                                     
+ss_wcs_vcc2v1_vbias2v7_0c  19.1   -19.83 19.28 0.8373    1.067        1.072               8.611     1.406                 1.383            0.1937           23.65 68.84  1.146        4.639     0.01747    1.627           0.2824       34.01              **2.046**           mode_change_vce                                     
+ss_wcs_vcc2v1_vbias2v7_70c 18.03  -19.66 21.46 0.8374    1.066        1.073               8.072     1.394                 1.393            0.1794           23.57 68.96  1.116        4.716     0.02512    1.781           no figure    no figure          no figure           mode_change_vce not measured, wake_time not measured
+ss_wcs_vcc2v1_vbias3v3_0c  19.11  -19.83 19.26 0.8373    1.067        1.073               8.64      1.407                 1.383            0.1936           23.75 70.3   1.146        4.639     0.01741    1.627           0.2411       43.53              **2.047**           mode_change_vce                                     
+ss_wcs_vcc2v1_vbias3v3_70c 18.04  -19.66 21.45 0.8374    1.066        1.074               8.094     1.394                 1.392            0.1794           23.65 70.39  1.117        4.718     0.02516    1.781           0.2979       37.68              **2.067**           mode_change_vce                                     
+ff_bcs_vcc1v9_vbias2v7_0c  19.9   -21.41 20.2  0.8366    1.078        1.056               9.666     1.513                 1.395            0.1398           23.79 63.5   1.062        4.899     0.01793    1.446           0.2594       43.39              **1.854**           mode_change_vce                                     
+ff_bcs_vcc1v9_vbias2v7_70c 18.82  -21.67 22.22 0.8368    1.075        1.061               9.41      1.423                 1.3              0.1318           24.04 64.42  1.014        5.11      0.062      1.602           0.3242       36.66              **1.847**           mode_change_vce                                     
+ff_bcs_vcc1v9_vbias3v3_0c  19.91  -21.41 20.19 0.8366    1.078        1.058               9.689     1.513                 1.395            0.1398           23.89 64.93  1.062        4.9       0.01792    1.446           0.2281       54.58              **1.856**           mode_change_vce                                     
+ff_bcs_vcc1v9_vbias3v3_70c 18.83  -21.67 22.21 0.8368    1.075        1.063               9.428     1.424                 1.301            0.1319           24.13 65.83  1.015        5.112     0.06261    1.601           0.2814       46.47              **1.89**            mode_change_vce                                     
+ff_bcs_vcc2v1_vbias2v7_0c  20.14  -21.42 19.73 0.8365    1.078        1.056               9.98      1.53                  1.407            0.1342           24.37 72.81  1.111        5.808     0.0172     1.645           0.2762       42.74              **2.054**           mode_change_vce                                     
+ff_bcs_vcc2v1_vbias2v7_70c 18.96  -21.67 21.89 0.8367    1.074        1.063               9.527     1.442                 1.414            0.1256           23.72 71.57  1.065        6.002     0.05779    1.8             no figure    no figure          no figure           mode_change_vce not measured, wake_time not measured
+ff_bcs_vcc2v1_vbias3v3_0c  20.16  -21.42 19.72 0.8365    1.078        1.058               10        1.53                  1.407            0.1342           24.47 74.27  1.111        5.808     0.01725    1.645           0.2383       53.87              **2.059**           mode_change_vce                                     
+ff_bcs_vcc2v1_vbias3v3_70c 18.98  -21.67 21.87 0.8367    1.074        1.065               9.543     1.442                 1.414            0.1256           23.8  72.95  1.065        6.005     0.05822    1.8             0.2927       43.92              **2.074**           mode_change_vce                                     
+ss_bcs_vcc1v9_vbias2v7_0c  19.9   -21.41 20.2  0.8366    1.078        1.058               9.674     1.512                 1.395            0.1403           23.87 63.55  1.06         4.861     0.01748    1.446           0.261        37.45              **1.825**           mode_change_vce                                     
+ss_bcs_vcc1v9_vbias2v7_70c 18.82  -21.67 22.23 0.8368    1.075        1.062               9.415     1.422                 1.301            0.1322           24.1  64.42  1.012        5.066     0.0239     1.605           no figure    no figure          no figure           mode_change_vce not measured, wake_time not measured
+ss_bcs_vcc1v9_vbias3v3_0c  19.91  -21.41 20.18 0.8366    1.078        1.06                9.701     1.512                 1.396            0.1402           23.97 64.98  1.06         4.862     0.01746    1.446           0.2277       48.08              **1.83**            mode_change_vce                                     
+ss_bcs_vcc1v9_vbias3v3_70c 18.83  -21.67 22.21 0.8368    1.075        1.065               9.43      1.422                 1.302            0.1322           24.19 65.83  1.012        5.069     0.02396    1.605           0.282        40.78              **1.863**           mode_change_vce                                     
+ss_bcs_vcc2v1_vbias2v7_0c  20.15  -21.42 19.73 0.8364    1.078        1.057               9.991     1.53                  1.407            0.1344           24.45 72.86  1.108        5.765     0.01691    1.646           0.2811       37.03              **2.036**           mode_change_vce                                     
+ss_bcs_vcc2v1_vbias2v7_70c 18.96  -21.67 21.88 0.8366    1.074        1.064               9.532     1.441                 1.413            0.1259           23.78 71.57  1.062        5.955     0.02389    1.805           no figure    no figure          no figure           mode_change_vce not measured, wake_time not measured
+ss_bcs_vcc2v1_vbias3v3_0c  20.04  -21.42 19.9  0.8364    1.077        1.062               9.8       1.53                  1.402            0.1341           23.57 71.89  1.109        5.768     0.01689    1.646           0.2394       45.93              **2.038**           mode_change_vce                                     
+ss_bcs_vcc2v1_vbias3v3_70c 18.97  -21.67 21.87 0.8366    1.074        1.067               9.546     1.441                 1.413            0.1259           23.86 72.94  1.062        5.958     0.02389    1.805           0.2957       38.7               **2.071**           mode_change_vce                                     
+ff_wcs_vcc1v9_vbias2v7_0c  18.99  -19.84 19.58 0.8375    1.068        1.072               8.538     1.394                 1.32             0.2077           24.2  62.8   1.094        3.934     0.0184     1.427           0.2617       40.07              **1.865**           mode_change_vce                                     
+ff_wcs_vcc1v9_vbias2v7_70c 17.91  -19.66 21.81 0.8376    1.067        1.073               7.998     1.315                 1.298            0.1908           24.15 63.02  1.062        4.04      0.06528    1.578           no figure    no figure          no figure           mode_change_vce not measured, wake_time not measured
+ff_wcs_vcc1v9_vbias3v3_0c  19     -19.84 19.56 0.8375    1.068        1.072               8.568     1.395                 1.32             0.2075           24.31 64.29  1.094        3.934     0.01851    1.427           0.2299       50.88              **1.861**           mode_change_vce                                     
+ff_wcs_vcc1v9_vbias3v3_70c 17.92  -19.66 21.79 0.8376    1.067        1.073               8.021     1.315                 1.298            0.1907           24.24 64.48  1.062        4.041     0.06575    1.578           0.2834       44.44              **1.873**           mode_change_vce                                     
+ff_wcs_vcc2v1_vbias2v7_0c  19.1   -19.83 19.28 0.8373    1.067        1.071               8.603     1.407                 1.386            0.1933           23.59 68.81  1.148        4.668     0.01767    1.627           0.2769       38.8               **2.067**           mode_change_vce                                     
+ff_wcs_vcc2v1_vbias2v7_70c 18.03  -19.66 21.46 0.8374    1.066        1.073               8.068     1.394                 1.393            0.1791           23.53 68.97  1.119        4.748     0.06145    1.776           no figure    no figure          no figure           mode_change_vce not measured, wake_time not measured
+ff_wcs_vcc2v1_vbias3v3_0c  19.11  -19.83 19.27 0.8373    1.067        1.072               8.632     1.407                 1.386            0.1932           23.69 70.26  1.148        4.668     0.01781    1.627           0.2388       49.02              **2.06**            mode_change_vce                                     
+ff_wcs_vcc2v1_vbias3v3_70c 18.04  -19.66 21.44 0.8374    1.066        1.073               8.09      1.394                 1.393            0.1791           23.61 70.4   1.119        4.75      0.06193    1.776           0.2942       42.61              **2.058**           mode_change_vce                                     
+========================== ====== ====== ===== ========= ============ =================== ========= ===================== ================ ================ ===== ====== ============ ========= ========== =============== ============ ================== =================== ====================================================

@@ -21,7 +21,7 @@ SUPPLIES = [1.9, 2.1]
 BIAS_RAILS = [2.7, 3.3]
 TEMPERATURES = [0, 70]
 
-ROW = re.compile(r"^row (\S+), (met|missed|measured)", re.M)
+ROW = re.compile(r"^row (\S+), (met|missed|measured|not measured)", re.M)
 FIGURES = re.compile(r"^(\w+) [\w.-]+: (\w+=.*)$", re.M)
 
 
@@ -49,19 +49,64 @@ def command(name):
             "--out", str(FOLDER / name)]
 
 
-def run_one(name):
+def run_one(name, source):
     print(f"crossing {name}: started", flush=True)
     done = subprocess.run(command(name), cwd=ROOT, capture_output=True, text=True)
     (ROOT / FOLDER / f"{name}.log").write_text(done.stdout + done.stderr)
+    (ROOT / FOLDER / f"{name}.exit").write_text(f"{done.returncode}\n")
+    (ROOT / FOLDER / f"{name}.commit").write_text(source + "\n")
+    figures, missed, unmeasured = read_figures(done.stdout)
+    state = "failed to run" if done.returncode and not figures else f"{len(missed)} rows missed"
+    if unmeasured:
+        state += f", {len(unmeasured)} not measured"
+    print(f"crossing {name}: {state}", flush=True)
+    return name, done.returncode, figures, missed, unmeasured, source
+
+
+def read_figures(text):
+    """The figures that signoff printed for each bench, and the rows that it marked missed or not measured."""
     figures = {}
-    for bench, pairs in FIGURES.findall(done.stdout):
+    for bench, pairs in FIGURES.findall(text):
         for pair in pairs.split(", "):
             figure, _, value = pair.partition("=")
             figures[f"{bench}.{figure}"] = value
-    missed = sorted(row for row, status in ROW.findall(done.stdout) if status == "missed")
-    state = "failed to run" if done.returncode and not figures else f"{len(missed)} rows missed"
-    print(f"crossing {name}: {state}", flush=True)
-    return name, done.returncode, figures, missed
+    found = ROW.findall(text)
+    missed = sorted(row for row, status in found if status == "missed")
+    unmeasured = sorted(row for row, status in found if status == "not measured")
+    return figures, missed, unmeasured
+
+
+def read_logs(default_source):
+    """Read back the last campaign from its logs in build/crossings."""
+    results = []
+    for name, *_ in crossings():
+        log = ROOT / FOLDER / f"{name}.log"
+        if not log.exists():
+            raise SystemExit(f"crossings: {log} is missing, so the campaign has not run in full")
+        figures, missed, unmeasured = read_figures(log.read_text())
+        exit_file = log.with_suffix(".exit")
+        if exit_file.exists():
+            code = int(exit_file.read_text())
+        elif figures:
+            code = 0
+        else:
+            raise SystemExit(f"crossings: {log} holds no figure and no exit code")
+        commit_file = log.with_suffix(".commit")
+        source = commit_file.read_text().strip() if commit_file.exists() else default_source
+        if source is None:
+            raise SystemExit(f"crossings: no commit is recorded for {log}; give it with --commit")
+        results.append((name, code, figures, missed, unmeasured, source))
+    return results
+
+
+def commit():
+    """The commit that the campaign runs on, marked where circuits or benches differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode:
+        raise SystemExit(f"crossings: git rev-parse failed: {head.stderr.strip()}")
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "lahar", "layout", "signoff"],
+                             cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" with uncommitted changes" if changed else "")
 
 
 def row_figures():
@@ -80,6 +125,18 @@ COLUMNS = ["sparam.s21_db", "sparam.s11_db", "sparam.k_min", "sparam.delta_max",
            "sleep.vce_max_v", "powerdown.wake_time_us", "powerdown.wake_overshoot_pct", "powerdown.vce_max_v"]
 
 
+def sources(results):
+    """Name the commits that the crossings ran on, the most common first."""
+    by_commit = {}
+    for name, *_, source in results:
+        by_commit.setdefault(source, []).append(name)
+    ordered = sorted(by_commit.items(), key=lambda item: -len(item[1]))
+    text = f"commit {ordered[0][0]}"
+    for source, names in ordered[1:]:
+        text += f", and those of {', '.join(names)} on commit {source}"
+    return text
+
+
 def write_report(results):
     rows = row_figures()
     lines = [".. Written by lahar/crossings.py (make crossings). Do not edit by hand.", "",
@@ -90,16 +147,17 @@ def write_report(results):
              "``signoff/lahar_drive.toml``. The transistor process runs with its own passives and",
              "against the other extreme of res, cap and hbt. Each crossing trims first, as every",
              "bench does. The campaign is not part of CI.", "",
+             f"The figures below come from its run on {sources(results)}.", "",
              "You rerun it with ``make crossings``, which runs every crossing as",
              "``" + " ".join(command("NAME")) + "``", "",
              "A figure in bold missed a row of the configuration at that crossing. The last column",
-             "names every row missed there.", ""]
+             "names every row missed there, and every row that got no figure because its bench failed.", ""]
     # Name a figure by its bench too where two benches print the same name
     short = [column.split(".")[1] for column in COLUMNS]
     header = ["Crossing"] + [column if short.count(name) > 1 else name for column, name in zip(COLUMNS, short)]
-    header += ["Rows missed"]
+    header += ["Rows missed or not measured"]
     table = []
-    for name, code, figures, missed in results:
+    for name, code, figures, missed, unmeasured, _ in results:
         if code and not figures:
             table.append([name] + ["not run"] * len(COLUMNS) + [f"run failed, exit {code}"])
             continue
@@ -108,7 +166,7 @@ def write_report(results):
         for column in COLUMNS:
             text = f"{float(figures[column]):.4g}" if column in figures else "no figure"
             cells.append(f"**{text}**" if column in bold else text)
-        table.append([name] + cells + [", ".join(missed) or "none"])
+        table.append([name] + cells + [", ".join(missed + [f"{row} not measured" for row in unmeasured]) or "none"])
     widths = [max(len(row[index]) for row in [header] + table) for index in range(len(header))]
     rule = " ".join("=" * width for width in widths)
     lines += [rule, " ".join(text.ljust(width) for text, width in zip(header, widths)), rule]
@@ -121,13 +179,30 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=int, default=8)
     parser.add_argument("--only", nargs="*", help="crossing names to run")
+    parser.add_argument("--report", action="store_true",
+                        help="write the report again from the last campaign's logs, without running")
+    parser.add_argument("--commit", help="with --report, the commit that the last campaign ran on")
     options = parser.parse_args()
+    if options.report:
+        recorded = ROOT / FOLDER / "commit"
+        source = options.commit or (recorded.read_text().strip() if recorded.exists() else None)
+        results = read_logs(source)
+        write_report(results)
+        print(f"crossings: wrote {REPORT} from the logs of {len(results)} crossings")
+        return 0
+
+    # Record the commit first, since the tree may move on while the campaign runs
+    source = commit()
     write_config()
+    (ROOT / FOLDER / "commit").write_text(source + "\n")
     names = [name for name, *_ in crossings() if not options.only or name in options.only]
     with ThreadPoolExecutor(options.workers) as pool:
-        results = list(pool.map(run_one, names))
-    write_report(results)
-    failed = [name for name, code, figures, _ in results if code and not figures]
+        results = list(pool.map(run_one, names, [source] * len(names)))
+
+    # Report every crossing where all have logs, so that a rerun with --only joins the rest
+    complete = all((ROOT / FOLDER / f"{name}.log").exists() for name, *_ in crossings())
+    write_report(read_logs(source) if complete else results)
+    failed = [name for name, code, figures, *_ in results if code and not figures]
     print(f"crossings: {len(results)} run, {len(failed)} failed to run; see {REPORT}")
     return 1 if failed else 0
 

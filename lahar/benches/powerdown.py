@@ -26,6 +26,11 @@ MARGIN = 10e-9
 CYCLES = 8
 ASLEEP_SHARE = 0.01
 AWAKE_SHARE = 0.15
+# Run a window again, longer by EXTENSION and at most EXTENSIONS times, where it ends
+# before the output current has settled. Under the tone at VBIAS 2.7 V, the turn-off and
+# the wake-up's overshoot outlasted the timing of the runs without RF at some crossings.
+EXTENSION = 50e-9
+EXTENSIONS = 2
 # Step the windows at 1/32 of a cycle, half the RF step of the other benches, to keep the
 # bench within its CPU time. A sine's peak read at 32 points a cycle is at most 0.5 % of
 # its swing low, about 4 mV of Vce at the collectors' 0.7 V swing.
@@ -110,6 +115,20 @@ def ended(at, name, record, expected, tolerance):
         raise common.BenchError(f"{name} is too short to hold the whole change: {error}") from None
 
 
+def settled_window(at, result, name, levels, stop, expected, tolerance):
+    """Run one RF window, longer each time that it ends before the output current has settled."""
+    for extension in range(EXTENSIONS + 1):
+        vce, record = window(at, result, name, levels, stop)
+        try:
+            ended(at, name, record, expected, tolerance)
+            return vce, record
+        except common.BenchError as error:
+            if extension == EXTENSIONS:
+                raise
+            stop += EXTENSION
+            common.say(f"{at.name}: {error}, so it runs again to {stop * 1e9:.1f} ns")
+
+
 def run(at):
     result, readings = common.trimmed(at)
 
@@ -131,14 +150,14 @@ def run(at):
     common.say(f"{at.name}: without RF the output is off {off * 1e9:.1f} ns after EN falls, "
                f"and back within {AWAKE_SHARE:.0%} {back * 1e9:.1f} ns after EN rises")
 
-    # Watch the devices under a tone while EN falls and while it rises
-    falling, fall = window(at, result, "window_fall", (1, 0), LEAD + EDGE / 2 + off + MARGIN)
-    rising, rise = window(at, result, "window_rise", (0, 1), LEAD + EDGE / 2 + back + MARGIN)
+    # Watch the devices under a tone while EN falls, until the output stage is off
+    falling, fall = settled_window(at, result, "window_fall", (1, 0), LEAD + EDGE / 2 + off + MARGIN,
+                                   0.0, ASLEEP_SHARE * result.current)
 
-    # Check that the output stage is off at the end of one and back at the end of the other
+    # Watch them while EN rises, until the current is back near its value under the tone
     toned = common.window_mean(fall["time"], fall["i(vmeter_vccpa)"], LEAD - CYCLES / common.FREQUENCY, LEAD)
-    ended(at, "window_fall", fall, 0.0, ASLEEP_SHARE * result.current)
-    ended(at, "window_rise", rise, toned, AWAKE_SHARE * toned)
+    rising, rise = settled_window(at, result, "window_rise", (0, 1), LEAD + EDGE / 2 + back + MARGIN,
+                                  toned, AWAKE_SHARE * toned)
 
     # Give the worse of each pair of cases, and both
     times = {"short": brief.time, "long": cold.time}
