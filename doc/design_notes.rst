@@ -1035,3 +1035,21 @@ folder (``via_stack_code_pre.py``) and deletes it again, so one build deleted th
 other's file. ``layout/kit.py`` now loads the library with a temp folder of its own.
 Four drawings started together, three times over, failed once in twelve before the
 fix and never after it.
+
+Powerdown windows too short at VBIAS 2.7 V
+------------------------------------------
+
+The powerdown bench times each RF window from its runs without RF, plus 10 ns, and
+refuses a window that ends before the output current has settled. In the crossings
+campaign on 58ad337 (schematics), it refused a window at ten of the 40 crossings, all
+with VBIAS at 2.7 V and nine of them at 70 C, so those crossings gave no wake time
+and no mode-change Vce. Six rise windows ended with the current still 15 to 16 % over
+its value under the tone, in the wake-up's overshoot, where 15 % is allowed. Four fall
+windows ended with 0.25 to 0.27 mA left, where 1 % of the trimmed current (about
+0.24 mA) is allowed. Under the tone at the low bias rail, the turn-off and the
+overshoot outlast the timing of the runs without RF. A window that ends unsettled now
+runs again 50 ns longer, at most twice. In the rerun of the ten crossings on 0d1757d,
+twelve windows ran again, the fall and then the rise window at two of the crossings,
+and each settled at its second try. At the five sign-off corners every window settles at
+its first try, so the sign-off's figures and time are unchanged (powerdown bench at
+typical on 0d1757d, and the whole run of 58ad337).

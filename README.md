@@ -370,10 +370,19 @@ its faulted sleep bench made no progress (see `doc/design_notes.rst`).
 The five corners move process, passives, supply, bias rail and temperature together.
 `make crossings` runs the quiescent, compression, sparam, sleep and powerdown benches at the other 40
 crossings that the specification's ranges allow, each transistor process with its
-own passives and against the other extreme, and writes `doc/crossings.rst`. It is
-not part of CI. The campaign in `doc/crossings.rst` predates sleep and the redrawn
-core, and has not been run since the sleep and powerdown benches joined it, so it
-holds no figure of theirs.
+own passives and against the other extreme, on the schematics, and writes
+`doc/crossings.rst`. It is not part of CI. `python3 -m lahar.crossings --only NAME ...`
+reruns some crossings and joins them to the rest of the last campaign, and `--report`
+writes the report again from the campaign's logs.
+
+The campaign in `doc/crossings.rst` ran on commit 58ad337 and took 60 minutes of
+wall time with 8 workers and 448 CPU-minutes. At ten crossings, all with VBIAS at
+2.7 V, the powerdown bench refused its own RF windows as too short. Those ten ran
+again on commit 0d1757d, which runs such a window again 50 ns longer (see
+`doc/design_notes.rst`), in 30 minutes and 191 CPU-minutes. Every crossing then met
+every row but mode_change_vce, which it missed at all 40 (1.83 to 2.08 V). Over the
+crossings the sleep current stays at 0.017 to 0.066 uA, the wake time at 0.228 to
+0.354 us, S21 at 17.9 to 20.2 dB and OP1dB at +7.99 to +10.0 dBm.
 
 ## Design documents
 
