@@ -56,6 +56,29 @@ def test_window_must_end_where_the_output_stage_settles():
         powerdown.ended(corner(), "window_rise", off, 31e-3, 4.65e-3)
 
 
+def test_unsettled_window_runs_again_longer(monkeypatch):
+    stops = []
+
+    # Leave the output stage on in any window shorter than 30 ns
+    def window(at, result, name, levels, stop):
+        stops.append(stop)
+        time = numpy.linspace(0, stop, 3001)
+        current = 24e-3 * numpy.exp(-time / 2e-9) + (24e-3 if stop < 30e-9 else 0.0)
+        return 1.5, {"time": time, "i(vmeter_vccpa)": current}
+
+    monkeypatch.setattr(powerdown, "window", window)
+    vce, record = powerdown.settled_window(corner(), None, "window_fall", (1, 0), 20e-9, 0.0, 0.24e-3)
+    assert vce == 1.5
+    assert stops == pytest.approx([20e-9, 20e-9 + powerdown.EXTENSION])
+
+    # Give up after the last extension
+    stops.clear()
+    monkeypatch.setattr(powerdown, "EXTENSION", 1e-9)
+    with pytest.raises(common.BenchError, match="window_fall is too short"):
+        powerdown.settled_window(corner(), None, "window_fall", (1, 0), 20e-9, 0.0, 0.24e-3)
+    assert len(stops) == powerdown.EXTENSIONS + 1
+
+
 def test_asleep_deck_tries_each_solver_until_the_operating_point_converges(tmp_path, monkeypatch):
     at = common.Corner("typical", 2.0, 3.0, Path("header.spice"), Path("cells.spice"), tmp_path)
     tried = []
