@@ -191,13 +191,16 @@ a 2-core machine still finishes inside CI's 120 minutes.
 | `.ci/run` of a408634, before sleep | 36.7 min | 244 min | both configurations signed off |
 | `.ci/run` of 3960657, with sleep | 54.5 min | 210 min | stopped in the faults check of `signoff/lahar_drive.toml` |
 | `.ci/run` of 58ad337, with the core's fingers merged | 17.2 min | 84.0 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml` |
+| `.ci/run` of 56abdc0, with the powerdown windows' extension | 13.1 min | 64.9 min | the same verdicts, and the same 160 figures in signoff's `values.csv` |
 
 The CPU time is the user and system time of `.ci/run` and everything it started. The
 run of 58ad337 spent 13.5 minutes in the rows of `signoff/lahar_drive.toml`, 1.9 in
 its faults check and about 2 in `signoff/output_core.toml`. The powerdown bench is the
 longest path, at 6.5 to 9.1 minutes a corner, and took 38.5 of the run's CPU-minutes.
 The sleep bench took under 40 s a corner. At 84 CPU-minutes, a 2-core machine needs
-roughly 45 minutes. While you work on one bench,
+roughly 45 minutes. The run of 56abdc0 was about a quarter faster in every bench,
+with the same figures, on the same machine and with no other run of the project going, so expect the
+time to move by that much between runs. While you work on one bench,
 run it alone at one corner, for example
 `signoff sim signoff/lahar_drive.toml function --corner typical`.
 
