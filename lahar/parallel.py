@@ -37,10 +37,10 @@ def parameters(text):
 def merge(lines):
     """Merge the MOS fingers of each subcircuit that share all four nets and all sizes.
 
-    Each group becomes one instance with m set to its count, its drain and source in
-    the order of the first finger, and the mean junction areas and perimeters of its
-    fingers, taken with each finger's drain and source in that order. Returns the new
-    lines and the number of fingers and groups merged.
+    Each group becomes one instance named after its first finger, with m set to its
+    count, its drain and source nets in name order, and the mean junction areas and
+    perimeters of its fingers, taken with each finger's drain and source in that order.
+    Returns the new lines, the number of fingers read and the number of instances left.
     """
     output, groups = [], {}
     fingers = 0
