@@ -181,20 +181,17 @@ def main():
     parser.add_argument("--only", nargs="*", help="crossing names to run")
     parser.add_argument("--report", action="store_true",
                         help="write the report again from the last campaign's logs, without running")
-    parser.add_argument("--commit", help="with --report, the commit that the last campaign ran on")
+    parser.add_argument("--commit", help="with --report, the commit of any crossing whose log has none recorded")
     options = parser.parse_args()
     if options.report:
-        recorded = ROOT / FOLDER / "commit"
-        source = options.commit or (recorded.read_text().strip() if recorded.exists() else None)
-        results = read_logs(source)
+        results = read_logs(options.commit)
         write_report(results)
         print(f"crossings: wrote {REPORT} from the logs of {len(results)} crossings")
         return 0
 
-    # Record the commit first, since the tree may move on while the campaign runs
+    # Take the commit first, since the tree may move on while the campaign runs
     source = commit()
     write_config()
-    (ROOT / FOLDER / "commit").write_text(source + "\n")
     names = [name for name, *_ in crossings() if not options.only or name in options.only]
     with ThreadPoolExecutor(options.workers) as pool:
         results = list(pool.map(run_one, names, [source] * len(names)))

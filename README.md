@@ -339,7 +339,8 @@ the whole chain with the extracted core and the other four blocks at schematic.
 runs `signoff extract` on the GDS, and then `lahar/parallel.py` merges each group of
 MOS fingers that share all four nets and every size into one instance with `m` set,
 which takes the core from 297 MOS instances to 56 and each bench to about a third of
-its time. signoff's pex check compares the merged netlist with the schematic and with
+its time (single benches at typical on the extracted core, against the run of 3960657,
+in `doc/design_notes.rst`). signoff's pex check compares the merged netlist with the schematic and with
 Magic's capacitance.
 Extraction gives capacitance only, and the inductors are lumped models outside the
 core, so the stability figures come from a capacitance-only extraction with lumped
