@@ -11,30 +11,81 @@ xenable_n1 enable_n en gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p 
 xenable_p2 enable enable_n vbias vbias sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xenable_n2 enable enable_n gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Soft switching
-* Ramp the stack's enable switch over some 10 ns, and move VCD only while the
-* array is off, so that the array current does not jump. A jump to 250 mA rang
-* the choke and put the upper devices near 3 V, and a fast step of VCD coupled
-* through C_is into the array bases. Starved devices slew mirror_off, so the
-* stack ramps down some 35 to 65 ns after EN falls. The sleep switch closes
-* through 0.5/4 um about 100 ns after EN rises, slowly enough that VCD does not
-* kick the bases, and the stack ramps up only after that. It opens through
-* 0.5/20 um some 1 us after EN falls, long after the stack is off. Its gate
-* swings to VCC, not VBIAS, to shorten the wait at wake-up.
-xsoft_p mirror_off enable vbias vbias sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsoft_n mirror_off enable soft gnd sg13_hv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsoft_ready soft ready gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsleep_gate_p sleep_gate enable vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsleep_gate_n sleep_gate enable gnd gnd sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Let the stack ramp up only once the sleep switch conducts. This inverter
-* runs from VCC, since sleep_gate rises only to VCC.
-xready_p ready sleep_gate vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xready_n ready sleep_gate gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Switch the bleed copy one gate after the sink hold, so that the hold opens
-* while the bleed still flows, and the sink gate is charged at wake-up long
-* before the stack ramps up, even after a sleep long enough for it to leak away
-xbleed_off_p bleed_off enable vbias vbias sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Sequencing
+* Wake-up brings the stack up first, with QF's collector held low, so that
+* the gate line's kick (some 40 mV as the units leave triode) recovers while
+* the array is off. QF's collector then rises under its emitter, and only
+* then does the sleep switch finish raising VCD, so that the driver's gain
+* and VCD's step through C_is both come after the array is biased. The
+* switch first lifts vcc_switched to about 0.8 V, where VBD is below the
+* driver's turn-on, and waits there. Turn-off runs the other way: the
+* sleep switch drops the driver's supply, ready falls, the stack ramps the
+* array down, and QF's collector is cut as the stack current ends. Every
+* timing current comes from the sink's gate line, so it follows IREF and
+* the code rather than the process.
+
+* Stack enable
+xstack_release mirror_off enable vbias vbias sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xstack_ramp mirror_off enable gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Hold the stack on at turn-off until ready falls, against xstack_release
+xstack_hold mirror_off ready gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Stack detector
+* Its PMOS turns off where the stack's enable switch does, so stack_on
+* falls as the stack current ends, at every VBIAS and corner. Four times
+* the least sizes drive its six gates fast enough to cut QF's collector
+* before feed falls, since the held sink keeps pulling QF once the stack
+* is off. At 2/0.45 and 0.5/4 um QF reached 1.615 V at fast_hot.
+xstack_on_p stack_on mirror_off vbias vbias sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xstack_on_n stack_on mirror_off gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Follower supply
+* 1/2 um on the sink gate sinks about 2.3 uA, so follower_gate takes some
+* 150 ns to reach the switch's threshold, four times the gate line's recovery.
+xfollower_gate_p follower_gate stack_on vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfollower_gate_n follower_gate enable follower_delay gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfollower_delay follower_delay sink_gate gnd gnd sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 360/0.45 um drops about 40 mV at QF's 1.6 mA
+xfollower_switch follower_supply follower_gate vcc vcc sg13_hv_pmos w=360u l=0.45u ng=8 as=81.9p ad=68.4p ps=453.6u pd=363u
+xfollower_clamp follower_supply follower_gate gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Follower supply detector
+* follower_up rises once QF's collector is above about VCC - 0.7 V
+xfollower_low_p follower_low follower_supply vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfollower_low_n follower_low follower_supply gnd gnd sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfollower_up_p follower_up follower_low vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfollower_up_n follower_up follower_low gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Sleep switch gate
+* The Miller capacitor sets vcc_switched's slew to the ramp current over
+* 2.6 pF. The first ramp (about 60 uA) stops once supply_low falls near
+* 0.8 V, and the second (about 15 uA) lifts VCD its last 0.5 V over some
+* 200 ns after the array is biased, which moves the array current by under 3 %.
+xsleep_gate_p sleep_gate enable vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsleep_gate_n sleep_gate enable sleep_wait gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsleep_start sleep_wait supply_low sleep_start_ramp gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsleep_start_ramp sleep_start_ramp sink_gate gnd gnd sg13_hv_nmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xsleep_finish sleep_wait follower_up sleep_ramp gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsleep_ramp sleep_ramp sink_gate gnd gnd sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xsleep_miller sleep_gate vcc_switched cap_cmim w=36.5u l=36.5u
+
+* Bleed switch
+* Keep the bleed and the sink hold on while EN or the stack is, so that the
+* hold's charge lands on the sink gate only once the array is off, and an EN
+* pulse that the stack rides through moves nothing on the gate line. Switch
+* the bleed copy one gate after the sink hold, so that the hold opens while
+* the bleed still flows.
+xbleed_off_p bleed_off enable bleed_off_series vbias sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbleed_off_stack_p bleed_off_series stack_on vbias vbias sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbleed_off_n bleed_off enable gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbleed_off_stack_n bleed_off stack_on gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Supply detector
+* supply_low falls once vcc_switched passes about 0.8 V, and ready follows
+xsupply_low_p supply_low vcc_switched vcc vcc sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsupply_low_n supply_low vcc_switched gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xready_p ready supply_low vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xready_n ready supply_low gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Trim inputs
 * EN gates each pull-down, so a TRIM pin held at VBIAS draws nothing in
@@ -209,11 +260,12 @@ xbase16 base_tap15 lower_base gnd rppd w=1u l=2.2u
 * Follower
 * Four Nx = 1 devices and a bleed equal to the stack current hold QF at
 * D1's current density, so VBE(QF) cancels VBE(D1) over code and
-* temperature.
-xfollower1 vcc_switched top follower_emitter1 gnd npn13G2 Nx=1 le=0.9u we=0.07u
-xfollower2 vcc_switched top follower_emitter2 gnd npn13G2 Nx=1 le=0.9u we=0.07u
-xfollower3 vcc_switched top follower_emitter3 gnd npn13G2 Nx=1 le=0.9u we=0.07u
-xfollower4 vcc_switched top follower_emitter4 gnd npn13G2 Nx=1 le=0.9u we=0.07u
+* temperature. The collectors have a supply of their own, which the
+* sequencing raises only after the stack.
+xfollower1 follower_supply top follower_emitter1 gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xfollower2 follower_supply top follower_emitter2 gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xfollower3 follower_supply top follower_emitter3 gnd npn13G2 Nx=1 le=0.9u we=0.07u
+xfollower4 follower_supply top follower_emitter4 gnd npn13G2 Nx=1 le=0.9u we=0.07u
 xfollower_resistor1 follower_emitter1 feed gnd rppd w=2.5u l=0.7u
 xfollower_resistor2 follower_emitter2 feed gnd rppd w=2.5u l=0.7u
 xfollower_resistor3 follower_emitter3 feed gnd rppd w=2.5u l=0.7u
@@ -316,18 +368,18 @@ xbleed_sink2 feed sink_gate gnd gnd sg13_hv_nmos w=160u l=2u ng=4 as=42.4p ad=30
 xbleed_sink3 feed sink_gate gnd gnd sg13_hv_nmos w=160u l=2u ng=4 as=42.4p ad=30.4p ps=242.1u pd=161.5u
 xbleed_sink4 feed sink_gate gnd gnd sg13_hv_nmos w=160u l=2u ng=4 as=42.4p ad=30.4p ps=242.1u pd=161.5u
 * Open the diode's gate in sleep, so that the 7 pF sink gate holds its
-* operating point. A sink that started after QF at wake-up would let the
-* array overshoot to about 45 mA for some 20 ns.
+* operating point and the timing currents start at once after a short sleep
 xbleed_hold bleed_gate enable sink_gate gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbleed_hold_stack bleed_gate stack_on sink_gate gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Sleep switch
-* One switch feeds R_drop, the IDRV chain and QF's collector, so that in
-* sleep no npn13G2 holds VCC across it. 2000/0.45 um drops about 30 mV at
-* every corner, which the driver mirror's emitter resistor makes up.
+* One switch feeds R_drop and the IDRV chain, so that in sleep the driver
+* does not hold VCC across it. 2000/0.45 um drops about 25 mV at every
+* corner, which the driver mirror's emitter resistor makes up.
 xsleep_switch vcc_switched sleep_gate vcc vcc sg13_hv_pmos w=2000u l=0.45u ng=20 as=410p ad=380p ps=2208u pd=2008u
-* Hold the switched node at ground in sleep, so that VCD and QF's collector
-* do not float up on the switch's leakage
-xsleep_clamp vcc_switched sleep_gate gnd gnd sg13_hv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Hold the switched node at ground in sleep, so that VCD does not float up
+* on the switch's leakage and ready stays low
+xsleep_clamp vcc_switched sleep_gate gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Driver reference
 * Feed IDRV from VCC through 17 copies of the R_drop unit, so that the

@@ -110,6 +110,10 @@ Operating conditions
      - 50 ohm
    * - Ground return of the RF source
      - the macro's ground, or under 25 pH to it
+   * - EN held at 0 before it rises again
+     - at least 0.3 us
+   * - EN held at 0 before VBIAS leaves its range
+     - at least 1 us
 
 The sign-off corners combine these ranges as follows. Each corner runs at the code
 that trim picks there.

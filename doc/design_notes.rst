@@ -1053,3 +1053,73 @@ twelve windows ran again, the fall and then the rise window at two of the crossi
 and each settled at its second try. At the five sign-off corners every window settles at
 its first try, so the sign-off's figures and time are unchanged (powerdown bench at
 typical on 0d1757d, and the whole run of 58ad337).
+
+Follower and driver switched on with VCC across them
+----------------------------------------------------
+
+The review of the built sleep mode (finding W1) showed that QF and the driver turned
+on with VCC across them. ``signoff sim signoff/lahar_drive.toml powerdown`` on commit
+16c8250, with the core extracted, read 1.953 V at typical and 2.053 V at fast_cold in
+the window after EN rose, and the wake-ups without RF overshot by 42.8 and 54.6 %. A
+scratch run of the wake-up at fast_cold with the inner nodes saved (schematic) showed
+QF carrying 89 uA at 1.99 V and the driver 57 uA at 1.97 V while the switched node
+rose 20 ns ahead of VBD, and a 45 mV dip of the trim mirror's gate line as the stack
+came on, which set the overshoot.
+
+The bias now orders both edges. QF's collectors have a switch of their own, and the
+stack comes up while that switch is still off, so QF works as a base-emitter diode
+into the sink and the array stays off. The follower switch closes some 150 to 200 ns
+later, once the gate line has recovered, and QF's collector rises under its emitter.
+The sleep switch lifts vcc_switched to about 0.8 V at once, where VBD is under the
+driver's turn-on, and lifts it the rest of the way only once QF's collector is up,
+through a Miller capacitor that sets the slew. Turn-off runs the other way. The sleep
+switch drops the driver's supply first, the stack then ramps the array down, and a
+detector on the stack's enable gate cuts QF's collector as the stack current ends.
+Every timing current comes from the sink's gate line. The failures below led to this
+order. Each was found in scratch runs of the whole chain on the schematic at code 8,
+unless its paragraph names another run.
+
+A cascode on the stack's enable switch cut stack_out's step at wake-up from 1.3 to
+0.35 V at fast_cold, yet the gate line still dipped by 40 mV. The kick comes from the
+units' channel charge as they go from triode to saturation, whatever their drains do.
+The array is therefore kept off until the line has recovered, and the cascode was
+dropped.
+
+A 0.5/20 um NMOS gated by enable delayed the follower switch by about 170 ns at
+fast_cold but by more than 500 ns at slow_hot, where its gate drive is weakest, and
+the wake-up missed 1 us. The delay and both ramps of the sleep switch now take their
+currents from the sink's gate line, which IREF sets, so they follow the code rather
+than the process.
+
+Cutting QF's collector at the falling edge stopped about 35 mA in a few nanoseconds,
+and the choke's kick put the upper cascode devices at 1.78 V under the tone at
+fast_cold. The stack now ramps the array down over some 20 ns, and QF is cut only as
+the stack current ends.
+
+With the driver's supply first and the array after it, the tone's peaks reached an
+array whose bias was still rising. The lower devices then conducted 10 uA at 1.609 V
+at fast_hot, because their collectors still stood near their sleep level. The array
+is now biased before the driver has gain.
+
+With the array first and the whole ramp of the sleep switch after it, VCD's rise
+coupled through C_is into the array bases, and the output current overshot by 25 to
+40 %. The two-step ramp moves VCD only its last 0.5 V with the array on, which raises
+the output current by 2 to 3 % while it lasts.
+
+On the extracted core at fast_cold, the hold switch that opens the sink diode's gate at
+the EN edge dropped its channel charge on the held gate. The output current rose by 5 %
+for about 4 ns under the tone, and the upper devices read 1.592 V in the fall window
+(``signoff sim signoff/lahar_drive.toml powerdown --corner fast_cold``). The bleed
+and the hold now stay on while EN or the stack is on, so they switch only once the
+array is off.
+
+With the hold and the bleed switch added to stack_on, its 0.5/4 um pull-down took long
+enough that QF still carried 0.15 mA at 1.615 V at fast_hot after the stack current had
+ended (scratch run without RF on the extracted core). Both devices of the detector are
+now four times wider, and in the same run QF stayed under 1.47 V.
+
+A power-up with EN high now takes 0.6 to 0.7 us at code 8, and about 1 us at code 0,
+to settle within 0.1 %. The trim staircase read code 0 at 0.45 to 0.5 us, 0.36 % high
+at typical, which moved powerup_trim_open from 0.034 to 0.35 % (powerup bench at
+typical, schematic). The staircase now reads code 0 at 1.15 to 1.2 us, and the powerup
+bench reads its settled current at 1.5 to 1.6 us.

@@ -453,10 +453,11 @@ not built yet, so their fixes and tests are not in place.
      - Minor
      - A switch opens the sink diode's gate in sleep, so that the sink gate
        holds its operating point, and the bleed copy is switched one gate later.
-       At wake-up the bleed copy starts at once and charges the sink gate, while
-       the stack ramps up only after the sleep switch conducts.
-     - wake_overshoot_pct of the powerdown bench, from a short sleep and from a
-       power-up asleep, and row mode_change_vce.
+       At wake-up the bleed copy starts at once and charges the sink gate, and the
+       array stays off until QF's collector switch closes, some 150 to 200 ns
+       after the edge (W1 below).
+     - The project's row wake_overshoot, from a short sleep and from a power-up
+       asleep, and row mode_change_vce.
    * - E7
      - The inductor models' Q at 5.4 GHz is 4.5 for the choke and 22 for the
        others, not 10.
@@ -469,3 +470,95 @@ not built yet, so their fixes and tests are not in place.
      - Minor
      - Not built yet. The plan uses the measured swing of about 0.7 V.
      - The switch voltages that the compression benches are to print.
+
+Review of the built sleep mode
+------------------------------
+
+The built sleep mode was reviewed from a clean-clone run of the whole sign-off, its
+circuits, its benches and the powerdown bench's records, read device by device. One
+finding was serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At wake-up the sleep switch raised QF's collector to VCC some 50 ns before
+       the stack, so QF conducted 0.57 mA at 2.053 V at fast_cold. At turn-off the
+       held sink pulled the feed down while the stack's top decayed, and QF carried
+       about 0.27 mA at 1.64 V with the output already off. At slow_cold the
+       driver conducted on the tone's peaks with VCD at VCC before VBD was up. The
+       wake-up overshot by 32 to 55 %.
+     - Serious
+     - Both edges are ordered. QF's collectors have a switch of their own, which
+       closes after the stack and the gate line's recovery, so the collector rises
+       under the emitter. The sleep switch lifts vcc_switched to about 0.8 V first
+       and the rest of the way once the array is biased, so VBD leads VCD and the
+       driver's gain comes last. Turn-off runs in reverse, and QF is cut as the
+       stack current ends. The tone starts 20 ns before each EN edge, and the fall
+       window lasts until every npn13G2 is off. The design notes give the steps.
+     - Row mode_change_vce, and the project's row wake_overshoot (at most 10 %).
+
+Review of the ordered sleep sequencing
+--------------------------------------
+
+One reviewer read the specification, the plan, finding W1, a written plan of the
+ordered sequencing and its circuits, and worked each case by hand against the kit's
+model cards, with no simulation. Each finding below was then run as a scratch
+simulation of the whole chain, whose results the table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - VBIAS falls first while VCC stays up and EN follows VBIAS. The stack
+       starves, the held sink keeps pulling QF, and QF's collector is cut only
+       once VBIAS is near 1 V. A scratch run with VBIAS and EN falling together
+       over 10 us read QF at 1.699 V and 0.15 mA at slow_cold, 1.616 V at typical
+       and 1.611 V at fast_cold (schematic).
+     - Serious
+     - No lockout is built. The datasheet requires EN at 0 for at least 1 us
+       before VBIAS leaves 2.7 to 3.3 V, which runs the normal turn-off first.
+     - No bench ramps VBIAS down, so the required order is not simulated in CI.
+   * - O2
+     - EN rising again during a turn-off, before QF is cut. The reviewer expected
+       both ramps of the sleep switch to step VCD. A scratch run at typical with
+       EN low for 60, 75 and 90 ns found the output current overshooting by 7.5,
+       21 and 20 %, from another cause. The sleep switch reverses VCD's fall
+       abruptly, and the coupling through C_is moves the array bias. EN low for
+       150 and 300 ns gave 2.5 % (schematic).
+     - Minor
+     - The datasheet requires EN to stay low for at least 0.3 us, longer than a
+       whole turn-off (at most 212 ns to every npn13G2 off at the five corners).
+     - Not covered by a bench.
+   * - O3
+     - The follower delay scales with the code, and is shortest at code 15, where
+       the gate line's kick is largest.
+     - Minor
+     - None needed. Scratch wake-ups at code 15 overshot by 2.4 to 2.9 % and took
+       354 to 384 ns at fast_cold, fast_hot and slow_hot, against 2.3 to 2.7 % at
+       code 8. At code 0 the wake-up took 666 ns at fast_hot.
+     - The powerdown bench at the trimmed code only.
+   * - O4
+     - With IREF missing and EN high, the sleep switch's gate and the follower's
+       gate have no driver, since every timing current is zero, and leakage may
+       close both switches over milliseconds.
+     - Minor
+     - None. The array has no base current without IREF, so the output stays
+       off, and a driver powered this way runs at its normal operating point.
+     - Row powerup_no_iref, over 1.6 us only.
+
+The reviewer found no fault in the sleep state and its currents, the normal order of
+either edge, EN pulses of 10 ns, EN falling during a wake-up, both rail orders at
+power-up, and the fights between the hold devices and the pull-ups.

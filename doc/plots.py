@@ -210,7 +210,7 @@ def wake_up(folder, out, source):
         if len(rising) == 0:
             raise PlotError(f"EN never rises in the {corner} wake-up record")
         start = time[rising[0]]
-        shown_part = (time >= start - 50e-9) & (time <= start + 600e-9)
+        shown_part = (time >= start - 50e-9) & (time <= start + 800e-9)
         axes.plot((time[shown_part] - start) * 1e9, current[shown_part] * 1e3, label=corner)
     axes.set_xlabel("time after EN crosses half of VBIAS (ns)")
     axes.set_ylabel("VCCPA current (mA)")

@@ -159,6 +159,20 @@ def turn_off(time, enable, current, threshold):
     return float(time[last] + fraction * (time[last + 1] - time[last])) - edge
 
 
+def devices_off(time, enable, currents, threshold=CARRYING_A):
+    """Time from the first falling edge of EN to where every device stays under threshold.
+
+    currents maps each device to its collector current. The largest current at each instant
+    counts, so the last device to turn off sets the time. The rules of turn_off apply.
+    """
+    if not isinstance(currents, dict) or not currents:
+        raise MeasurementError(f"currents must be a non-empty mapping of device to current, got {currents!r}")
+    time = _vector(time, "time")
+    largest = numpy.max([_vector(values, f"collector current of {device}", len(time))
+                         for device, values in currents.items()], axis=0)
+    return turn_off(time, enable, largest, threshold)
+
+
 def highest_vce(waves, terminals, start=None, carrying=None, threshold=CARRYING_A):
     """Return (vce, path, time) of the highest collector-emitter voltage from start on.
 

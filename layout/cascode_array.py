@@ -376,7 +376,7 @@ class Array:
         self.rect("Metal1", x - 0.5, -ROOT[1], x + 0.5, ROOT[1])
         self.stack("Metal1", "Metal4", x - 0.5, -0.5, x + 0.5, 0.5)
 
-        # Join lower_base and vcc_switched across the lower row
+        # Join lower_base and follower_supply across the lower row
         lower_base = [self.strap("lower", "inner", hand) for hand in (1, -1)]
         supply = [self.strap("follower", "outer", hand) for hand in (1, -1)]
         for straps, line in ((lower_base, LOWER_BASE_LINK), (supply, SUPPLY_LINK)):
@@ -403,7 +403,7 @@ class Array:
             ("lower", "inner"): ("lower_base", -LOWER_BASE_LINK[1], LINK_LINE[1]),
             ("upper", "inner"): ("top", -COLLECTOR_STACK[1], TOP),
             ("upper", "outer"): ("casb", -CASCODE_LINE[1], TOP),
-            ("follower", "outer"): ("vcc_switched", -SUPPLY_LINK[1], TOP),
+            ("follower", "outer"): ("follower_supply", -SUPPLY_LINK[1], TOP),
             ("follower", "inner"): ("feed", FEED_LINE[0], TAP_LINE[1]),
         }
         for column in self.diodes:

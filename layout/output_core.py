@@ -18,6 +18,7 @@ PORTS = ["in", "out", "vcc", "vbias", "iref", "trim0", "trim1", "trim2", "trim3"
 # Channel of TopMetal1 tracks between the lower and the upper parts
 TRACK_WIDTH = {"gnd": 8.0, "vcc": 4.0, "vcc_switched": 4.0, "feed": 3.0, "casb": 4.0}
 SUPPLIES = ["vcc", "vcc_switched"]
+HIGHEST = ["casb"]
 DEFAULT_TRACK = 2.4
 TRACK_SPACE = 2.0
 CHANNEL_MARGIN = 3.0
@@ -109,9 +110,12 @@ def draw(path):
     shared = {net for net in set(mirror_pins) | set(passive_pins) if net in below}
     shared |= set(mirror_pins) & set(passive_pins)
 
-    # Lay gnd and the supplies lowest, so that the sleep switch's wide stubs stay short
+    # Lay gnd and the supplies lowest, so that the sleep switch's wide stubs stay short. Lay casb
+    # highest, since its stub is as wide as the passives' capacitors and would need slits once
+    # longer than 30 um (Slt.c.M5).
     supplies = [net for net in SUPPLIES if net in shared]
-    nets = ["gnd"] + supplies + sorted(shared - {"gnd"} - set(supplies))
+    highest = [net for net in HIGHEST if net in shared]
+    nets = ["gnd"] + supplies + sorted(shared - {"gnd"} - set(supplies) - set(highest)) + highest
     tracks, channel_top = plan_tracks(nets, array.dbbox().top)
 
     # Slide the parts above along x until no two stubs touch

@@ -8,6 +8,7 @@ NAME = "sleep_switch"
 SWITCH = {"w": "2000u", "l": "0.45u", "ng": "20"}
 THICK_OXIDE = (44, 0)
 BURIED_LAYER = (32, 0)
+MIM = (36, 0)
 
 # Device corner, with the fingers turned to run along x
 ORIGIN = (6.0, 7.0)
@@ -30,6 +31,14 @@ STRIP_HALF = 0.155
 COLLECTOR = 6.0
 COLLECTOR_GAP = 0.4
 COLUMN = (106.0, 114.0)
+
+# Miller capacitor over the gate end of the device, top plate on sleep_gate and bottom plate
+# on vcc_switched. Keep its Metal5 below the pin band, where the top script lands its stubs.
+MILLER = {"w": "36.5u", "l": "36.5u"}
+MILLER_LEFT = 2.0
+MILLER_CLEARANCE = 1.0
+PLATE_STRAP = 2.0
+PLATE_TAB = 3.0
 
 # Pins on the top edge, x relative to the device's left end
 PIN_BAND = 3.2
@@ -64,6 +73,33 @@ def ring(layout, cell, pcell, x1, y1, x2, y2):
         box(layout, cell, "Metal1", x + 0.08, y1 + 0.5, x + TAP - 0.08, y2 - 0.5)
         if pcell == "ntap1":
             cell.shapes(layout.layer(*BURIED_LAYER)).insert(db.DBox(x - 0.24, y1 - 0.24, x + TAP + 0.24, y2 + 0.24))
+
+
+def draw_miller(layout, cell, x, top, gate_left, gate_right, collector):
+    """Place the Miller capacitor with its MIM's left edge on x and its bottom plate's top on top.
+
+    The top plate runs on TopMetal1 to a landing on the gate strip between gate_left and
+    gate_right, and the bottom plate reaches beside the MIM onto the vcc_switched collector,
+    whose y range is collector, so that no Via4 lies under the MIM.
+    """
+    variant = layout.create_cell("cmim", "SG13_dev", MILLER)
+    mim = variant.dbbox_per_layer(layout.layer(*MIM))
+    bottom_plate = variant.dbbox_per_layer(kit.layer(layout, "Metal5"))
+    y = kit.snap(top - bottom_plate.top)
+    kit.device(layout, cell, "cmim", MILLER, kit.snap(x), y)
+    shift = db.DVector(kit.snap(x), y)
+    mim, bottom_plate = mim.moved(shift), bottom_plate.moved(shift)
+    plate = variant.dbbox_per_layer(kit.layer(layout, "TopMetal1")).moved(shift)
+
+    # Join the top plate to the gate strip
+    landing = (plate.top - PLATE_STRAP, plate.top)
+    box(layout, cell, "TopMetal1", gate_left, landing[0], plate.left + PLATE_STRAP, landing[1])
+    stack(layout, cell, "Metal2", "TopMetal1", gate_left, landing[0], gate_right, landing[1])
+
+    # Join the bottom plate to the vcc_switched collector
+    box(layout, cell, "Metal5", bottom_plate.right - 1.0, collector[0], bottom_plate.right + PLATE_TAB, collector[1])
+    vias(layout, cell, "Metal5", bottom_plate.right, collector[0], bottom_plate.right + PLATE_TAB, collector[1])
+    print(f"sleep_switch: Miller capacitor of {mim.width():.1f} x {mim.height():.1f} um over the gate end")
 
 
 def draw(layout):
@@ -166,6 +202,9 @@ def draw(layout):
     for net, area in pins.items():
         for metal in ["Metal3", "Metal4"]:
             kit.label(layout, cell, metal, net, area.left, area.bottom, area.right, area.top)
+
+    # Miller capacitor
+    draw_miller(layout, cell, left + MILLER_LEFT, band[0] - MILLER_CLEARANCE, left + GATE_PIN[0], left + GATE_PIN[1], lower)
 
     # Move the cell's corner to the origin
     outline = cell.dbbox()

@@ -81,46 +81,102 @@ BLEED_SWITCHES = [
     ("bleed_bit0", "bleed_out", "5u", "1", "bit0_n"),
 ]
 
-# Starved devices and the sleep clamp as (width, length). These follow circuits/bias.spice
-# while its soft switching is tuned, so keep each size here and nowhere else.
-STARVED = {
-    "soft_p": ("0.5u", "2u"),
-    "soft_n": ("0.5u", "5u"),
-    "sleep_gate_p": ("0.5u", "20u"),
-    "sleep_gate_n": ("0.5u", "4u"),
-    "sleep_clamp": ("0.5u", "5u"),
+# Sequencing devices and the sleep clamp as (width, length, fingers). These follow
+# circuits/bias.spice while its sequencing is tuned, so keep each size here and nowhere else.
+SEQUENCING = {
+    "stack_release": ("0.5u", "2u", "1"),
+    "stack_ramp": ("0.5u", "5u", "1"),
+    "stack_hold": ("1u", "0.45u", "1"),
+    "stack_on_p": ("8u", "0.45u", "1"),
+    "stack_on_n": ("2u", "4u", "1"),
+    "follower_gate_p": ("2u", "0.45u", "1"),
+    "follower_gate_n": ("1u", "0.45u", "1"),
+    "follower_delay": ("1u", "2u", "1"),
+    "follower_switch": ("360u", "0.45u", "8"),
+    "follower_clamp": ("0.5u", "5u", "1"),
+    "follower_low_p": ("1u", "0.45u", "1"),
+    "follower_low_n": ("0.5u", "4u", "1"),
+    "follower_up_p": ("1u", "0.45u", "1"),
+    "follower_up_n": ("1u", "0.45u", "1"),
+    "sleep_gate_p": ("2u", "0.45u", "1"),
+    "sleep_gate_n": ("1u", "0.45u", "1"),
+    "sleep_start": ("1u", "0.45u", "1"),
+    "sleep_start_ramp": ("24u", "2u", "4"),
+    "sleep_finish": ("1u", "0.45u", "1"),
+    "sleep_ramp": ("6u", "2u", "1"),
+    "supply_low_p": ("0.5u", "0.45u", "1"),
+    "supply_low_n": ("2u", "0.45u", "1"),
+    "ready_p": ("1u", "0.45u", "1"),
+    "ready_n": ("1u", "0.45u", "1"),
+    "sleep_clamp": ("1u", "1u", "1"),
 }
 
 
-def starved(name):
-    width, length = STARVED[name]
-    return {"w": width, "l": length, "ng": "1"}
+def sequencing(name):
+    width, length, fingers = SEQUENCING[name]
+    return {"w": width, "l": length, "ng": fingers}
+
+
+def short_channel(width, fingers):
+    return {"w": width, "l": "0.45u", "ng": fingers}
 
 
 # Long NMOS as (parameters, source, drain, gate), stacked in a staggered column: the input
-# pull-downs, the trim keepers, then the starved devices and the sleep clamp
+# pull-downs, the trim keepers, then the starved sequencing devices
 PULL_DOWN = {"w": "0.5u", "l": "20u", "ng": "1"}
 KEEPER = {"w": "0.5u", "l": "20u", "ng": "1"}
 LONG_NMOS = (
     [(PULL_DOWN, "gnd", "en", "vbias")] + [(PULL_DOWN, "gnd", f"trim{bit}", "enable") for bit in range(4)]
     + [(KEEPER, "gnd", f"trim{bit}", f"bit{bit}_n") for bit in range(4)]
-    + [(starved("soft_n"), "soft", "mirror_off", "enable"), (starved("sleep_gate_n"), "gnd", "sleep_gate", "enable"),
-       (starved("sleep_clamp"), "gnd", "vcc_switched", "sleep_gate")]
+    + [(sequencing("stack_ramp"), "gnd", "mirror_off", "enable"),
+       (sequencing("stack_on_n"), "gnd", "stack_on", "mirror_off"),
+       (sequencing("follower_clamp"), "gnd", "follower_supply", "follower_gate"),
+       (sequencing("follower_low_n"), "gnd", "follower_low", "follower_supply")]
 )
 PULL_STEP = (1.2, 3.2)
 
-# Enable inverters, trim inverters, the soft switch's ready gate, the bleed switch inverter
-# and the hold switch as (width, fingers, source, drain, gate)
+# NMOS row right of the column as (parameters, source, drain, gate): the enable and trim
+# inverters, the sequencing devices with each series pair side by side, the sleep clamp,
+# the bleed switch inverter and the hold switch
 LOGIC_NMOS = (
-    [("2u", "1", "gnd", "enable_n", "en"), ("2u", "1", "gnd", "enable", "enable_n")]
-    + [("1u", "1", "gnd", f"bit{bit}_n", f"trim{bit}") for bit in range(4)]
-    + [("1u", "1", "gnd", "soft", "ready"), ("1u", "1", "gnd", "ready", "sleep_gate")]
-    + [("1u", "1", "gnd", "bleed_off", "enable"), ("4u", "1", "bleed_gate", "sink_gate", "enable")]
+    [(short_channel("2u", "1"), "gnd", "enable_n", "en"), (short_channel("2u", "1"), "gnd", "enable", "enable_n")]
+    + [(short_channel("1u", "1"), "gnd", f"bit{bit}_n", f"trim{bit}") for bit in range(4)]
+    + [(sequencing("stack_hold"), "gnd", "mirror_off", "ready")]
+    + [(sequencing("follower_delay"), "gnd", "follower_delay", "sink_gate"),
+       (sequencing("follower_gate_n"), "follower_delay", "follower_gate", "enable"),
+       (sequencing("follower_up_n"), "gnd", "follower_up", "follower_low")]
+    + [(sequencing("sleep_start_ramp"), "gnd", "sleep_start_ramp", "sink_gate"),
+       (sequencing("sleep_start"), "sleep_start_ramp", "sleep_wait", "supply_low"),
+       (sequencing("sleep_gate_n"), "sleep_wait", "sleep_gate", "enable"),
+       (sequencing("sleep_finish"), "sleep_ramp", "sleep_wait", "follower_up"),
+       (sequencing("sleep_ramp"), "gnd", "sleep_ramp", "sink_gate")]
+    + [(sequencing("supply_low_n"), "gnd", "supply_low", "vcc_switched"),
+       (sequencing("ready_n"), "gnd", "ready", "supply_low"),
+       (sequencing("sleep_clamp"), "gnd", "vcc_switched", "sleep_gate")]
+    + [(short_channel("1u", "1"), "gnd", "bleed_off", "enable"), (short_channel("1u", "1"), "gnd", "bleed_off", "stack_on")]
+    + [(short_channel("4u", "1"), "bleed_gate", "sink_gate", "enable"), (short_channel("4u", "1"), "bleed_gate", "sink_gate", "stack_on")]
 )
+
+# PMOS in the vbias well left of the channel, after the stack switches: the enable and trim
+# inverters, the stack's enable gate and detector, and the stack's half of the bleed switch gate
 LOGIC_PMOS = (
-    [("4u", "1", "vbias", "enable_n", "en"), ("4u", "1", "vbias", "enable", "enable_n")]
-    + [("1u", "1", "vbias", f"bit{bit}_n", f"trim{bit}") for bit in range(4)]
+    [(short_channel("4u", "1"), "vbias", "enable_n", "en"), (short_channel("4u", "1"), "vbias", "enable", "enable_n")]
+    + [(short_channel("1u", "1"), "vbias", f"bit{bit}_n", f"trim{bit}") for bit in range(4)]
+    + [(sequencing("stack_release"), "vbias", "mirror_off", "enable"),
+       (sequencing("stack_on_p"), "vbias", "stack_on", "mirror_off"),
+       (short_channel("2u", "1"), "vbias", "bleed_off_series", "stack_on")]
 )
+
+# PMOS in the well on vcc, the follower switch first beside the well's tie column
+VCC_PMOS = [
+    (sequencing("follower_switch"), "vcc", "follower_supply", "follower_gate"),
+    (sequencing("follower_gate_p"), "vcc", "follower_gate", "stack_on"),
+    (sequencing("follower_low_p"), "vcc", "follower_low", "follower_supply"),
+    (sequencing("follower_up_p"), "vcc", "follower_up", "follower_low"),
+    (sequencing("sleep_gate_p"), "vcc", "sleep_gate", "enable"),
+    (sequencing("supply_low_p"), "vcc", "supply_low", "vcc_switched"),
+    (sequencing("ready_p"), "vcc", "ready", "supply_low"),
+]
 
 # Rails of Metal4 below the device row, from the top down
 RAILS = (
@@ -129,8 +185,10 @@ RAILS = (
     + [(f"bleed_bit{bit}", 0.6) for bit in range(4)] + [("bleed_out", 0.6)]
     + [(f"bit{bit}_n", 0.6) for bit in range(4)]
     + [(f"trim{bit}", 0.6) for bit in range(4)]
-    + [("en", 0.6), ("enable", 0.6), ("enable_n", 0.6), ("mirror_off", 0.6), ("bleed_off", 0.6)]
-    + [("soft", 0.6), ("ready", 0.6), ("sleep_gate", 0.6), ("sink_gate", 0.6), ("vcc_switched", 0.6), ("vcc", 0.6)]
+    + [("en", 0.6), ("enable", 0.6), ("enable_n", 0.6), ("mirror_off", 0.6), ("bleed_off", 0.6), ("bleed_off_series", 0.6)]
+    + [("stack_on", 0.6), ("follower_gate", 0.6), ("follower_delay", 0.6), ("follower_low", 0.6), ("follower_up", 0.6)]
+    + [("sleep_start_ramp", 0.6), ("sleep_ramp", 0.6), ("sleep_wait", 0.6), ("supply_low", 0.6), ("ready", 0.6)]
+    + [("sleep_gate", 0.6), ("sink_gate", 0.6), ("vcc_switched", 0.6), ("vcc", 1.5), ("follower_supply", 1.5)]
     + [("top", 1.5), ("bleed_gate", 1.0), ("iref", 0.6)]
 )
 RAIL_GAP = 0.6
@@ -139,7 +197,7 @@ RAIL_BASE = 3.5
 PIN_SIZE = 2.0
 PIN_RISER = 1.0
 PINS = ["gnd", "en", "trim0", "trim1", "trim2", "trim3", "vbias", "iref",
-        "vcc_switched", "vcc", "sleep_gate", "top", "sink_gate", "bleed_gate"]
+        "vcc_switched", "vcc", "sleep_gate", "top", "follower_supply", "sink_gate", "bleed_gate"]
 
 
 def snap(value):
@@ -427,17 +485,17 @@ def wire_device(layout, cell, transistor, source, drain, gate, drops):
     return max(transistor.right, gate_x + half)
 
 
-def place_devices(layout, cell, devices, x, y, drops):
+def place_devices(layout, cell, devices, x, y, drops, well="vbias"):
     """Place a run of transistors left to right from x, Activ bottoms on y.
 
     An entry of WELL_TIE stands for a column of well taps as high as the tallest device,
-    tied to vbias at its foot.
+    tied at its foot to the well's net.
     """
     for device in devices:
         if device == WELL_TIE:
             vertical_tap(layout, cell, "ntap1", x + 0.1, y, y + TIE_HEIGHT)
             via_stack(layout, cell, "Metal1", "Metal3", x + 0.18, y, x + 1.02, y + 1.0)
-            drops.append(("vbias", snap(x + 0.18), snap(x + 1.02), snap(y + 1.0)))
+            drops.append((well, snap(x + 0.18), snap(x + 1.02), snap(y + 1.0)))
             x = snap(x + 1.1 + DEVICE_GAP)
             continue
         pcell, parameters, source, drain, gate = device
@@ -512,10 +570,6 @@ def bus_places(buses, x):
     return places, snap(x - METAL3_GAP)
 
 
-def short_channel(width, fingers):
-    return {"w": width, "l": "0.45u", "ng": fingers}
-
-
 def draw(layout):
     cell = layout.create_cell("trim_mirror")
     drops = []
@@ -529,23 +583,17 @@ def draw(layout):
     substrate_row = snap(y + 0.4)
     device_bottom = snap(substrate_row + 1.0 + 0.8 + WELL_ENCLOSURE - TIE_ROW)
 
-    # Plan x across the arrays and the channel between them
+    # Plan x across the arrays
     stack = MirrorArray(layout, STACK, stack_plan())
     bleed = MirrorArray(layout, BLEED, bleed_plan())
     left_bus = (0.0, OUTER_BUS)
     stack_left = snap(left_bus[1] + 2.0)
     stack_right = snap(stack_left + stack.width)
-    stack_buses, x = bus_places(STACK_BUSES, snap(stack_right + 1.5))
-    bleed_buses, x = bus_places(BLEED_BUSES, stack_buses["iref"][0])
-    bleed_left = snap(x + 1.5)
-    bleed_right = snap(bleed_left + bleed.width)
-    right_bus = (snap(bleed_right + 2.0), snap(bleed_right + 2.0 + OUTER_BUS))
 
     # Device row, NMOS on the left
     nmos_column = snap(stack_left - 1.0)
     pull_right, pull_top = place_column(layout, cell, nmos_column + 2.0, device_bottom, drops)
-    logic_nmos = [("nmosHV", short_channel(width, fingers), source, drain, gate)
-                  for width, fingers, source, drain, gate in LOGIC_NMOS]
+    logic_nmos = [("nmosHV", parameters, source, drain, gate) for parameters, source, drain, gate in LOGIC_NMOS]
     nmos_right = place_devices(layout, cell, logic_nmos, pull_right + DEVICE_GAP, device_bottom, drops)
     nmos_end = snap(nmos_right + 1.0)
 
@@ -554,35 +602,39 @@ def draw(layout):
     devices += [("pmosHV", short_channel(width, fingers), source, drain, gate)
                 for source, drain, width, fingers, gate in STACK_SWITCHES]
     devices += [WELL_TIE]
-    devices += [("pmosHV", short_channel(width, fingers), source, drain, gate)
-                for width, fingers, source, drain, gate in LOGIC_PMOS]
-    devices += [("pmosHV", starved("soft_p"), "vbias", "mirror_off", "enable")]
+    devices += [("pmosHV", parameters, source, drain, gate) for parameters, source, drain, gate in LOGIC_PMOS]
     well_left = snap(nmos_end + 1.0 + 1.2)
     left_end = place_devices(layout, cell, devices, well_left + WELL_MARGIN, device_bottom, drops)
-    if left_end > stack_buses["stack_out"][0] - METAL3_GAP:
-        raise ValueError(f"left devices end at {left_end}, past the channel at {stack_buses['stack_out'][0]}")
 
-    # Bleed switches and their enable inverter's PMOS right of the channel
+    # Start the channel past the stack array, or past the left devices where they reach further
+    channel = snap(max(stack_right + 1.5, left_end + METAL3_GAP))
+    stack_buses, x = bus_places(STACK_BUSES, channel)
+    bleed_buses, x = bus_places(BLEED_BUSES, stack_buses["iref"][0])
+    bleed_left = snap(x + 1.5)
+    bleed_right = snap(bleed_left + bleed.width)
+    right_bus = (snap(bleed_right + 2.0), snap(bleed_right + 2.0 + OUTER_BUS))
+    print(f"trim_mirror: channel at {channel:.2f} um, {channel - stack_right:.2f} um past the stack array")
+
+    # Bleed switches and the enable half of their gate's pull-up right of the channel
     devices = [WELL_TIE]
     devices += [("pmosHV", short_channel(width, fingers), source, drain, gate)
                 for source, drain, width, fingers, gate in BLEED_SWITCHES]
-    devices += [("pmosHV", short_channel("2u", "1"), "vbias", "bleed_off", "enable")]
+    devices += [("pmosHV", short_channel("2u", "1"), "bleed_off_series", "bleed_off", "enable")]
     well_right = snap(max(bleed_right + 1.6, right_bus[1]))
     right_end = place_devices(layout, cell, devices, bleed_left, device_bottom, drops)
     device_well_right = snap(right_end + WELL_MARGIN)
 
-    # Sleep gate and ready PMOS in a well of their own, since their sources and body are on vcc
+    # PMOS on vcc in a well of their own
     island_left = snap(device_well_right + ISLAND_SPACE)
     count = len(drops)
-    devices = [("pmosHV", starved("sleep_gate_p"), "vcc", "sleep_gate", "enable"),
-               ("pmosHV", short_channel("1u", "1"), "vcc", "ready", "sleep_gate")]
-    island_end = place_devices(layout, cell, devices, island_left + WELL_MARGIN, device_bottom, drops)
+    devices = [WELL_TIE] + [("pmosHV", parameters, source, drain, gate) for parameters, source, drain, gate in VCC_PMOS]
+    island_end = place_devices(layout, cell, devices, island_left + WELL_MARGIN, device_bottom, drops, well="vcc")
     island_top = snap(max(box[3] for box in drops[count:]))
     island_right = snap(island_end + WELL_MARGIN)
     if island_end + METAL3_GAP > right_bus[0]:
-        raise ValueError(f"the vcc well's device ends at {island_end}, past the outer bus at {right_bus[0]}")
+        raise ValueError(f"the vcc well's devices end at {island_end}, past the outer bus at {right_bus[0]}")
 
-    # Tie the vcc well between the device's drops
+    # Tie the vcc well's tap row between the devices' drops
     island_drops = [(x1, x2) for _, x1, x2, _ in drops[count:]]
     island_tie = snap(free_place((island_left + island_end) / 2, 0.84, island_drops) - 0.42)
     if island_tie < island_left + 1.0 or island_tie + 0.84 > island_right - 1.0:
@@ -647,13 +699,17 @@ def draw(layout):
         via_stack(layout, cell, "Metal1", "Metal3", centre - 0.5, substrate_row + 0.08, centre + 0.5, substrate_row + 0.92)
         drops.append(("gnd", centre - 0.5, centre + 0.5, substrate_row + 0.92))
 
-    # Pins on the bottom edge, each on a riser to its rail
+    # Pins on the bottom edge, each on a riser to its rail. A riser stops at its own rail, so a
+    # pin may sit below the drops to every higher rail.
     pins = {}
     risers = []
+    columns = []
     spacing = (right_bus[1] - 2 * PIN_SIZE) / (len(PINS) - 1)
     for index, net in enumerate(PINS):
-        centre = free_place(PIN_SIZE + index * spacing, PIN_SIZE, taken)
-        taken.append((centre - PIN_SIZE / 2, centre + PIN_SIZE / 2))
+        riser_top = snap(rails[net][1] + METAL3_GAP)
+        crossed = [(x1, x2) for other, x1, x2, _ in drops if rails[other][0] < riser_top]
+        centre = free_place(PIN_SIZE + index * spacing, PIN_SIZE, crossed + columns)
+        columns.append((centre - PIN_SIZE / 2, centre + PIN_SIZE / 2))
         x1, x2 = centre - PIN_SIZE / 2, centre + PIN_SIZE / 2
         via_stack(layout, cell, "Metal3", "Metal4", x1, 0.0, x2, PIN_SIZE)
         kit.label(layout, cell, "Metal3", net, snap(x1), 0.0, snap(x2), PIN_SIZE)

@@ -203,3 +203,24 @@ def test_turn_off_counts_the_last_exit_from_above():
 def test_garbled_turn_off_record_is_refused(change, message):
     with pytest.raises(MeasurementError, match=message):
         enable.turn_off(*change(*switched_off()), 0.24e-3)
+
+
+def test_devices_off_waits_for_the_last_device_in_either_order():
+    time, enable_wave, current = switched_off()
+    _, _, late = switched_off(delay=300e-9)
+    # EN crosses half its swing at 999.5 ns, and the later ramp passes 10 uA 319.99 ns after 1 us
+    for currents in ({"array": current, "driver": late}, {"driver": late, "array": current}):
+        assert enable.devices_off(time, enable_wave, currents) == pytest.approx(320.49e-9, abs=0.05e-9)
+    assert enable.devices_off(time, enable_wave, {"array": current}, 0.24e-3) == pytest.approx(120.3e-9, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda currents: {}, "non-empty"),
+    (lambda currents: currents | {"driver": currents["array"][:-1]}, "driver has .* points"),
+    (lambda currents: currents | {"driver": currents["array"] * numpy.nan}, "non-finite"),
+    (lambda currents: currents | {"driver": currents["array"] + 1e-3}, "does not fall under"),
+])
+def test_garbled_device_currents_are_refused(change, message):
+    time, enable_wave, current = switched_off()
+    with pytest.raises(MeasurementError, match=message):
+        enable.devices_off(time, enable_wave, change({"array": current}))

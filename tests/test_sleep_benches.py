@@ -33,7 +33,7 @@ def test_short_sleep_falls_then_rises():
                                   (powerdown.RUNNING + powerdown.EDGE, 0), (rise, 0), (rise + powerdown.EDGE, 1)])
     assert wave.startswith("pwl(") and wave.endswith(")")
     times, shares = zip(*levels(wave))
-    assert times == pytest.approx([0, 200e-9, 0.8e-6, 0.81e-6, 1.3e-6, 1.31e-6])
+    assert times == pytest.approx([0, 200e-9, 1.1e-6, 1.11e-6, 1.6e-6, 1.61e-6])
     assert shares == (0, 1, 1, 0, 0, 1)
 
 
@@ -56,6 +56,22 @@ def test_window_must_end_where_the_output_stage_settles():
         powerdown.ended(corner(), "window_rise", off, 31e-3, 4.65e-3)
 
 
+def test_fall_window_must_hold_every_device_off():
+    time = numpy.linspace(0, 60e-9, 6001)
+    en = numpy.where(time < 20e-9, 3.0, 0.0)
+    off = {"time": time, "v(en)": en, "i(vmeter_vccpa)": numpy.where(time < 25e-9, 24e-3, 0.0),
+           "ica": numpy.where(time < 30e-9, 1e-3, 0.0), "icb": numpy.where(time < 40e-9, 1e-3, 0.0)}
+    carrying = {"xa": "ica", "xb": "icb"}
+    powerdown.ended(corner(), "window_fall", off, 0.0, 0.24e-3, carrying)
+
+    # Refuse a window whose driver still carries at its end, though the output stage is off
+    late = off | {"icb": numpy.full_like(time, 1e-3)}
+    with pytest.raises(common.BenchError, match="window_fall is too short"):
+        powerdown.ended(corner(), "window_fall", late, 0.0, 0.24e-3, carrying)
+    with pytest.raises(common.BenchError, match="no vector icb"):
+        powerdown.ended(corner(), "window_fall", {key: off[key] for key in off if key != "icb"}, 0.0, 0.24e-3, carrying)
+
+
 def test_unsettled_window_runs_again_longer(monkeypatch):
     stops = []
 
@@ -64,7 +80,7 @@ def test_unsettled_window_runs_again_longer(monkeypatch):
         stops.append(stop)
         time = numpy.linspace(0, stop, 3001)
         current = 24e-3 * numpy.exp(-time / 2e-9) + (24e-3 if stop < 30e-9 else 0.0)
-        return 1.5, {"time": time, "i(vmeter_vccpa)": current}
+        return 1.5, {"time": time, "i(vmeter_vccpa)": current}, {}
 
     monkeypatch.setattr(powerdown, "window", window)
     vce, record = powerdown.settled_window(corner(), None, "window_fall", (1, 0), 20e-9, 0.0, 0.24e-3)

@@ -17,7 +17,10 @@ FREQUENCY = 2.45e9
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 RAMP = 200e-9
-CODE_START = 500e-9
+# Read code 0 only once the power-up with EN high has sequenced the output stage and the
+# driver on. At code 0, where the sequencing currents are lowest, the output current comes
+# within 0.1 % of its final value about 1.0 us after the start.
+CODE_START = 1.2e-6
 CODE_HOLD = 150e-9
 CODE_WINDOW = 50e-9
 RAILS = {"vcc": "icc", "vccpa": "iccpa", "vbias": "ibias"}
@@ -250,6 +253,13 @@ def read_record(at, name):
         return waves.read_wrdata(path)
     except MeasurementError as error:
         raise BenchError(f"{path}: {error}") from None
+
+
+def read_vector(record, name):
+    """One vector of a record by name, refused where the record lacks it."""
+    if name.lower() not in record:
+        raise BenchError(f"the record has no vector {name}")
+    return record[name.lower()]
 
 
 def show(name, value):

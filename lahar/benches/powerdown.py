@@ -7,21 +7,24 @@ from lahar.benches import common
 
 EDGE = 10e-9
 
-# Wake-up runs without RF, one from a short sleep and one after power-up asleep
-RUNNING = 0.8e-6
+# Wake-up runs without RF, one from a short sleep and one after power-up asleep. The part
+# must run settled before EN falls, and a power-up with EN high takes some 0.5 us after the
+# rails to sequence the output stage and the driver on.
+RUNNING = 1.1e-6
 SLEEP = 0.5e-6
 ASLEEP = 0.8e-6
 TAIL = 1.5e-6
 FINAL = 200e-9
 WAKE_STEP = 2e-9
 
-# RF windows round each edge, from the operating point with the tone running. Each lasts
-# as long as the output current takes, in the runs without RF, to fall under a share of
-# its trimmed value after EN falls, or to come back within a share of its final value
-# after EN rises, and a margin more. Each must then end with the output stage off, or back
-# within that share of its current under the tone before EN fell.
+# RF windows round each edge, from the operating point with the tone running. The tone starts
+# LEAD before the edge, so that its own onset is over first. The fall window lasts as long
+# as the run without RF takes to turn every npn13G2 off after EN falls, and the rise window
+# as long as it takes to wake within 1 %, each with a margin more. The fall window must then
+# end with every device off and the output stage under a share of its trimmed current, and
+# the rise window with the output current back within a share of its value under the tone.
 INPUT_DBM = -5.0
-LEAD = 5e-9
+LEAD = 20e-9
 MARGIN = 10e-9
 CYCLES = 8
 ASLEEP_SHARE = 0.01
@@ -64,17 +67,30 @@ def simulate_asleep(at, name, title, body, control):
     raise failed
 
 
+def carrying_vectors(at, body):
+    """The npn13G2 terminals below the top cell and the collector current vector of each."""
+    terminals = netlist.npn_terminals(common.flat_text(at, body), "xdut")
+    return terminals, {path: f"@q.{path}.qnpn13g2[ic]" for path, _, _ in terminals}
+
+
 def wake(at, result, name, wave, stop):
-    """Run one wake-up without RF and measure it from the VCCPA current."""
+    """Run one wake-up without RF and measure it from the VCCPA current.
+
+    The record also holds every npn13G2's collector current, for timing the turn-off, and
+    the mapping of each device to its vector comes back with it.
+    """
     body = common.fixture(at, code=result.code, waves={"en": wave})
-    control = [f"tran 1n {stop:.4e} 0 {WAKE_STEP:.4e}", f"wrdata {name}.dat v(en) i(vmeter_vccpa)"]
+    _, carrying = carrying_vectors(at, body)
+    saved = ["v(en)", "i(vmeter_vccpa)", *carrying.values()]
+    body += "\n" + "\n".join(f".save {vector}" for vector in saved)
+    control = [f"tran 1n {stop:.4e} 0 {WAKE_STEP:.4e}", f"wrdata {name}.dat {' '.join(saved)}"]
     common.simulate(at, name, common.deck(at, f"{name} at {at.name}", body, "\n".join(control)))
     record = common.read_record(at, f"{name}.dat")
     measured = enable.wake_up(record["time"], record["v(en)"], record["i(vmeter_vccpa)"], FINAL)
     common.check_bias(result, measured.final, tolerance=0.01)
     common.say(f"{at.name}: {name} settles {measured.time * 1e9:.1f} ns after EN rises, "
                f"peak {measured.peak * 1e3:.2f} mA against {measured.final * 1e3:.3f} mA")
-    return record, measured
+    return record, measured, carrying
 
 
 def window(at, result, name, levels, stop):
@@ -84,8 +100,7 @@ def window(at, result, name, levels, stop):
     body = common.fixture(at, code=result.code, rf=common.sine(amplitude), ramp=False, waves={"en": wave})
 
     # Save every npn13G2's collector, emitter and collector current
-    terminals = netlist.npn_terminals(common.flat_text(at, body), "xdut")
-    carrying = {path: f"@q.{path}.qnpn13g2[ic]" for path, _, _ in terminals}
+    terminals, carrying = carrying_vectors(at, body)
     nodes = sorted({node for _, *pair in terminals for node in pair if node})
     saved = ["v(en)", "i(vmeter_vccpa)", *nodes, *carrying.values()]
     body += "\n" + "\n".join(f".save {vector}" for vector in saved)
@@ -102,25 +117,37 @@ def window(at, result, name, levels, stop):
         raise common.BenchError(f"{name} holds no carrying device after the edge: {error}") from None
     common.say(f"{at.name}: {name} highest Vce {vce:.3f} V at {path}, "
                f"{(time - LEAD) * 1e9:.2f} ns after the edge starts")
-    return vce, record
+    return vce, record, carrying
 
 
-def ended(at, name, record, expected, tolerance):
-    """Check that a window ends with the output current settled where it should be."""
+def collector_currents(record, carrying):
+    """Every npn13G2's collector current in a record, by device."""
+    return {path: common.read_vector(record, vector) for path, vector in carrying.items()}
+
+
+def ended(at, name, record, expected, tolerance, carrying=None):
+    """Check that a window ends with the output current settled where it should be.
+
+    With carrying, which maps each npn13G2 to its collector current vector, every device
+    must also have turned off after EN fell.
+    """
     current = rf.mean(record["time"], record["i(vmeter_vccpa)"], common.FREQUENCY, CYCLES)
     common.say(f"{at.name}: {name} ends at {current * 1e3:.3f} mA")
     try:
         enable.settled(expected, current, tolerance)
+        if carrying is not None:
+            off = enable.devices_off(record["time"], record["v(en)"], collector_currents(record, carrying))
+            common.say(f"{at.name}: {name} has every npn13G2 off {off * 1e9:.1f} ns after EN falls")
     except MeasurementError as error:
         raise common.BenchError(f"{name} is too short to hold the whole change: {error}") from None
 
 
-def settled_window(at, result, name, levels, stop, expected, tolerance):
-    """Run one RF window, longer each time that it ends before the output current has settled."""
+def settled_window(at, result, name, levels, stop, expected, tolerance, every_device_off=False):
+    """Run one RF window, longer each time that it ends before the change is over."""
     for extension in range(EXTENSIONS + 1):
-        vce, record = window(at, result, name, levels, stop)
+        vce, record, carrying = window(at, result, name, levels, stop)
         try:
-            ended(at, name, record, expected, tolerance)
+            ended(at, name, record, expected, tolerance, carrying if every_device_off else None)
             return vce, record
         except common.BenchError as error:
             if extension == EXTENSIONS:
@@ -135,26 +162,25 @@ def run(at):
     # Sleep briefly from the trimmed, running state, then wake
     rise = RUNNING + SLEEP
     short = enable_wave([(0, 0), (common.RAMP, 1), (RUNNING, 1), (RUNNING + EDGE, 0), (rise, 0), (rise + EDGE, 1)])
-    record, brief = wake(at, result, "wake_short", short, rise + TAIL)
+    record, brief, carrying = wake(at, result, "wake_short", short, rise + TAIL)
     running = common.window_mean(record["time"], record["i(vmeter_vccpa)"], RUNNING - FINAL, RUNNING)
     common.check_bias(result, running, tolerance=0.01)
 
     # Power up asleep, so that the held sink gate starts uncharged, then wake
     asleep = enable_wave([(0, 0), (ASLEEP, 0), (ASLEEP + EDGE, 1)])
-    cold_record, cold = wake(at, result, "wake_long", asleep, ASLEEP + TAIL)
+    _, cold, _ = wake(at, result, "wake_long", asleep, ASLEEP + TAIL)
 
     # Time the windows from the runs without RF
-    off = enable.turn_off(record["time"], record["v(en)"], record["i(vmeter_vccpa)"], ASLEEP_SHARE * result.current)
-    back = enable.wake_up(cold_record["time"], cold_record["v(en)"], cold_record["i(vmeter_vccpa)"], FINAL,
-                          AWAKE_SHARE).time
-    common.say(f"{at.name}: without RF the output is off {off * 1e9:.1f} ns after EN falls, "
-               f"and back within {AWAKE_SHARE:.0%} {back * 1e9:.1f} ns after EN rises")
+    off = enable.devices_off(record["time"], record["v(en)"], collector_currents(record, carrying))
+    back = cold.time
+    common.say(f"{at.name}: without RF every npn13G2 is off {off * 1e9:.1f} ns after EN falls, "
+               f"and the output is back within 1 % {back * 1e9:.1f} ns after EN rises")
 
-    # Watch the devices under a tone while EN falls, until the output stage is off
+    # Watch the devices under a tone while EN falls, until every device is off
     falling, fall = settled_window(at, result, "window_fall", (1, 0), LEAD + EDGE / 2 + off + MARGIN,
-                                   0.0, ASLEEP_SHARE * result.current)
+                                   0.0, ASLEEP_SHARE * result.current, every_device_off=True)
 
-    # Watch them while EN rises, until the current is back near its value under the tone
+    # Watch them while EN rises, until the wake-up is over
     toned = common.window_mean(fall["time"], fall["i(vmeter_vccpa)"], LEAD - CYCLES / common.FREQUENCY, LEAD)
     rising, rise = settled_window(at, result, "window_rise", (0, 1), LEAD + EDGE / 2 + back + MARGIN,
                                   toned, AWAKE_SHARE * toned)

@@ -7,7 +7,8 @@ from lahar.benches import common
 
 EARLY = (0, 200e-9)
 LATE = (400e-9, 600e-9)
-STOP = 1.2e-6
+# Read the current once the later rail's wake-up is over, about 0.6 us after it comes up
+STOP = 1.6e-6
 WINDOW = 100e-9
 KICK_STEP = 10e-12
 KICK_STOP = 30e-9
