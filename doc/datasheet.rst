@@ -163,7 +163,7 @@ Results
 
 The generated tables of this datasheet (Results, Trim and the AM-AM model's
 parameters) and every other figure of this guide come from one ``.ci/run`` of commit
-58ad337 on a clean clone, unless a section names another run. The output core in
+94c8411 on a clean clone, unless a section names another run. The output core in
 that run is extracted from its layout, with its parallel MOS fingers merged, and the
 other blocks are at schematic.
 
@@ -182,27 +182,27 @@ other blocks at schematic.
 =============================================================================================================================== =========================== ============= ================================= ======= ======================
 Row                                                                                                                             Limit                       Worst         Corner                            Margin  Verdict
 =============================================================================================================================== =========================== ============= ================================= ======= ======================
-Transient gain of the whole chain at 2.45 GHz, small signal, trimmed                                                            at least 14                 18.747 dB     typical                           +4.75   met
-Transient gain of the whole chain at 2.45 GHz, small signal, trimmed                                                            at least 14                 17.646 dB     slow_hot                          +3.65   met
-S21 at 2.45 GHz                                                                                                                 at least 14                 17.625 dB     slow_hot                          +3.62   met
-Output 1 dB compression point at 2.45 GHz                                                                                       at least 5                  7.9121 dBm    slow_hot                          +2.91   met
-Highest collector-emitter voltage of any npn13G2 at compression                                                                 at most 1.6                 1.5269 V      fast_cold                         +0.0731 met
-S11, worst from 2.4 to 2.5 GHz                                                                                                  at most -10                 -19.764 dB    slow_hot                          +9.76   met
-Rollett K, lowest from 0.1 to 10 GHz                                                                                            at least 1                  15.332        slow_cold                         +14.3   met
-Magnitude of delta, highest from 0.1 to 10 GHz                                                                                  at most 1                   0.83759       slow_hot                          +0.162  met
-DC power of both rails, no RF                                                                                                   at most 130                 67.306 mW     typical                           +62.7   met
-Output quiescent current after trim                                                                                             at least 22.8, at most 25.2 24.467 mA     fast_cold                         +0.733  met
-Output quiescent current after trim, 20 mismatch samples at 27 C                                                                at least 22.8, at most 25.2 23.522 mA     typical sample 17                 +0.722  met
-Quiescent current drift from its 27 C value over 0 to 70 C, at a fixed code                                                     at most 8                   0.87301 %     fast_cold                         +7.13   met
-AM-AM model OP1dB against the transistors, magnitude of the difference                                                          at most 1                   0.86224 dB    slow_hot                          +0.138  met
-Output quiescent current at the mid code, before trim                                                                           no limit                    23.888 mA     typical                           none    measured (stretch)
-Relative spread of the untrimmed quiescent current, 20 mismatch samples                                                         no limit                    0.034972      typical, sigma/mean of 20 samples none    measured (stretch)
-Power-added efficiency at OP1dB                                                                                                 at least 6                  10.391 %      typical                           +4.39   met (stretch)
-Output third-order intercept, two tones 24.5 MHz apart                                                                          at least 14                 19.195 dBm    typical                           +5.2    met (stretch)
-The macro's own current from every pin with EN at 0, IREF on (less IREF) and off, BAND at 0 and 1, TRIM at code 15, the highest at most 1                   0.031616 uA   fast_hot                          +0.968  met
-From EN rising to the output quiescent current within 1 % of its final value, IREF running                                      at most 1                   0.28342 us    slow_hot                          +0.717  met
-Highest collector-emitter voltage of any npn13G2 carrying at least 10 uA while EN falls and rises under a -5 dBm tone           at most 1.6                 2.053 V       fast_cold                         -0.453  missed
-S21 at 2.45 GHz with EN at 0                                                                                                    at most -25                 -70.983 dB    slow_hot                          +46     met
+Transient gain of the whole chain at 2.45 GHz, small signal, trimmed                                                            at least 14                 18.756 dB     typical                           +4.76   met
+Transient gain of the whole chain at 2.45 GHz, small signal, trimmed                                                            at least 14                 17.659 dB     slow_hot                          +3.66   met
+S21 at 2.45 GHz                                                                                                                 at least 14                 17.637 dB     slow_hot                          +3.64   met
+Output 1 dB compression point at 2.45 GHz                                                                                       at least 5                  7.9249 dBm    slow_hot                          +2.92   met
+Highest collector-emitter voltage of any npn13G2 at compression                                                                 at most 1.6                 1.5258 V      fast_cold                         +0.0742 met
+S11, worst from 2.4 to 2.5 GHz                                                                                                  at most -10                 -19.763 dB    slow_hot                          +9.76   met
+Rollett K, lowest from 0.1 to 10 GHz                                                                                            at least 1                  15.328        slow_cold                         +14.3   met
+Magnitude of delta, highest from 0.1 to 10 GHz                                                                                  at most 1                   0.8376        slow_hot                          +0.162  met
+DC power of both rails, no RF                                                                                                   at most 130                 67.248 mW     typical                           +62.8   met
+Output quiescent current after trim                                                                                             at least 22.8, at most 25.2 24.482 mA     fast_cold                         +0.718  met
+Output quiescent current after trim, 20 mismatch samples at 27 C                                                                at least 22.8, at most 25.2 24.422 mA     typical sample 13                 +0.778  met
+Quiescent current drift from its 27 C value over 0 to 70 C, at a fixed code                                                     at most 8                   0.87511 %     fast_cold                         +7.12   met
+AM-AM model OP1dB against the transistors, magnitude of the difference                                                          at most 1                   0.84496 dB    slow_hot                          +0.155  met
+Output quiescent current at the mid code, before trim                                                                           no limit                    23.879 mA     typical                           none    measured (stretch)
+Relative spread of the untrimmed quiescent current, 20 mismatch samples                                                         no limit                    0.03653       typical, sigma/mean of 20 samples none    measured (stretch)
+Power-added efficiency at OP1dB                                                                                                 at least 6                  10.382 %      typical                           +4.38   met (stretch)
+Output third-order intercept, two tones 24.5 MHz apart                                                                          at least 14                 19.199 dBm    typical                           +5.2    met (stretch)
+The macro's own current from every pin with EN at 0, IREF on (less IREF) and off, BAND at 0 and 1, TRIM at code 15, the highest at most 1                   0.015355 uA   fast_hot                          +0.985  met
+From EN rising to the output quiescent current within 1 % of its final value, IREF running                                      at most 1                   0.442 us      fast_hot                          +0.558  met
+Highest collector-emitter voltage of any npn13G2 carrying at least 10 uA while EN falls and rises under a -5 dBm tone           at most 1.6                 1.5818 V      fast_cold                         +0.0182 met
+S21 at 2.45 GHz with EN at 0                                                                                                    at most -25                 -70.977 dB    slow_hot                          +46     met
 Transient gain of the whole chain at 5.4 GHz, small signal, trimmed                                                             at least 14                 none          none                              none    not measured
 S21 at 5.4 GHz                                                                                                                  at least 14                 none          none                              none    not measured
 S11, worst from 5.3 to 5.5 GHz                                                                                                  at most -10                 none          none                              none    not measured
@@ -214,18 +214,19 @@ Highest collector-emitter voltage of any npn13G2 at compression at 5.4 GHz      
 AM-AM model OP1dB against the transistors at 5.4 GHz, magnitude of the difference                                               at most 1                   none          none                              none    not measured
 Power-added efficiency at OP1dB at 5.4 GHz                                                                                      at least 6                  none          none                              none    not measured (stretch)
 Output third-order intercept at 5.4 GHz, two tones 24.5 MHz apart                                                               at least 14                 none          none                              none    not measured (stretch)
-Output current after either rail order, from its trimmed value                                                                  at most 1                   0.093851 %    fast_hot                          +0.906  met
-Output current with IREF missing                                                                                                at most 0.5                 3.5501e-05 mA slow_hot                          +0.5    met
-Output current with the TRIM pins open, from its value at code 0                                                                at most 1                   0.035951 %    fast_hot                          +0.964  met
-Output with no input after start-up, peak                                                                                       at most -60                 -88.13 dBm    fast_cold                         +28.1   met
-Current pushed back into the main rail while VBIAS is up first                                                                  at most 2                   0.00047399 mA fast_hot                          +2      met
-Output current while VCC is up and VBIAS is still down                                                                          at most 0.5                 0.030312 mA   slow_cold                         +0.47   met
-Output current with both rails up and EN at 0                                                                                   at most 1                   0.016924 uA   slow_hot                          +0.983  met
-Output current with both rails up and EN left open                                                                              at most 1                   0.016918 uA   slow_hot                          +0.983  met
+Output current after either rail order, from its trimmed value                                                                  at most 1                   0.088453 %    fast_hot                          +0.912  met
+Output current with IREF missing                                                                                                at most 0.5                 1.0984e-05 mA slow_hot                          +0.5    met
+Output current with the TRIM pins open, from its value at code 0                                                                at most 1                   0.037628 %    slow_cold                         +0.962  met
+Output with no input after start-up, peak                                                                                       at most -60                 -89.596 dBm   fast_cold                         +29.6   met
+Current pushed back into the main rail while VBIAS is up first                                                                  at most 2                   0.018694 mA   slow_cold                         +1.98   met
+Output current while VCC is up and VBIAS is still down                                                                          at most 0.5                 0.030343 mA   slow_hot                          +0.47   met
+Output current with both rails up and EN at 0                                                                                   at most 1                   0.0096013 uA  slow_hot                          +0.99   met
+Output current with both rails up and EN left open                                                                              at most 1                   0.0093978 uA  slow_hot                          +0.991  met
+Peak output current above its final value while waking without RF, after a short sleep or a power-up asleep                     at most 10                  4.366 %       slow_cold                         +5.63   met
 Edwards-Sinsky mu, lowest from 0.1 to 30 GHz, fixture as it is                                                                  at least 1                  1.0173        slow_hot                          +0.0173 met
-Edwards-Sinsky mu, lowest from 0.1 to 30 GHz, with the estimated inductance of the macro's ground return                        at least 1                  1.0542        fast_cold                         +0.0542 met
-Driver collector-emitter voltage at idle, trimmed                                                                               at least 1, at most 1.2     1.0593 V      slow_hot                          +0.0593 met
-Driver current at idle, which follows VCC and the rppd corner                                                                   at least 3.8, at most 6.2   3.9082 mA     slow_cold                         +0.108  met
+Edwards-Sinsky mu, lowest from 0.1 to 30 GHz, with the estimated inductance of the macro's ground return                        at least 1                  1.0563        fast_cold                         +0.0563 met
+Driver collector-emitter voltage at idle, trimmed                                                                               at least 1, at most 1.2     1.0561 V      slow_hot                          +0.0561 met
+Driver current at idle, which follows VCC and the rppd corner                                                                   at least 3.8, at most 6.2   3.8949 mA     slow_cold                         +0.0949 met
 =============================================================================================================================== =========================== ============= ================================= ======= ======================
 
 .. end generated results_table
@@ -299,28 +300,28 @@ other blocks at schematic, in ``build/signoff/lahar_drive/spec``.
    ============ ========= ========= ========= ========= =========
    Code         typical   slow_cold slow_hot  fast_cold fast_hot
    ============ ========= ========= ========= ========= =========
-   0            16.29     15.94     15.92     16.63     16.91
-   1            17.26     16.88     16.85     17.63     17.93
-   2            18.21     17.81     17.77     18.60     18.90
-   3            19.17     18.74     18.70     19.59     19.90
-   4            20.11     19.66     19.61     20.56     20.87
-   5            21.07     20.59     20.54     21.55     21.87
-   6            22.01     21.51     21.45     22.52     22.84
-   7            22.96     22.43     22.38     23.51     **23.82**
-   8            **23.89** 23.34     23.27     **24.46** 24.77
-   9            24.85     **24.27** **24.20** 25.46     25.77
-   10           25.78     25.19     25.11     26.42     26.73
-   11           26.73     26.11     26.03     27.40     27.72
-   12           27.66     27.02     26.93     28.35     28.66
-   13           28.61     27.95     27.85     29.33     29.65
-   14           29.54     28.86     28.75     30.29     30.61
-   15           30.48     29.78     29.67     31.26     31.58
+   0            16.30     15.95     15.92     16.64     16.93
+   1            17.27     16.88     16.85     17.63     17.93
+   2            18.21     17.80     17.77     18.61     18.91
+   3            19.17     18.73     18.69     19.59     19.90
+   4            20.10     19.65     19.60     20.56     20.87
+   5            21.06     20.58     20.53     21.55     21.87
+   6            22.00     21.50     21.44     22.52     22.83
+   7            22.95     22.42     22.36     23.50     **23.82**
+   8            **23.88** 23.33     23.26     **24.46** 24.77
+   9            24.84     **24.26** **24.19** 25.45     25.77
+   10           25.77     25.17     25.10     26.41     26.73
+   11           26.72     26.09     26.01     27.39     27.71
+   12           27.64     27.00     26.91     28.34     28.65
+   13           28.59     27.92     27.83     29.32     29.64
+   14           29.52     28.83     28.73     30.27     30.59
+   15           30.46     29.75     29.65     31.25     31.56
    Picked code  8         9         9         8         7
-   Trimmed (mA) 23.89     24.27     24.20     24.46     23.82
+   Trimmed (mA) 23.88     24.26     24.19     24.46     23.82
    ============ ========= ========= ========= ========= =========
 
-Before trim, at the mid code 8, the current lies between 23.27 mA (slow_hot) and 24.77 mA (fast_hot)
-over the corners, a spread of 1.50 mA or 6.2 % of 24 mA.
+Before trim, at the mid code 8, the current lies between 23.26 mA (slow_hot) and 24.77 mA (fast_hot)
+over the corners, a spread of 1.51 mA or 6.3 % of 24 mA.
 
 .. end generated trim_table
 
@@ -390,11 +391,11 @@ output_core extracted from its layout and the other blocks at schematic.
 ========= ========= ======= ======== ========== ================= ====================== ==========
 Corner    Gain (dB) Iq (mA) Knee (V) Load (ohm) Model OP1dB (dBm) Transistor OP1dB (dBm) Error (dB)
 ========= ========= ======= ======== ========== ================= ====================== ==========
-typical   18.75     23.89   1.095    20.52      8.654             8.894                  0.2405
-slow_cold 18.72     24.27   0.9887   20.55      8.801             8.489                  0.3117
-slow_hot  17.65     24.2    1.042    20.55      8.774             7.912                  0.8622
-fast_cold 19.62     24.46   1.162    21.07      8.974             9.798                  0.8247
-fast_hot  18.45     23.82   1.214    21.07      8.743             9.362                  0.6188
+typical   18.75     23.88   1.095    20.52      8.65              8.893                  0.2426
+slow_cold 18.73     24.26   0.9887   20.55      8.796             8.499                  0.297
+slow_hot  17.66     24.19   1.042    20.55      8.77              7.925                  0.845
+fast_cold 19.63     24.46   1.162    21.07      8.972             9.802                  0.8305
+fast_hot  18.46     23.82   1.214    21.07      8.741             9.365                  0.6243
 ========= ========= ======= ======== ========== ================= ====================== ==========
 
 .. end generated model_table
@@ -421,11 +422,11 @@ Layout and area
 ---------------
 
 The output array and its bias form one drawn core, output_core, which
-``layout/output_core.py`` draws with the kit's PCells. In the ``.ci/run`` of 58ad337,
+``layout/output_core.py`` draws with the kit's PCells. In the ``.ci/run`` of 94c8411,
 ``signoff run signoff/output_core.toml`` found that the core passed the kit's KLayout DRC
-deck with no violation and matched its schematic in LVS (294 devices and 13 ports),
-and its trimmed current held at every corner (23.83 to 24.46 mA). Its area is
-104,181 um2 (367.7 x 283.3 um), as signoff's LVS gives it. The inductors lie outside
+deck with no violation and matched its schematic in LVS (315 devices and 13 ports),
+and its trimmed current held at every corner (23.82 to 24.46 mA). Its area is
+124,430 um2 (412.7 x 301.5 um), as signoff's LVS gives it. The inductors lie outside
 the core, and the input match, driver and interstage are not drawn.
 
 .. image:: figures/output_core.png
@@ -448,20 +449,36 @@ Sleep and wake-up
 EN at VBIAS runs the macro, and EN at 0 V puts it to sleep. An open EN reads 0. In
 sleep every current that the macro sets is off, and the trim mirror's gate line
 stays at its operating point while IREF flows, so you may keep the reference running.
-When EN falls, the output current ramps down over about 10 ns some 35 to 65 ns after
-the edge, and the sleep switch that feeds the driver and the follower opens about
-1 us later. When EN rises, the sleep switch closes first, and the output current
-ramps up only once it conducts.
+
+Both edges are sequenced so that no npn13G2 conducts while its collector is up and
+its base or emitter is not yet at its operating level. When EN rises, the stack comes
+up with the follower's collector still held low, and the driver's supply rises to
+about 0.8 V, below the driver's turn-on. Some 150 to 200 ns after the edge the
+follower's collector switch closes and the output stage comes up to its trimmed
+current. The driver's supply then rises the rest of the way, so the driver's gain
+comes last. When EN falls, the driver's supply goes down first, the output stage
+ramps down next, and the follower's collector is cut last.
+
+Hold EN at 0 for at least 0.3 us before it rises again, and take EN to 0 at least
+1 us before VBIAS leaves its range (see Operating conditions). A shorter EN pulse
+makes the output current overshoot by up to 21 % for some nanoseconds, and with EN
+following a falling VBIAS the follower can conduct above 1.6 V.
 
 The table gives the figures of the sleep, powerdown and sparam benches of the whole
-run of commit 58ad337, with the output core extracted. The sleep current is the
+run of commit 94c8411, with the output core extracted. The sleep current is the
 highest of IREF on (less IREF) or off and TRIM at code 0 or 15, from every pin. The
 wake time runs from EN crossing half of VBIAS to the output current within 1 % of
 its final value, the longer of a wake-up after a short sleep and one after a power-up
 asleep, and the overshoot is the peak output current above its final value. The Vce
 in sleep is the highest of any npn13G2, reached by the output array's lower devices,
 whose bases are held at their emitters' level through R_B and the 20 kohm feed
-pull-down.
+pull-down. The mode-change Vce is the highest Vce of any npn13G2 carrying at least
+10 uA while EN falls or rises under a -5 dBm tone that starts 20 ns before the edge.
+At four corners it is reached by the upper cascode devices (the driver at slow_hot) in
+the tone's steady state, before the turn-off starts or as the wake-up ends. At fast_hot
+it is reached by the output array's lower devices during the change, 57 ns after EN
+starts to fall (1.475 V) and 159 ns after it starts to rise (1.516 V), as the array's
+current goes and comes while their collectors are still high.
 
 .. list-table::
    :header-rows: 1
@@ -472,51 +489,52 @@ pull-down.
      - Overshoot
      - Isolation
      - Vce in sleep
+     - Mode-change Vce
    * - typical
-     - 0.013 uA
-     - 0.231 us
-     - 42.8 %
+     - 0.0063 uA
+     - 0.424 us
+     - 4.2 %
      - -72.9 dB
      - 1.59 V
+     - 1.421 V
    * - slow_cold
-     - 0.012 uA
-     - 0.230 us
-     - 37.0 %
+     - 0.0064 uA
+     - 0.406 us
+     - 4.4 %
      - -71.3 dB
      - 1.42 V
+     - 1.481 V
    * - slow_hot
-     - 0.018 uA
-     - 0.283 us
-     - 32.5 %
+     - 0.0073 uA
+     - 0.429 us
+     - 3.5 %
      - -71.0 dB
      - 1.57 V
+     - 1.356 V
    * - fast_cold
-     - 0.010 uA
-     - 0.204 us
-     - 54.6 %
+     - 0.0053 uA
+     - 0.408 us
+     - 4.2 %
      - -74.9 dB
      - 1.64 V
+     - 1.582 V
    * - fast_hot
-     - 0.032 uA
-     - 0.249 us
-     - 47.3 %
+     - 0.0154 uA
+     - 0.442 us
+     - 3.6 %
      - -74.7 dB
-     - 1.79 V
+     - 1.80 V
+     - 1.516 V
 
 Each limit is met at every corner: sleep current at most 1 uA, wake time at most
-1 us and isolation at most -25 dB. The mode-change Vce is not met (see Known limits).
+1 us, isolation at most -25 dB, and a Vce of at most 1.6 V for every conducting
+npn13G2 while EN falls and rises under a -5 dBm tone.
 
 .. image:: figures/wakeup.png
    :alt: Output current after EN rises, at typical and the slowest corner
 
 Known limits
 ------------
-
-Under a -5 dBm tone, 3 dB past the 1 dB point, the highest Vce of any conducting
-npn13G2 while EN falls and rises is 1.84 to 2.05 V over the corners, against the
-limit of 1.6 V (row mode_change_vce, open). The tone alone already puts the upper
-cascode devices near 1.6 V at the fast corners, and the output current overshoots
-after wake-up. No run has checked the mode change at a lower drive.
 
 The stability sweep stops at 30 GHz, where mu is still falling. A scratch run of the
 sparam bench with its top moved to 100 GHz (``HIGHEST = 1e11`` in
@@ -528,8 +546,8 @@ there, so treat these figures as an estimate.
 
 
 The upper cascode devices reach their knee at the 1 dB point. Their lowest
-collector-emitter voltage there is 0.127 to 0.210 V in the steady state and 0.087 to
-0.158 V at the onset of the tone over the five corners (compression bench of the
+collector-emitter voltage there is 0.127 to 0.209 V in the steady state and 0.087 to
+0.157 V at the onset of the tone over the five corners (compression bench of the
 same run). This is under the 0.4 to 2.0 V valid range that the header of the kit's
 npn13G2 card gives, so OP1dB rests on the card outside that range. Three design attempts lifted the trough at a cost in OP1dB and efficiency
 and were not kept (see the design notes, "Upper devices at the 1 dB point, three
@@ -539,13 +557,13 @@ The AM-AM model leaves out two effects. The output stage's average current rises
 under drive, most at the fast corners, where the transistors compress later than a
 clip at twice the quiescent current. The output match also loses 0.58 dB in its
 inductors, which the model does not carry. Its OP1dB therefore lies nearly still
-over the corners (+8.65 to +8.97 dBm) while the transistors' moves by 1.9 dB (+7.91
-to +9.80 dBm), and its error reaches 0.86 dB at slow_hot, close to the 1 dB limit. The model is memoryless, so it gives no AM-PM
+over the corners (+8.65 to +8.97 dBm) while the transistors' moves by 1.9 dB (+7.92
+to +9.80 dBm), and its error reaches 0.85 dB at slow_hot, close to the 1 dB limit. The model is memoryless, so it gives no AM-PM
 conversion, no memory effects and no harmonics that you can rely on.
 
 The stability figures come from a capacitance-only extraction with lumped
 inductors, and leave out the inductance of the core's own wiring. mu has little
-margin near 30 GHz (1.018 at slow_hot). Drive RFIN from the macro's own ground, as the transmitter on the
+margin near 30 GHz (1.017 at slow_hot). Drive RFIN from the macro's own ground, as the transmitter on the
 same die does, or from a source whose ground return to the macro is well under
 25 pH.
 

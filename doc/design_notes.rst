@@ -1118,6 +1118,12 @@ enough that QF still carried 0.15 mA at 1.615 V at fast_hot after the stack curr
 ended (scratch run without RF on the extracted core). Both devices of the detector are
 now four times wider, and in the same run QF stayed under 1.47 V.
 
+In the scratch windows on the schematic, the -5 dBm tone alone put the upper cascode
+devices at 1.66 to 1.69 V in the steady state at fast_cold, before EN moved or after
+the wake-up ended, against 1.56 to 1.58 V in the powerdown bench on the extracted
+core. At the fast corners the schematic therefore reads mode_change_vce over 1.6 V
+whatever the sequencing does, and the extracted core is the one that the row judges.
+
 A power-up with EN high now takes 0.6 to 0.7 us at code 8, and about 1 us at code 0,
 to settle within 0.1 %. The trim staircase read code 0 at 0.45 to 0.5 us, 0.36 % high
 at typical, which moved powerup_trim_open from 0.034 to 0.35 % (powerup bench at

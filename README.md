@@ -25,7 +25,7 @@ RFIN ── C_in ──┬── 4 x npn13G2 CE ──┬── C_is ──┬�
 The user guide, with pins, operating conditions, every row with its margin, the
 trim table, the AM-AM model and the curves, is the datasheet, `doc/datasheet.rst`.
 
-Every figure below comes from one `.ci/run` of commit 58ad337 on a clean clone with an
+Every figure below comes from one `.ci/run` of commit 94c8411 on a clean clone with an
 empty HOME, which runs `make check`, with the output core extracted from its layout
 (capacitance only) and the input match, driver, interstage and output match at
 schematic. signoff's own table marks these rows "on the schematic", because four of
@@ -39,58 +39,59 @@ on `signoff/output_core.toml`.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typical, gain of a -40 dBm tone | at least 14 dB | 18.75 dB | typical | extracted core | met |
-| function, the same at every corner | at least 14 dB | 17.65 dB | slow_hot | extracted core | met |
-| s21 at 2.45 GHz | at least 14 dB | 17.62 dB | slow_hot | extracted core | met |
+| function_typical, gain of a -40 dBm tone | at least 14 dB | 18.76 dB | typical | extracted core | met |
+| function, the same at every corner | at least 14 dB | 17.66 dB | slow_hot | extracted core | met |
+| s21 at 2.45 GHz | at least 14 dB | 17.64 dB | slow_hot | extracted core | met |
 | s11 from 2.4 to 2.5 GHz | at most -10 dB | -19.76 dB | slow_hot | extracted core | met |
 | rollett_k from 0.1 to 10 GHz | above 1 | 15.3 | slow_cold | extracted core | met |
 | rollett_delta from 0.1 to 10 GHz | below 1 | 0.838 | slow_hot | extracted core | met |
-| op1db | at least +5 dBm | +7.91 dBm | slow_hot | extracted core | met |
-| vce_max, every npn13G2 up to compression | at most 1.6 V | 1.527 V | fast_cold | extracted core | met |
+| op1db | at least +5 dBm | +7.92 dBm | slow_hot | extracted core | met |
+| vce_max, every npn13G2 up to compression | at most 1.6 V | 1.526 V | fast_cold | extracted core | met |
 | dc_power, no RF | at most 130 mW | 67.3 mW | typical | extracted core | met |
-| iq_trimmed | 22.8 to 25.2 mA | 23.80 to 24.47 mA | fast_hot, fast_cold | extracted core | met |
-| iq_trimmed_mismatch, 20 samples | 22.8 to 25.2 mA | 23.52 to 24.44 mA | typical | extracted core | met |
-| iq_drift, 0 to 70 C at a fixed code | at most 8 % | 0.87 % | fast_cold | extracted core | met |
-| model_op1db_error | at most 1 dB | 0.86 dB | slow_hot | model against extracted core | met |
-| sleep_current, every pin with EN at 0 | at most 1 uA | 0.032 uA | fast_hot | extracted core | met |
-| wake_time, to within 1 % | at most 1 us | 0.283 us | slow_hot | extracted core | met |
+| iq_trimmed | 22.8 to 25.2 mA | 23.82 to 24.48 mA | fast_hot, fast_cold | extracted core | met |
+| iq_trimmed_mismatch, 20 samples | 22.8 to 25.2 mA | 23.60 to 24.42 mA | typical | extracted core | met |
+| iq_drift, 0 to 70 C at a fixed code | at most 8 % | 0.88 % | fast_cold | extracted core | met |
+| model_op1db_error | at most 1 dB | 0.85 dB | slow_hot | model against extracted core | met |
+| sleep_current, every pin with EN at 0 | at most 1 uA | 0.015 uA | fast_hot | extracted core | met |
+| wake_time, to within 1 % | at most 1 us | 0.442 us | fast_hot | extracted core | met |
 | sleep_isolation, S21 with EN at 0 | at most -25 dB | -71.0 dB | slow_hot | extracted core | met |
-| mode_change_vce, while EN falls and rises under a -5 dBm tone | at most 1.6 V | 2.053 V | fast_cold | extracted core | missed at every corner, open in `signoff/pending` |
-| iq_untrimmed, code 8 | reported | 23.27 to 24.77 mA | slow_hot, fast_hot | extracted core | measured |
-| iq_untrimmed_spread | reported | 3.50 % sigma/mean over 20 samples | typical | extracted core | measured |
-| pae at OP1dB (stretch) | at least 6 % | 10.39 % | typical | extracted core | met |
+| mode_change_vce, while EN falls and rises under a -5 dBm tone | at most 1.6 V | 1.582 V | fast_cold | extracted core | met |
+| iq_untrimmed, code 8 | reported | 23.26 to 24.77 mA | slow_hot, fast_hot | extracted core | measured |
+| iq_untrimmed_spread | reported | 3.65 % sigma/mean over 20 samples | typical | extracted core | measured |
+| pae at OP1dB (stretch) | at least 6 % | 10.38 % | typical | extracted core | met |
 | oip3 (stretch) | at least +14 dBm | +19.20 dBm | typical | extracted core | met |
-| core_iq_trimmed, the core alone | 22.8 to 25.2 mA | 23.83 to 24.46 mA | fast_hot, fast_cold | extracted core | met |
+| core_iq_trimmed, the core alone | 22.8 to 25.2 mA | 23.82 to 24.46 mA | fast_hot, fast_cold | extracted core | met |
 
 The rows of the 5.4 GHz band stand in `signoff/pending`, since the band is not built.
 
 The drawn core passes the kit's DRC deck with no violation and matches its
-schematic in LVS (294 devices and 13 ports), and LVS catches the planted layout fault. Its area is
-104,181 um2 (367.7 x 283.3 um), as signoff's lvs gives it, against 85,042 um2 before
-sleep was added. The three planted circuit faults are caught
+schematic in LVS (315 devices and 13 ports), and LVS catches the planted layout fault. Its area is
+124,430 um2 (412.7 x 301.5 um), as signoff's lvs gives it, against 104,181 um2 before
+the ordered sleep sequencing and 85,042 um2 before sleep was added. The three planted circuit faults are caught
 too (see Planted faults).
 
-The project adds rows of its own for stability, start-up and the driver's idle point.
+The project adds rows of its own for stability, start-up, the driver's idle point and the wake-up's overshoot.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | mu_30ghz, 0.1 to 30 GHz, ideal ground | above 1 | 1.017 | slow_hot | extracted core | met |
-| mu_30ghz_return, 0.1 to 30 GHz, 0.2 nH ground return | above 1 | 1.054 | fast_cold | extracted core | met |
-| driver_idle_vce | 1.0 to 1.2 V | 1.059 to 1.111 V | slow_hot, fast_cold | extracted core | met |
-| driver_current | 3.8 to 6.2 mA | 3.91 to 6.01 mA | slow_cold, fast_hot | extracted core | met |
-| powerup_settle, after either rail order | at most 1 % | 0.090 % | fast_hot | extracted core | met |
-| powerup_unbiased, VCC up and VBIAS down | at most 0.5 mA | 0.030 mA | slow_cold | extracted core | met |
-| powerup_no_iref | at most 0.5 mA | 0.00004 mA | slow_hot | extracted core | met |
-| powerup_trim_open, against code 0 | at most 1 % | 0.034 % | fast_hot | extracted core | met |
-| powerup_idle_output, after a 20 mV VCCPA step | at most -60 dBm | -88.1 dBm | fast_cold | extracted core | met |
-| powerup_vcc_reverse, VBIAS up first | at most 2 mA | 0.00047 mA | fast_hot | extracted core | met |
-| powerup_sleep, output current with EN at 0 | at most 1 uA | 0.017 uA | slow_hot | extracted core | met |
-| powerup_enable_open, output current with EN open | at most 1 uA | 0.017 uA | slow_hot | extracted core | met |
+| mu_30ghz_return, 0.1 to 30 GHz, 0.2 nH ground return | above 1 | 1.056 | fast_cold | extracted core | met |
+| driver_idle_vce | 1.0 to 1.2 V | 1.056 to 1.108 V | slow_hot, fast_cold | extracted core | met |
+| driver_current | 3.8 to 6.2 mA | 3.89 to 5.96 mA | slow_cold, fast_hot | extracted core | met |
+| powerup_settle, after either rail order | at most 1 % | 0.088 % | fast_hot | extracted core | met |
+| powerup_unbiased, VCC up and VBIAS down | at most 0.5 mA | 0.030 mA | slow_hot | extracted core | met |
+| powerup_no_iref | at most 0.5 mA | 0.00001 mA | slow_hot | extracted core | met |
+| powerup_trim_open, against code 0 | at most 1 % | 0.038 % | slow_cold | extracted core | met |
+| powerup_idle_output, after a 20 mV VCCPA step | at most -60 dBm | -89.6 dBm | fast_cold | extracted core | met |
+| powerup_vcc_reverse, VBIAS up first | at most 2 mA | 0.019 mA | slow_cold | extracted core | met |
+| powerup_sleep, output current with EN at 0 | at most 1 uA | 0.0096 uA | slow_hot | extracted core | met |
+| powerup_enable_open, output current with EN open | at most 1 uA | 0.0094 uA | slow_hot | extracted core | met |
+| wake_overshoot, without RF | at most 10 % | 4.37 % | slow_cold | extracted core | met |
 
 mu is lowest at the top of its sweep near 29.5 GHz with the ideal ground, and near
 0.9 GHz, the choke's resonance with C_out, with the ground return. The same run
 prints the lowest Vce, which no row limits. In the steady state the upper cascode
-devices reach 0.127 to 0.210 V collector-emitter at the 1 dB point (0.087 to 0.158 V
+devices reach 0.127 to 0.209 V collector-emitter at the 1 dB point (0.087 to 0.157 V
 at the onset of the tone), which is under the 0.4 to 2.0 V valid range in the header
 of the kit's npn13G2 model card, so this case is listed as open in
 `signoff/pending`. The highest Vce in the steady state is 1.30 to 1.41 V.
@@ -146,7 +147,7 @@ each size beside the device.
 | `driver.spice` | four Nx = 6 npn13G2 cells in common emitter with 150 ohm degeneration, and the diode mirror that sets VBD from IDRV |
 | `interstage.spice` | L_is to VCD with its damping resistor, R_drop from VCC, and C_is to the output bases |
 | `output_array.spice` | sixteen cascode cells of Nx = 4 npn13G2 with 25 ohm ballast, the 625 ohm base feed R_B, and the cascode base network |
-| `bias.spice` | the trim mirror with its EN-gated drain switches, the diode stack D1 over D2, the follower QF with its tracking bleed and held sink gate, the sleep switch, and the IDRV resistor |
+| `bias.spice` | the trim mirror with its EN-gated drain switches, the diode stack D1 over D2, the follower QF with its tracking bleed, held sink gate and own collector switch, the sleep switch with its Miller capacitor, the sequencing that orders both EN edges, and the IDRV resistor |
 | `output_core.spice` | the output array and its bias, the cell that will be drawn |
 | `output_match.spice` | the choke L_ch from VCCPA, C_out in series and L_out at RFOUT |
 | `inductor.spice` | the lumped inductor with a Q of 10 at 2.45 GHz, and the choke with at most 1 ohm DC resistance |
@@ -192,6 +193,7 @@ a 2-core machine still finishes inside CI's 120 minutes.
 | `.ci/run` of 3960657, with sleep | 54.5 min | 210 min | stopped in the faults check of `signoff/lahar_drive.toml` |
 | `.ci/run` of 58ad337, with the core's fingers merged | 17.2 min | 84.0 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml` |
 | `.ci/run` of 56abdc0, with the powerdown windows' extension | 13.1 min | 64.9 min | the same verdicts, and the same 160 figures in signoff's `values.csv` |
+| `.ci/run` of 94c8411, with the ordered sleep sequencing | 24.1 min | 100.9 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml` |
 
 The CPU time is the user and system time of `.ci/run` and everything it started. The
 run of 58ad337 spent 13.5 minutes in the rows of `signoff/lahar_drive.toml`, 1.9 in
@@ -200,7 +202,13 @@ longest path, at 6.5 to 9.1 minutes a corner, and took 38.5 of the run's CPU-min
 The sleep bench took under 40 s a corner. At 84 CPU-minutes, a 2-core machine needs
 roughly 45 minutes. The run of 56abdc0 was about a quarter faster in every bench,
 with the same figures, on the same machine and with no other run of the project going, so expect the
-time to move by that much between runs. While you work on one bench,
+time to move by that much between runs. In the run of 94c8411, the rows of
+`signoff/lahar_drive.toml` took 21.0 minutes, its faults check 1.9 and
+`signoff/output_core.toml` about 1.5. The powerdown bench is now the longest path, at
+12.2 to 12.8 minutes a corner, over the 10 CPU-minutes a corner that the plan allows a
+new bench, because its rise window now lasts until the wake-up is over (about 0.46 us
+of RF). It took about 62 of the run's CPU-minutes. At 101 CPU-minutes, a 2-core
+machine needs roughly 55 minutes. While you work on one bench,
 run it alone at one corner, for example
 `signoff sim signoff/lahar_drive.toml function --corner typical`.
 
@@ -215,20 +223,35 @@ reference running or stop it.
 The mirrors' bit switches follow the TRIM pins alone, and one enable switch for
 each mirror passes the sum of its units on. The gate line of the trim mirror stays
 at its operating point while IREF flows, because only the drains are switched. A
-PMOS sleep switch of 2000/0.45 um feeds R_drop, the IDRV chain and the follower's
-collector from VCC, and a clamp holds that switched node at ground in sleep, so no
-npn13G2 holds VCC across it. The output array's lower devices, which sit near 1.6 to
-1.8 V in sleep, keep their bases at their emitters' level through R_B and the 20 kohm
-feed pull-down. EN also turns the TRIM pull-downs off, and a keeper on each TRIM pin
-holds a pin that reads 0 at 0.
+PMOS sleep switch of 2000/0.45 um feeds R_drop and the IDRV chain from VCC, and a
+PMOS follower switch of 360/0.45 um feeds QF's collectors. A clamp holds each
+switched node at ground in sleep, so no npn13G2 holds VCC across it. The output
+array's lower devices, which sit near 1.6 to 1.8 V in sleep, keep their bases at
+their emitters' level through R_B and the 20 kohm feed pull-down. EN also turns the
+TRIM pull-downs off, and a keeper on each TRIM pin holds a pin that reads 0 at 0.
 
-The order of events avoids any step of the output current, which would ring the
-choke. When EN falls, the sink that takes the follower's bleed holds its gate
-voltage, the stack's enable switch ramps the output current down over about 10 ns
-some 35 to 65 ns after the edge, and the sleep switch opens about 1 us later. When EN
-rises, the bleed starts at once and recharges the sink gate, the sleep switch closes
-over some 10 to 20 ns, and the stack's enable switch ramps the output current up only
-once the sleep switch conducts.
+The order of events keeps every npn13G2 off while its collector is up and its base
+or emitter is not yet at its operating level, as a PA's supplies are usually
+sequenced. When EN rises, the bleed starts and the stack ramps up with the follower
+switch still open, so QF works as a base-emitter diode into the sink and the array
+stays off while the trim mirror's gate line recovers from the stack's kick. At the
+same time the sleep switch lifts vcc_switched to about 0.8 V, where VBD is below the
+driver's turn-on, and holds it there. Some 150 to 200 ns after the edge the follower
+switch closes, QF's collector rises under its emitter and the array comes up to its
+trimmed current. Only then does the sleep switch lift vcc_switched the rest of the
+way, slowly, so that VCD moves its last 0.5 V with VBD ahead of it and the driver's
+gain comes last. When EN falls, the same steps run in reverse. The sleep switch drops
+the driver's supply first, the stack ramps the array down once that supply is under
+about 0.8 V, and QF's collector is cut as the stack current ends. Every timing
+current comes from the sink's gate line, so the timing follows IREF and the trim code
+rather than the process.
+
+Two operating conditions keep this order whole. Hold EN at 0 for at least 0.3 us
+before it rises again, since a pulse shorter than a whole turn-off reverses VCD's
+fall and the output current overshoots by up to 21 % for some nanoseconds. Take EN
+to 0 at least 1 us before VBIAS leaves 2.7 to 3.3 V, since with EN following a
+falling VBIAS the held sink keeps pulling QF, which reached 1.70 V at slow_cold in a
+scratch run (schematic). The design review keeps both cases (O1 and O2).
 
 The figures below come from the powerdown, sleep and sparam benches of the whole run
 that the results come from, with the output core extracted. The wake time runs from
@@ -237,17 +260,23 @@ value, and is the longer of a wake-up after a short sleep and one after a power-
 asleep. The overshoot is the peak output current during wake-up, above its final
 value.
 
-| Corner | Sleep current | Wake time | Overshoot | Isolation | Vce in sleep | Mode-change Vce |
+| Corner | Sleep current | Wake time | Overshoot | Isolation | Vce in sleep | Mode-change Vce, fall and rise |
 |---|---|---|---|---|---|---|
-| typical | 0.013 uA | 0.231 us | 42.8 % | -72.9 dB | 1.59 V | 1.954 V |
-| slow_cold | 0.012 uA | 0.230 us | 37.0 % | -71.3 dB | 1.42 V | 1.855 V |
-| slow_hot | 0.018 uA | 0.283 us | 32.5 % | -71.0 dB | 1.57 V | 1.844 V |
-| fast_cold | 0.010 uA | 0.204 us | 54.6 % | -74.9 dB | 1.64 V | 2.053 V |
-| fast_hot | 0.032 uA | 0.249 us | 47.3 % | -74.7 dB | 1.79 V | 2.048 V |
+| typical | 0.0063 uA | 0.424 us | 4.2 % | -72.9 dB | 1.59 V | 1.421 V, 1.398 V |
+| slow_cold | 0.0064 uA | 0.406 us | 4.4 % | -71.3 dB | 1.42 V | 1.481 V, 1.456 V |
+| slow_hot | 0.0073 uA | 0.429 us | 3.5 % | -71.0 dB | 1.57 V | 1.356 V, 1.307 V |
+| fast_cold | 0.0053 uA | 0.408 us | 4.2 % | -74.9 dB | 1.64 V | 1.582 V, 1.563 V |
+| fast_hot | 0.0154 uA | 0.442 us | 3.6 % | -74.7 dB | 1.80 V | 1.475 V, 1.516 V |
 
-The limits are 1 uA, 1 us and -25 dB, each met at every corner, and 1.6 V for the
-mode-change Vce, missed at every corner (see `signoff/pending`). The Vce in sleep is
-reached by the output array's lower devices, whose bases are held as above.
+The limits are 1 uA, 1 us, 10 % for the project's overshoot row, -25 dB and 1.6 V,
+each met at every corner. The Vce in sleep is reached by the output array's lower
+devices, whose bases are held as above. At four corners the mode-change Vce is
+reached in the tone's steady state, by the upper cascode devices (the driver at
+slow_hot), 9 to 10 ns after EN starts to fall and as the wake-up ends. At fast_hot
+the output array's lower devices reach it during the change, 57 ns into the turn-off
+and 159 ns into the wake-up, as the array current goes and comes while their
+collectors are still high. Without RF every npn13G2 is off 113 to 203 ns after EN
+falls.
 
 ![Wake-up](doc/figures/wakeup.png)
 
@@ -272,7 +301,7 @@ first at its own corner and mismatch sample.
 | model | the AM-AM model's four parameters from block simulations, op1db_model_dbm and op1db_transistors_dbm from two power sweeps, and op1db_error_db | model_op1db_error |
 | powerup | settling after both rail orders, IREF missing, TRIM open, EN at 0 or open with both rails up, and output with no input | powerup rows of the project |
 | sleep | current_ua, the macro's own current from every pin with EN at 0, the highest of IREF on (less IREF) or off and TRIM at code 0 or 15, each read 3 us after the rails ramp up, and vce_max_v, the highest Vce of any npn13G2 in sleep. It does not trim | sleep_current |
-| powerdown | wake_time_us and wake_overshoot_pct from two wake-ups without RF at 2 ns steps, one after a short sleep and one after a power-up asleep, and vce_max_v of every npn13G2 carrying at least 10 uA in RF windows round EN falling and EN rising under a -5 dBm tone | wake_time, mode_change_vce |
+| powerdown | wake_time_us and wake_overshoot_pct from two wake-ups without RF at 2 ns steps, one after a short sleep and one after a power-up asleep, and vce_max_v of every npn13G2 carrying at least 10 uA in RF windows round EN falling and EN rising under a -5 dBm tone | wake_time, mode_change_vce, wake_overshoot |
 | core_trim | iq_ma of the extracted core, trimmed, in `signoff/output_core.toml` | core_iq_trimmed |
 
 The sparam bench prints mu twice. mu_min_30ghz uses the fixture as it is, with an
@@ -294,10 +323,13 @@ available input power.
 The powerdown bench takes the wake time from EN crossing half of VBIAS to where the
 VCCPA current last enters 1 % of its final value, the average of the last 200 ns of
 the record. Each RF window starts from the operating point with the tone running and
-EN at its level before the edge. It lasts as long as the run without RF takes to
-bring the output current under 1 % of its trimmed value after EN falls, or back
-within 15 % of its final value after EN rises, plus 10 ns, and the bench refuses a
-window that ends before that. The windows step at 1/32 of a cycle, half the RF step
+EN at its level before the edge, and the tone starts 20 ns before the edge, so that
+its own onset is over first. The window after EN falls lasts as long as the run
+without RF takes to turn every npn13G2 off, and the window after EN rises as long as
+that run takes to wake within 1 %, each plus 10 ns. The bench refuses a fall window
+that ends before every npn13G2 is off and the output current is under 1 % of its
+trimmed value, and a rise window that ends with the current more than 15 % from its
+value under the tone. The windows step at 1/32 of a cycle, half the RF step
 of the other benches, to keep the bench within its CPU time, which reads a sine's
 peak at most 0.5 % of its swing low.
 
@@ -311,13 +343,13 @@ Four parts are drawn as subcells and joined by the top script.
 | File | Subcell | Contents |
 |---|---|---|
 | `layout/cascode_array.py` | cascode_array | the sixteen cascode cells in two rows of eight, D2, D1 and QF at the centre of the common-emitter rows, a dummy outline without an emitter window at each row end, R_B and its sixteen copies side by side, and the ballasts at one orientation |
-| `layout/trim_mirror.py` | trim_mirror | the stack mirror (3 x 23 units) and the bleed copy (5 x 13 quarter units) as two common-centroid arrays with the reference at the centre and a dummy of gate poly alone at each row end, the bit and enable switches, the enable, soft-switching and ready inverters (the last with its PMOS in a well on VCC), the TRIM inverters with their keepers, and the pull-downs |
+| `layout/trim_mirror.py` | trim_mirror | the stack mirror (3 x 23 units) and the bleed copy (5 x 13 quarter units) as two common-centroid arrays with the reference at the centre and a dummy of gate poly alone at each row end, the bit and enable switches, the enable inverters, the sequencing devices (those on VCC, with the follower switch, in a well of their own), the TRIM inverters with their keepers, and the pull-downs |
 | `layout/sink_passives.py` | sink_passives | the 1 to 4 bleed sink with the diode at its centre and a poly dummy at each end, the IDRV string, the feed pull-down, the cascode base feed and the four bypass capacitors |
-| `layout/sleep_switch.py` | sleep_switch | the 2000/0.45 um PMOS sleep switch with its well ties and wide source and drain bars |
+| `layout/sleep_switch.py` | sleep_switch | the 2000/0.45 um PMOS sleep switch with its well ties and wide source and drain bars, and its 2 pF Miller capacitor over the gate end |
 | `layout/output_core.py` | output_core | the four parts, a channel of TopMetal1 tracks that joins the nets they share, and the port labels |
 | `layout/kit.py` | | PCell placement, vias and labels |
 
-Each part keeps to Metal1 to Metal4 outside the bypass capacitors, and the top
+Each part keeps to Metal1 to Metal4 outside its MIM capacitors, and the top
 script joins the parts on Metal5 and TopMetal1. The core has one ground, which
 ties the substrate.
 
@@ -361,10 +393,10 @@ fail.
 | sleep_leak | lahar_drive | the TRIM pull-downs' gates tied to VBIAS in place of the EN-gated enable, in the schematic and the drawing script, so a TRIM pin held at VBIAS draws current in sleep | sleep_current |
 
 In the faults check of the run that the results come from, every planted fault was
-caught. reference_ratio put iq_trimmed at 20.35 to 23.33 mA, outside the band at four
-of the five corners, against 23.80 to 24.47 mA on the clean design. sleep_leak drew
-15.4 to 39.9 uA in sleep at the five corners, against 0.010 to 0.032 uA. load_line put
-s21 at 1.98 to 3.14 dB, against 17.62 to 19.60 dB. LVS found cascode_base_open's
+caught. reference_ratio put iq_trimmed at 20.35 to 23.32 mA, outside the band at four
+of the five corners, against 23.82 to 24.48 mA on the clean design. sleep_leak drew
+15.4 to 39.9 uA in sleep at the five corners, against 0.005 to 0.015 uA. load_line put
+s21 at 2.04 to 3.18 dB, against 17.64 to 19.60 dB. LVS found cascode_base_open's
 open bases as three nets of the layout where the schematic has one. A first
 sleep_leak slip, on the stack mirror's enable switch, is no longer planted, because
 its faulted sleep bench made no progress (see `doc/design_notes.rst`).
@@ -387,6 +419,14 @@ again on commit 0d1757d, which runs such a window again 50 ns longer (see
 every row but mode_change_vce, which it missed at all 40 (1.83 to 2.08 V). Over the
 crossings the sleep current stays at 0.017 to 0.066 uA, the wake time at 0.228 to
 0.354 us, S21 at 17.9 to 20.2 dB and OP1dB at +7.99 to +10.0 dBm.
+
+That campaign predates the ordered sleep sequencing of commit 94c8411, so its sleep
+and powerdown figures describe the earlier bias, and it has not been run on the
+present one. Note also that on the schematics the -5 dBm tone alone puts the upper
+cascode devices at 1.66 to 1.69 V in the steady state at fast_cold, against 1.56 to
+1.58 V on the extracted core, so a campaign on the schematics reads mode_change_vce
+above 1.6 V at the fast crossings whatever the sequencing does (scratch runs of the
+powerdown bench's windows, in `doc/design_notes.rst`).
 
 ## Design documents
 
