@@ -462,7 +462,8 @@ ramps down next, and the follower's collector is cut last.
 Hold EN at 0 for at least 0.3 us before it rises again, and take EN to 0 at least
 1 us before VBIAS leaves its range (see Operating conditions). A shorter EN pulse
 makes the output current overshoot by up to 21 % for some nanoseconds, and with EN
-following a falling VBIAS the follower can conduct above 1.6 V.
+following a falling VBIAS the follower can conduct above 1.6 V (scratch runs on the
+schematic, design review findings O1 and O2).
 
 The table gives the figures of the sleep, powerdown and sparam benches of the whole
 run of commit 94c8411, with the output core extracted. The sleep current is the

@@ -248,7 +248,8 @@ rather than the process.
 
 Two operating conditions keep this order whole. Hold EN at 0 for at least 0.3 us
 before it rises again, since a pulse shorter than a whole turn-off reverses VCD's
-fall and the output current overshoots by up to 21 % for some nanoseconds. Take EN
+fall and the output current overshoots by up to 21 % for some nanoseconds (scratch
+runs at typical, schematic). Take EN
 to 0 at least 1 us before VBIAS leaves 2.7 to 3.3 V, since with EN following a
 falling VBIAS the held sink keeps pulling QF, which reached 1.70 V at slow_cold in a
 scratch run (schematic). The design review keeps both cases (O1 and O2).
