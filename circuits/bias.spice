@@ -41,7 +41,8 @@ xstack_on_n stack_on mirror_off gnd gnd sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=
 
 * Follower supply
 * 1/2 um on the sink gate sinks about 2.3 uA, so follower_gate takes some
-* 150 ns to reach the switch's threshold, four times the gate line's recovery.
+* 150 ns to reach the switch's threshold, about four time constants of the
+* gate line's recovery from the stack's kick (some 40 ns at fast_cold).
 xfollower_gate_p follower_gate stack_on vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xfollower_gate_n follower_gate enable follower_delay gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xfollower_delay follower_delay sink_gate gnd gnd sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

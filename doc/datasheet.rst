@@ -457,7 +457,8 @@ about 0.8 V, below the driver's turn-on. Some 150 to 200 ns after the edge the
 follower's collector switch closes and the output stage comes up to its trimmed
 current. The driver's supply then rises the rest of the way, so the driver's gain
 comes last. When EN falls, the driver's supply goes down first, the output stage
-ramps down next, and the follower's collector is cut last.
+ramps down next, and the follower's collector is cut last. The levels and times in
+this paragraph come from scratch runs of the whole chain on the schematic at code 8.
 
 Hold EN at 0 for at least 0.3 us before it rises again, and take EN to 0 at least
 1 us before VBIAS leaves its range (see Operating conditions). A shorter EN pulse

@@ -1118,6 +1118,18 @@ enough that QF still carried 0.15 mA at 1.615 V at fast_hot after the stack curr
 ended (scratch run without RF on the extracted core). Both devices of the detector are
 now four times wider, and in the same run QF stayed under 1.47 V.
 
+A review of the ordered sequencing (findings O1 and O2 in the design review) found two
+cases outside the normal edges. With EN low for only 60 to 90 ns, the output current
+overshot by 7.5 to 21 % at typical (schematic). A first fix ran the sleep switch's fast
+ramp only while QF's collector was down, and left the overshoot unchanged, since the
+cause is elsewhere. The sleep switch reverses VCD's fall abruptly, and the coupling
+through C_is moves the array's bias. The fast ramp was left as it was, and the
+datasheet requires EN low for at least 0.3 us, longer than a whole turn-off. With EN
+following VBIAS as it fell over 10 us, the held sink kept pulling QF after the stack
+had starved, and QF carried 0.15 mA at 1.70 V at slow_cold (schematic). No lockout is
+built, and the datasheet requires EN at 0 for at least 1 us before VBIAS leaves its
+range.
+
 In the scratch windows on the schematic, the -5 dBm tone alone put the upper cascode
 devices at 1.66 to 1.69 V in the steady state at fast_cold, before EN moved or after
 the wake-up ended, against 1.56 to 1.58 V in the powerdown bench on the extracted

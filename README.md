@@ -244,7 +244,8 @@ gain comes last. When EN falls, the same steps run in reverse. The sleep switch 
 the driver's supply first, the stack ramps the array down once that supply is under
 about 0.8 V, and QF's collector is cut as the stack current ends. Every timing
 current comes from the sink's gate line, so the timing follows IREF and the trim code
-rather than the process.
+rather than the process. The levels and times in this paragraph come from scratch runs
+of the whole chain on the schematic at code 8.
 
 Two operating conditions keep this order whole. Hold EN at 0 for at least 0.3 us
 before it rises again, since a pulse shorter than a whole turn-off reverses VCD's
