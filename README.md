@@ -194,6 +194,7 @@ a 2-core machine still finishes inside CI's 120 minutes.
 | `.ci/run` of 58ad337, with the core's fingers merged | 17.2 min | 84.0 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml` |
 | `.ci/run` of 56abdc0, with the powerdown windows' extension | 13.1 min | 64.9 min | the same verdicts, and the same 160 figures in signoff's `values.csv` |
 | `.ci/run` of 94c8411, with the ordered sleep sequencing | 24.1 min | 100.9 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml` |
+| `.ci/run` of 0713faa, the same circuits with comments and docs mended | 24.1 min | not recorded | the same verdicts, and every figure in signoff's `values.csv` equal to that of 94c8411. Its wall time comes from file times, since its `time` report was lost |
 
 The CPU time is the user and system time of `.ci/run` and everything it started. The
 run of 58ad337 spent 13.5 minutes in the rows of `signoff/lahar_drive.toml`, 1.9 in
