@@ -8,7 +8,7 @@ MERGED := build/extracted/output_core_merged.spice
 MODEL := build/model/lahar_amam.osdi
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := function sparam compression quiescent drift twotone model powerup
+BENCHES := function sparam compression quiescent drift twotone model powerup sleep powerdown
 RUN := build/signoff/lahar_drive/spec
 
 .PHONY: all setup test model layout extracted typical check signoff pending plots trim-table results datasheet linearity picture crossings clean

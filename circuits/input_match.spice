@@ -2,7 +2,7 @@
 
 .include inductor.spice
 
-.subckt input_match rfin base vbd gnd
+.subckt input_match rfin base vbd band en vbias gnd
 
 * C_in, 2.4 pF, series arm of the high-pass L match, 27 ohm at 2.45 GHz
 xcin rfin base cap_cmim w=40u l=40u

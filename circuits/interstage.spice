@@ -2,7 +2,7 @@
 
 .include inductor.spice
 
-.subckt interstage in out supply gnd
+.subckt interstage in out supply band vbias gnd
 
 * L_is, 9 nH, feeds the collector and cancels most of its 0.42 pF (driver
 * output, wire and array input through C_is)

@@ -6,10 +6,10 @@
 .include output_core.spice
 .include output_match.spice
 
-.subckt lahar_drive rfin rfout vcc vccpa vbias iref trim0 trim1 trim2 trim3 en gnd
-xinput rfin base vbd gnd input_match
+.subckt lahar_drive rfin rfout vcc vccpa vbias iref trim0 trim1 trim2 trim3 en band gnd
+xinput rfin base vbd band en vbias gnd input_match
 xdriver base collector vbd idrv gnd driver
-xinterstage collector array_in vcc_switched gnd interstage
+xinterstage collector array_in vcc_switched band vbias gnd interstage
 xcore array_in collectors vcc vbias iref trim0 trim1 trim2 trim3 en idrv vcc_switched gnd output_core
-xoutput collectors rfout vccpa gnd output_match
+xoutput collectors rfout vccpa band vbias gnd output_match
 .ends lahar_drive

@@ -2,7 +2,7 @@
 
 .include inductor.spice
 
-.subckt output_match in out vccpa gnd
+.subckt output_match in out vccpa band vbias gnd
 
 * 10 nH choke, 0.5 ohm DC, tunes out the collector capacitance with C_out
 xchoke vccpa in lumped_choke l=10n rdc=0.5

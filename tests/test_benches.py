@@ -120,7 +120,7 @@ def test_fixture_drives_enable_through_one_kilohm():
     lines = common.fixture(corner(), code=8).splitlines()
     assert "ren drive_en en 1k" in lines
     assert any(line.startswith("vdrive_en drive_en 0 pwl(") and "{vbias}" in line for line in lines)
-    assert lines[-1].split()[-3:] == ["en", "0", "lahar_drive"]
+    assert lines[-1].split()[-3:] == ["band", "0", "lahar_drive"]
     opened = common.fixture(corner(), code=8, enable_open=True).splitlines()
     assert not any(line.startswith(("vdrive_en", "ren ")) for line in opened)
     asleep = common.fixture(corner(), code=8, waves={"en": "dc 0"}).splitlines()

@@ -24,7 +24,7 @@ def test_every_pin_driver_has_a_meter():
     drivers = {line.split()[0] for line in text.splitlines() if line.startswith(("vmeter_", "vdrive_"))}
     assert {vector[2:-1] for vector, _ in sleep.METERS.values()} == drivers
     assert {pin: sign for pin, (_, sign) in sleep.METERS.items()} == {
-        "vcc": 1, "vccpa": 1, "vbias": 1, "trim0": -1, "trim1": -1, "trim2": -1, "trim3": -1, "en": -1}
+        "vcc": 1, "vccpa": 1, "vbias": 1, "trim0": -1, "trim1": -1, "trim2": -1, "trim3": -1, "en": -1, "band": -1}
 
 
 def test_short_sleep_falls_then_rises():

@@ -41,6 +41,29 @@ class BenchError(RuntimeError):
     """A simulation that failed or gave nothing to measure."""
 
 
+@dataclass(frozen=True)
+class Band:
+    """One of the macro's two bands: the BAND pin's level, its centre and its edges."""
+
+    name: str
+    level: int
+    frequency: float
+    low: float
+    high: float
+
+    @property
+    def step(self):
+        """The transient step of an RF record, 64 points a cycle."""
+        return 1 / self.frequency / 64
+
+    def seconds(self, cycles):
+        """The length of a record of this many cycles of the band centre."""
+        return cycles / self.frequency
+
+
+BANDS = {"2g45": Band("2g45", 0, 2.45e9, 2.4e9, 2.5e9), "5g4": Band("5g4", 1, 5.4e9, 5.3e9, 5.5e9)}
+
+
 @dataclass
 class Corner:
     name: str
@@ -50,20 +73,21 @@ class Corner:
     netlist: Path
     folder: Path
     top: str = ""
+    band: Band = BANDS["2g45"]
 
 
 def say(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def corner():
-    """Read the corner that signoff sets in the environment."""
+def corner(band="2g45"):
+    """Read the corner that signoff sets in the environment, in one band."""
     needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VBIAS")
     if missing := [name for name in needed if not os.environ.get(name)]:
         raise BenchError(f"run this bench through signoff; {', '.join(missing)} not set")
     return Corner(os.environ.get("SIGNOFF_CORNER", "unnamed"), float(os.environ["SIGNOFF_VDD"]),
                   float(os.environ["SIGNOFF_VBIAS"]), Path(os.environ["SIGNOFF_HEADER"]),
-                  Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]), top_cell())
+                  Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]), top_cell(), BANDS[band])
 
 
 def top_cell(neighbours=()):
@@ -84,17 +108,18 @@ def bits(code):
 
 
 def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves=None, trim_open=False,
-            return_henry=None, enable_open=False):
+            return_henry=None, enable_open=False, band_open=False):
     """The circuit around the top cell: supplies, reference, trim pins, source and load.
 
     Supplies ramp over RAMP, or start at their level where ramp is false so that an RF
     transient starts from the operating point. They reach the pins through 1 nH and
     0.5 ohm, and a zero-volt meter in each supply reads its current. With staircase,
     TRIM steps through codes 0 to 15, one every CODE_HOLD after CODE_START, with 2 ns
-    edges. EN is driven to VBIAS through 1 kohm, as TRIM is. With ports, RFIN and RFOUT
+    edges. EN is driven to VBIAS through 1 kohm, as TRIM is, and BAND to the corner's band
+    level, 0 or VBIAS, the same way. With ports, RFIN and RFOUT
     are the S-parameter ports of an sp analysis. waves replaces the wave of a supply, of
-    IREF or of the EN driver by name (vcc, vccpa, vbias, iref, en), trim_open leaves the
-    TRIM pins unconnected, and enable_open leaves EN unconnected. With return_henry, the macro's ground
+    IREF or of the EN or BAND driver by name (vcc, vccpa, vbias, iref, en, band), trim_open
+    leaves the TRIM pins unconnected, enable_open leaves EN unconnected and band_open BAND. With return_henry, the macro's ground
     reaches the board ground through that inductance. The supplies, the reference, the
     trim drivers and the load return to the board, and the RF source to the macro's
     ground, as the transmitter that drives RFIN on the same die does. The levels vdd and
@@ -104,7 +129,7 @@ def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves
         return f"pwl(0 0 {RAMP} {{{value}}})" if ramp else f"dc {{{value}}}"
 
     given = {"vcc": level("vdd"), "vccpa": level("vdd"), "vbias": level("vbias"), "iref": level("120u"),
-             "en": level("vbias")} | (waves or {})
+             "en": level("vbias"), "band": level(f"{at.band.level}*vbias")} | (waves or {})
     # Return the supplies, reference, trim drivers and load to the board, which is node 0 unless a
     # return inductance is given. The macro's own ground stays node 0, because ngspice joins every
     # node named gnd to it.
@@ -129,6 +154,8 @@ def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves
         lines.append(f"rtrim{bit} drive_trim{bit} trim{bit} 1k")
     if not enable_open:
         lines += ["* enable pin", f"vdrive_en drive_en {board} {given['en']}", "ren drive_en en 1k"]
+    if not band_open:
+        lines += ["* band pin", f"vdrive_band drive_band {board} {given['band']}", "rband drive_band band 1k"]
     if ports:
         lines += ["* ports", f"vport1 rfin 0 dc 0 ac 1 portnum 1 z0 {SOURCE_OHMS}",
                   f"vport2 rfout {board} dc 0 ac 0 portnum 2 z0 {LOAD_OHMS}"]
@@ -137,7 +164,7 @@ def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves
                   f"rload rfout {board} {LOAD_OHMS}"]
     if return_henry:
         lines += ["* ground return", f"lreturn 0 board {return_henry:.4e}"]
-    lines += ["xdut rfin rfout vcc vccpa vbias iref trim0 trim1 trim2 trim3 en 0 lahar_drive"]
+    lines += ["xdut rfin rfout vcc vccpa vbias iref trim0 trim1 trim2 trim3 en band 0 lahar_drive"]
     return "\n".join(lines)
 
 
@@ -269,9 +296,21 @@ def show(name, value):
 
 
 def main(run):
-    """Run a bench body and turn any failure into a non-zero exit with one clear line."""
+    """Run a bench body and turn any failure into a non-zero exit with one clear line.
+
+    A bench shared by both bands takes its band from the argument --band NAME (2g45 or
+    5g4), which its command in the configuration gives.
+    """
+    arguments = sys.argv[1:]
+    band = "2g45"
+    if arguments[:1] == ["--band"] and len(arguments) == 2 and arguments[1] in BANDS:
+        band = arguments[1]
+    elif arguments:
+        print(f"bench failed: arguments {' '.join(arguments)} are not --band with one of {', '.join(BANDS)}",
+              file=sys.stderr)
+        sys.exit(1)
     try:
-        run(corner())
+        run(corner(band))
     except (BenchError, MeasurementError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -39,8 +39,8 @@ def small_signal_gain(at, result):
 
 def load_line(at):
     """Parallel resistance that the output match, loaded by 50 ohm, presents at the collectors."""
-    body = "\n".join(["vsupply vccpa 0 {vdd}", "iprobe 0 collectors dc 0 ac 1",
-                      "xmatch collectors rfout vccpa 0 output_match", f"rload rfout 0 {common.LOAD_OHMS}"])
+    body = "\n".join(["vsupply vccpa 0 {vdd}", "vbias vbias 0 {vbias}", f"vband band 0 {{{at.band.level}*vbias}}",
+                      "iprobe 0 collectors dc 0 ac 1", "xmatch collectors rfout vccpa band vbias 0 output_match", f"rload rfout 0 {common.LOAD_OHMS}"])
     control = [f"ac lin 1 {common.FREQUENCY:.6e} {common.FREQUENCY:.6e}",
                "let admittance = 1 / v(collectors)", "let load = 1 / real(admittance)", "print load"]
     log = common.simulate(at, "load", block_deck(at, f"load line at {at.name}", body, control))

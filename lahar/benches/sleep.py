@@ -19,7 +19,7 @@ SETTLE_FRACTION = 0.05
 # flows in, the TRIM and EN drivers as it flows out
 METERS = {rail: (f"i(vmeter_{rail})", 1) for rail in common.RAILS}
 METERS |= {f"trim{bit}": (f"i(vdrive_trim{bit})", -1) for bit in range(4)}
-METERS |= {"en": ("i(vdrive_en)", -1)}
+METERS |= {"en": ("i(vdrive_en)", -1), "band": ("i(vdrive_band)", -1)}
 
 
 def case(at, name, code, reference):
