@@ -238,7 +238,7 @@ def power_mw(at, currents):
     return 1e3 * (at.vdd * (currents["icc"] + currents["iccpa"]) + at.vbias * currents["ibias"])
 
 
-def sine(amplitude, frequency=FREQUENCY):
+def sine(amplitude, frequency):
     return f"vsource source 0 sin(0 {{amplitude}} {frequency})\n.param amplitude={amplitude:.6e}"
 
 
@@ -254,7 +254,7 @@ def power_sweep(at, name, body, saved, powers, first, stop, measure):
         lines = []
         for index in indices:
             lines += [f"alterparam amplitude = {rf.source_peak(powers[index], SOURCE_OHMS):.6e}", "reset",
-                      f"tran {RF_STEP:.4e} {stop:.4e} 0 {RF_STEP:.4e}", f"wrdata {name}{index}.dat {' '.join(saved)}",
+                      f"tran {at.band.step:.4e} {stop:.4e} 0 {at.band.step:.4e}", f"wrdata {name}{index}.dat {' '.join(saved)}",
                       "destroy all"]
         return "\n".join(lines)
 

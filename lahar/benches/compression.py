@@ -10,14 +10,15 @@ from lahar.benches import common
 INPUT_DBM = numpy.array([-30.0, -12, -11, -10, -9, -8, -7, -6, -5])
 FIRST_POINTS = 6
 CYCLES = 8
-STOP = 9e-9
+# Run 22.05 cycles, the 9 ns that the record of the 2.45 GHz band has always had
+STOP_CYCLES = 22.05
 
 
 def run(at):
     result, readings = common.trimmed(at)
 
     # Save the output, the supplies and every npn13G2's collector and emitter
-    body = common.fixture(at, code=result.code, rf=common.sine(1e-3), ramp=False)
+    body = common.fixture(at, code=result.code, rf=common.sine(1e-3, at.band.frequency), ramp=False)
     terminals = netlist.npn_terminals(common.flat_text(at, body), "xdut")
     nodes = sorted({name for _, *pair in terminals for name in pair if name})
     meters = [f"i(vmeter_{rail})" for rail in common.RAILS]
@@ -30,8 +31,8 @@ def run(at):
     def measure(index):
         record = common.read_record(at, f"point{index}.dat")
         time = record["time"]
-        output = abs(rf.phasor(time, record["v(rfout)"], common.FREQUENCY, CYCLES))
-        currents = {label: rf.mean(time, record[f"i(vmeter_{rail})"], common.FREQUENCY, CYCLES)
+        output = abs(rf.phasor(time, record["v(rfout)"], at.band.frequency, CYCLES))
+        currents = {label: rf.mean(time, record[f"i(vmeter_{rail})"], at.band.frequency, CYCLES)
                     for rail, label in common.RAILS.items()}
         if index == 0:
             common.check_bias(result, currents["iccpa"])
@@ -42,14 +43,14 @@ def run(at):
         pae.append(rf.pae_pct(output_w, input_w, common.power_mw(at, currents) * 1e-3))
         vce.append(rf.highest_vce(record, terminals))
         knee.append(rf.lowest_vce(record, terminals))
-        window = rf.steady(record, common.FREQUENCY, CYCLES)
+        window = rf.steady(record, at.band.frequency, CYCLES)
         steady_high.append(rf.highest_vce(window, terminals))
         steady_low.append(rf.lowest_vce(window, terminals))
         common.say(f"{at.name}: {power:+.1f} dBm in, {output_dbm[-1]:+.2f} dBm out, "
                    f"highest Vce {vce[-1][0]:.3f} V at {vce[-1][1]}")
         return output_dbm[-1]
 
-    common.power_sweep(at, "point", body, saved, INPUT_DBM, FIRST_POINTS, STOP, measure)
+    common.power_sweep(at, "point", body, saved, INPUT_DBM, FIRST_POINTS, at.band.seconds(STOP_CYCLES), measure)
 
     # Take the 1 dB point, and Vce up to the first point past it
     swept = INPUT_DBM[:len(output_dbm)]

@@ -29,7 +29,7 @@ def block_deck(at, title, body, control):
 def small_signal_gain(at, result):
     """Transducer gain of the whole chain at the trimmed code, from a small tone."""
     amplitude = rf.source_peak(SMALL_DBM, common.SOURCE_OHMS)
-    body = common.fixture(at, code=result.code, rf=common.sine(amplitude), ramp=False)
+    body = common.fixture(at, code=result.code, rf=common.sine(amplitude, common.FREQUENCY), ramp=False)
     control = [f"tran {common.RF_STEP:.4e} {STOP:.4e} 0 {common.RF_STEP:.4e}", "wrdata gain.dat v(rfout)"]
     common.simulate(at, "gain", common.deck(at, f"small-signal gain at {at.name}", body, "\n".join(control)))
     record = common.read_record(at, "gain.dat")
@@ -87,7 +87,7 @@ def knee(at, iq):
 
 def transistor_sweep(at, result):
     """Output power of the whole chain at each input power, one transient each."""
-    body = common.fixture(at, code=result.code, rf=common.sine(1e-3), ramp=False)
+    body = common.fixture(at, code=result.code, rf=common.sine(1e-3, common.FREQUENCY), ramp=False)
     body += "\n.save v(rfout)"
     return common.power_sweep(at, "transistors", body, ["v(rfout)"], TRANSISTOR_DBM, FIRST_POINTS, STOP,
                               lambda index: output_dbm(at, f"transistors{index}.dat"))
@@ -96,7 +96,7 @@ def transistor_sweep(at, result):
 def model_sweep(at, parameters):
     """Output power of the model alone at each input power, between the same source and load."""
     body = "\n".join([f".model amam lahar_amam {parameters.instance()}", "vsupply supply 0 {vdd}",
-                      common.sine(1e-3), f"rsource source in {common.SOURCE_OHMS}",
+                      common.sine(1e-3, common.FREQUENCY), f"rsource source in {common.SOURCE_OHMS}",
                       "nmodel in out supply amam", f"rload out 0 {common.LOAD_OHMS}"])
     control = []
     for index, power in enumerate(MODEL_DBM):

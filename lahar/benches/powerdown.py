@@ -97,7 +97,7 @@ def window(at, result, name, levels, stop):
     """Run one RF window round an EN edge and return the highest Vce of a carrying npn13G2 after the edge."""
     amplitude = rf.source_peak(INPUT_DBM, common.SOURCE_OHMS)
     wave = enable_wave([(0, levels[0]), (LEAD, levels[0]), (LEAD + EDGE, levels[1])])
-    body = common.fixture(at, code=result.code, rf=common.sine(amplitude), ramp=False, waves={"en": wave})
+    body = common.fixture(at, code=result.code, rf=common.sine(amplitude, common.FREQUENCY), ramp=False, waves={"en": wave})
 
     # Save every npn13G2's collector, emitter and collector current
     terminals, carrying = carrying_vectors(at, body)

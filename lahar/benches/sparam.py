@@ -5,7 +5,6 @@ import numpy
 from lahar import stability
 from lahar.benches import common, powerdown
 
-BAND = (2.4e9, 2.5e9)
 WIDE = (1e8, 1e10)
 HIGHEST = 3e10
 VECTORS = "s_1_1 s_2_1 s_1_2 s_2_2"
@@ -35,7 +34,7 @@ def run(at):
     # Check the operating point, then sweep the band and up to 30 GHz
     body = common.fixture(at, code=result.code, ramp=False, ports=True)
     control = ["op", "print i(vmeter_vccpa)",
-               f"sp lin 21 {BAND[0]:.4e} {BAND[1]:.4e}", f"wrdata band.dat {VECTORS}",
+               f"sp lin 21 {at.band.low:.4e} {at.band.high:.4e}", f"wrdata band.dat {VECTORS}",
                f"sp dec 100 {WIDE[0]:.4e} {HIGHEST:.4e}", f"wrdata wide.dat {VECTORS}"]
     log = common.simulate(at, "sparam", common.deck(at, f"sparam at {at.name}", body, "\n".join(control)))
     common.check_bias(result, common.printed(log, "i(vmeter_vccpa)"))
@@ -48,7 +47,7 @@ def run(at):
 
     # Sweep the band again with EN at 0
     body = common.fixture(at, code=result.code, ramp=False, ports=True, waves={"en": "dc 0"})
-    control = ["op", "print i(vmeter_vccpa)", f"sp lin 21 {BAND[0]:.4e} {BAND[1]:.4e}", f"wrdata asleep.dat {VECTORS}"]
+    control = ["op", "print i(vmeter_vccpa)", f"sp lin 21 {at.band.low:.4e} {at.band.high:.4e}", f"wrdata asleep.dat {VECTORS}"]
     log = powerdown.simulate_asleep(at, "sparam_asleep", f"sparam asleep at {at.name}", body, "\n".join(control))
     common.say(f"{at.name}: asleep, the output draws {common.printed(log, 'i(vmeter_vccpa)') * 1e6:.4f} uA")
 
@@ -56,9 +55,9 @@ def run(at):
     band = common.read_record(at, "band.dat")
     s = matrix(band)
     frequency = band["frequency"]
-    centre = int(numpy.argmin(abs(frequency - common.FREQUENCY)))
-    if abs(frequency[centre] - common.FREQUENCY) > 1e6:
-        raise common.BenchError("the band sweep has no point at 2.45 GHz")
+    centre = int(numpy.argmin(abs(frequency - at.band.frequency)))
+    if abs(frequency[centre] - at.band.frequency) > 1e6:
+        raise common.BenchError(f"the band sweep has no point at {at.band.frequency / 1e9:g} GHz")
     wide = common.read_record(at, "wide.dat")
     k, delta = stability.rollett(wide["frequency"], matrix(wide))
     k = stability.in_band(wide["frequency"], k, *WIDE)
@@ -67,9 +66,9 @@ def run(at):
     mu, mu_ghz = lowest_mu(at, wide, "as fixtured")
     returned_mu, returned_ghz = lowest_mu(at, common.read_record(at, "returned.dat"), "with the ground return")
     asleep = common.read_record(at, "asleep.dat")
-    asleep_centre = int(numpy.argmin(abs(asleep["frequency"] - common.FREQUENCY)))
-    if abs(asleep["frequency"][asleep_centre] - common.FREQUENCY) > 1e6:
-        raise common.BenchError("the sweep with EN at 0 has no point at 2.45 GHz")
+    asleep_centre = int(numpy.argmin(abs(asleep["frequency"] - at.band.frequency)))
+    if abs(asleep["frequency"][asleep_centre] - at.band.frequency) > 1e6:
+        raise common.BenchError(f"the sweep with EN at 0 has no point at {at.band.frequency / 1e9:g} GHz")
 
     common.show("s21_db", float(stability.s_db(s[centre, 1, 0])))
     common.show("s11_db", float(numpy.max(stability.s_db(s[:, 0, 0]))))
