@@ -1141,3 +1141,33 @@ to settle within 0.1 %. The trim staircase read code 0 at 0.45 to 0.5 us, 0.36 %
 at typical, which moved powerup_trim_open from 0.034 to 0.35 % (powerup bench at
 typical, schematic). The staircase now reads code 0 at 1.15 to 1.2 us, and the powerup
 bench reads its settled current at 1.5 to 1.6 us.
+
+Inductor Q at 5.4 GHz
+---------------------
+
+The series-loss inductor model held Q = 10 at 2.45 GHz but rose to about 22 at
+5.4 GHz, and the choke, whose RF loss sat in one parallel resistor, fell to about
+4.5 there. The band's networks would have been designed against inductors better
+and worse than the specification's Q of 10. The fix gives each model a second loss
+element. The series-loss inductor gets a parallel resistor across the whole, and the
+choke gets a series resistor that a fifth of its coil shunts, so that it adds loss
+at RF and none at DC. Both now hold Q = 10 at 2.45 and at 5.4 GHz, and the choke's
+DC resistance stays at 0.5 ohm. tests/test_inductor.py checks each model's Q at both
+frequencies, its inductance at 2.45 GHz and the choke's DC resistance.
+
+The fit moved the 2.45 GHz figures at typical only a little (``signoff sim
+signoff/lahar_drive.toml sparam compression function --corner typical``, extracted
+core, before any band switch, against the whole run of 0713faa).
+
+============== ========== ==========
+Figure          Before     After
+============== ========== ==========
+S21             18.733 dB  18.733 dB
+S11             -30.12 dB  -30.25 dB
+K, lowest       15.84      19.09
+delta, highest  0.837      0.880
+mu to 30 GHz    1.020      1.024
+mu with return  1.081      1.097
+OP1dB           +8.893 dBm +8.876 dBm
+vce_max         1.407 V    1.396 V
+============== ========== ==========
