@@ -34,11 +34,13 @@ xmirror vbd mirror_base mirror_emitter gnd npn13G2 Nx=1 le=0.9u we=0.07u
 * with R_in), so that both base-current drops match at about 40 uV
 xmirror_base vbd mirror_base gnd rppd w=2u l=1.276u
 
-* 834 ohm, 5.56 times one cell's emitter resistor, which sets the driver's
-* current about 6 % under the area ratio of 6. There the AM-AM model's error at
-* the slow and the fast corners balances (doc/design_notes.rst). It was 807 ohm
-* before the sleep switch, whose 30 mV drop lowers IDRV by about 2 %.
-xmirror_emitter mirror_emitter gnd gnd rppd w=2.5u l=7.74u
+* 850 ohm, 5.67 times one cell's emitter resistor, sets the driver's current
+* about 5 % under the area ratio of 6. More current keeps the emitters further
+* from cut-off at the output's 1 dB point, worst at slow_cold (trough 0.360 of
+* idle against 0.355 at 834 ohm), and lifts PAE at typical from 10.38 to
+* 10.43 %. Go no higher, so that fast_hot (6.03 mA) stays 2.7 % under the
+* 6.2 mA top of the project's driver_current row.
+xmirror_emitter mirror_emitter gnd gnd rppd w=2.5u l=7.89u
 
 * 4 pF VBD bypass, 16 ohm at 2.45 GHz
 xbypass vbd gnd cap_cmim w=51.6u l=51.6u
