@@ -38,6 +38,28 @@ class Parameters:
         return f"gain_db={self.gain_db:.6g} iq={self.iq:.6g} knee={self.knee:.6g} load={self.load:.6g}"
 
 
+def load_figure(collectors, output, load_ohms):
+    """The load-line figure from an AC run with 1 A driven into the collectors' node.
+
+    collectors and output are the complex voltages at the collectors and at the load.
+    Returns the parallel resistance at the collectors, 1 / Re(1 / V(collectors)), and
+    the share of the power entering the node that reaches the load.
+    """
+    collectors, output = complex(collectors), complex(output)
+    for name, value in (("collector", collectors), ("output", output)):
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise MeasurementError(f"the load-line run's {name} voltage {value} is not finite")
+    if collectors == 0:
+        raise MeasurementError("the load-line run gives no voltage at the collectors")
+    conductance = (1 / collectors).real
+    if conductance <= 0:
+        raise MeasurementError(f"the collectors' node takes no power ({conductance:.4g} S)")
+    share = abs(output) ** 2 / load_ohms / collectors.real
+    if not 0 < share <= 1:
+        raise MeasurementError(f"the output match passes {share:.4g} of the collectors' power, not a share of it")
+    return 1 / conductance, share
+
+
 def knee_voltage(voltage, current, share):
     """The first voltage of a sweep, run down from the supply, at which the current falls to share of its first value.
 

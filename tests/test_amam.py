@@ -82,3 +82,28 @@ def test_knee_of_a_known_sweep():
 def test_bad_knee_sweep_fails(voltage, current, message):
     with pytest.raises(MeasurementError, match=message):
         amam.knee_voltage(voltage, current, 0.9)
+
+
+def test_load_figure_of_a_known_network():
+    # 1 A into 50 ohm in series with the 50 ohm load: 100 ohm, half the power in the load
+    load, share = amam.load_figure(100.0, 50.0, 50.0)
+    assert load == pytest.approx(100.0)
+    assert share == pytest.approx(0.5)
+
+    # 20 ohm in parallel with 1 nF at 1 GHz reads 20 ohm parallel, all of its power in the load
+    admittance = 1 / 20.0 + 2j * math.pi * 1e9 * 1e-9
+    load, share = amam.load_figure(1 / admittance, math.sqrt(50.0 * (1 / admittance).real), 50.0)
+    assert load == pytest.approx(20.0)
+    assert share == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("collectors, output, message", [
+    (-100.0, 50.0, "takes no power"),
+    (0.0, 1.0, "no voltage"),
+    (100.0, 80.0, "not a share"),
+    (complex("nan"), 50.0, "not finite"),
+    (100.0, float("inf"), "not finite"),
+])
+def test_bad_load_figure_fails(collectors, output, message):
+    with pytest.raises(MeasurementError, match=message):
+        amam.load_figure(collectors, output, 50.0)
