@@ -1,4 +1,4 @@
-"""npn13G2 terminals in a subcircuit hierarchy."""
+"""Device terminals in a subcircuit hierarchy."""
 
 import re
 from dataclasses import dataclass, field
@@ -6,6 +6,9 @@ from dataclasses import dataclass, field
 from lahar import MeasurementError
 
 DEVICE = "npn13g2"
+SWITCH = "sg13_hv_nmos"
+SWITCH_PREFIX = "xswitch"
+MOS_PINS = ("d", "g", "s", "b")
 
 # Subcircuits of the kit's ngspice models, which the walk does not enter
 KIT_CELLS = frozenset({
@@ -43,6 +46,52 @@ def npn_terminals(text, instance):
     v(xdut.xcore.mid), or None for ground. A device whose collector and emitter
     share one node is left out.
     """
+    terminals = []
+
+    def visit(path, item, nodes):
+        if item.cell != DEVICE:
+            return False
+        if len(nodes) != 4:
+            raise MeasurementError(f"{path} has {len(nodes)} nodes, npn13G2 needs 4 (c b e bn)")
+        # Skip a device whose collector and emitter share one node, such as a dummy, since its Vce is always zero
+        if nodes[0] != nodes[2]:
+            terminals.append((path, nodes[0], nodes[2]))
+        return True
+
+    _walk_from(text, instance, visit)
+    return terminals
+
+
+def switch_terminals(text, instance, prefix=SWITCH_PREFIX):
+    """Return (path, {pin: node}) for every band switch below a top-level instance.
+
+    A band switch is an sg13_hv_nmos whose own instance name begins with prefix. The
+    pins are d, g, s and b, each an ngspice vector name or None for ground. Other
+    sg13_hv_nmos instances are left out.
+    """
+    if not isinstance(prefix, str) or not prefix:
+        raise MeasurementError("the switch prefix must be a non-empty string")
+    prefix = prefix.lower()
+    switches = []
+
+    def visit(path, item, nodes):
+        if item.cell != SWITCH:
+            return False
+        if item.name.startswith(prefix):
+            if len(nodes) != len(MOS_PINS):
+                raise MeasurementError(f"{path} has {len(nodes)} nodes, sg13_hv_nmos needs 4 (d g s b)")
+            switches.append((path, dict(zip(MOS_PINS, nodes))))
+        return True
+
+    _walk_from(text, instance, visit)
+    return switches
+
+
+def _walk_from(text, instance, visit):
+    """Walk every device below a top-level instance, handing each leaf to visit(path, instance, nodes).
+
+    visit returns whether it took the leaf. A leaf that it does not take must be a kit cell.
+    """
     if not isinstance(text, str) or not isinstance(instance, str):
         raise MeasurementError("netlist text and instance name must be strings")
     subcircuits, top, global_nodes = _read_deck(_logical_lines(text))
@@ -56,21 +105,14 @@ def npn_terminals(text, instance):
         raise MeasurementError(f"instance {instance} appears more than once at the top level")
 
     # Walk the hierarchy
-    terminals = []
     nodes = [None if node in GROUND else f"v({node})" for node in matches[0].nodes]
-    _walk(matches[0], nodes, "", subcircuits, global_nodes, [], terminals)
-    return terminals
+    _walk(matches[0], nodes, "", subcircuits, global_nodes, [], visit)
 
 
-def _walk(instance, nodes, parent, subcircuits, global_nodes, stack, terminals):
+def _walk(instance, nodes, parent, subcircuits, global_nodes, stack, visit):
     path = f"{parent}.{instance.name}" if parent else instance.name
 
-    if instance.cell == DEVICE:
-        if len(nodes) != 4:
-            raise MeasurementError(f"{path} has {len(nodes)} nodes, npn13G2 needs 4 (c b e bn)")
-        # Skip a device whose collector and emitter share one node, such as a dummy, since its Vce is always zero
-        if nodes[0] != nodes[2]:
-            terminals.append((path, nodes[0], nodes[2]))
+    if visit(path, instance, nodes):
         return
 
     if instance.cell not in subcircuits:
@@ -89,7 +131,7 @@ def _walk(instance, nodes, parent, subcircuits, global_nodes, stack, terminals):
     ports = dict(zip(definition.ports, nodes))
     for child in definition.instances:
         child_nodes = [_resolve(node, ports, path, global_nodes) for node in child.nodes]
-        _walk(child, child_nodes, path, subcircuits, global_nodes, stack + [instance.cell], terminals)
+        _walk(child, child_nodes, path, subcircuits, global_nodes, stack + [instance.cell], visit)
 
 
 def _resolve(node, ports, path, global_nodes):

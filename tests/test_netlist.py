@@ -3,7 +3,7 @@
 import pytest
 
 from lahar import MeasurementError
-from lahar.netlist import npn_terminals
+from lahar.netlist import npn_terminals, switch_terminals
 
 DECK = """* two-level hierarchy
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
@@ -88,3 +88,43 @@ xtied mid in mid gnd npn13g2
 xdut a b 0 core
 """
     assert npn_terminals(deck, "xdut") == [("xdut.xreal", "v(b)", "v(xdut.mid)")]
+
+
+SWITCHED = """* band switches in two blocks
+.subckt network in out band gnd
+xswitch_shunt tap band gnd gnd sg13_hv_nmos w=40u l=0.45u ng=8
+xcap in tap cap_cmim w=20u l=20u
+xpull tap gnd gnd rppd w=0.5u l=20u
+xkeeper out band gnd gnd sg13_hv_nmos w=1u l=0.45u
+.ends network
+.subckt match in out band gnd
+xfirst in mid band gnd network
+XSWITCH_SERIES mid gate out body
++ sg13_hv_nmos w=20u l=0.45u
+xq out mid 0 gnd npn13g2
+.ends match
+xdut a b bandpin 0 match
+"""
+
+
+def test_switches_are_found_by_name_and_cell():
+    assert switch_terminals(SWITCHED, "xdut") == [
+        ("xdut.xfirst.xswitch_shunt", {"d": "v(xdut.xfirst.tap)", "g": "v(bandpin)", "s": None, "b": None}),
+        ("xdut.xswitch_series", {"d": "v(xdut.mid)", "g": "v(xdut.gate)", "s": "v(b)", "b": "v(xdut.body)"}),
+    ]
+    assert npn_terminals(SWITCHED, "xdut") == [("xdut.xq", "v(b)", None)]
+
+
+def test_netlist_without_switches_gives_none():
+    assert switch_terminals(DECK, "xdut") == []
+    assert switch_terminals(SWITCHED.replace("xswitch", "xother").replace("XSWITCH", "XOTHER"), "xdut") == []
+
+
+@pytest.mark.parametrize("deck, prefix, message", [
+    (SWITCHED.replace("tap band gnd gnd sg13_hv_nmos", "tap band gnd sg13_hv_nmos"), "xswitch", "3 nodes, sg13_hv_nmos needs 4"),
+    (SWITCHED.replace("xfirst in mid band gnd network", "xfirst in mid band gnd netwrk"), "xswitch", "unknown subcircuit"),
+    (SWITCHED, "", "non-empty"),
+])
+def test_bad_switch_netlist_is_refused(deck, prefix, message):
+    with pytest.raises(MeasurementError, match=message):
+        switch_terminals(deck, "xdut", prefix)
