@@ -186,6 +186,86 @@ def _vce_extreme(waves, terminals, highest):
     return sign * found[0], found[1]
 
 
+PIN_PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
+JUNCTIONS = (("d", "b"), ("s", "b"))
+
+
+@dataclass(frozen=True)
+class SwitchStress:
+    """The extremes of one switch's terminal voltages over a record.
+
+    highest is the largest magnitude between any pair of d, g, s and b, across that
+    pair. junction is the lowest of drain to body and source to body, a negative value
+    being a forward-biased junction of the NMOS, across that junction.
+    """
+
+    path: str
+    highest: float
+    highest_pair: str
+    junction: float
+    junction_pair: str
+
+
+def switch_stress(waves, switches):
+    """Return the SwitchStress of every switch in a record.
+
+    switches is the list that lahar.netlist.switch_terminals returns. A terminal of
+    None is ground.
+    """
+    if not switches:
+        raise MeasurementError("no switches given for the stress check")
+    stresses = []
+    for path, pins in switches:
+        if sorted(pins) != sorted(("d", "g", "s", "b")):
+            raise MeasurementError(f"switch {path} has pins {sorted(pins)}, not d, g, s and b")
+        values = {pin: _node(waves, name) for pin, name in pins.items() if name is not None}
+        lengths = {len(vector) for vector in values.values()}
+        if len(lengths) > 1:
+            raise MeasurementError(f"terminal vectors of {path} differ in length: {sorted(lengths)}")
+        voltage = {pin: values.get(pin, 0.0) for pin in pins}
+
+        # Take the largest magnitude over every pair
+        spans = {f"{first}-{second}": float(numpy.max(numpy.abs(voltage[first] - voltage[second])))
+                 for first, second in PIN_PAIRS}
+        highest = max(spans, key=spans.get)
+
+        # Take the lowest reverse voltage of either junction
+        reverse = {f"{side}-{body}": float(numpy.min(voltage[side] - voltage[body])) for side, body in JUNCTIONS}
+        lowest = min(reverse, key=reverse.get)
+        stresses.append(SwitchStress(path, spans[highest], highest, reverse[lowest], lowest))
+    return stresses
+
+
+def combine_stress(records):
+    """Return each switch's worst stress over several records, in the order of the first.
+
+    records is a list of the lists that switch_stress returns, which must name the same switches.
+    """
+    if not records:
+        raise MeasurementError("no records of switch stress given")
+    names = [stress.path for stress in records[0]]
+    worst = {stress.path: stress for stress in records[0]}
+    for stresses in records[1:]:
+        if [stress.path for stress in stresses] != names:
+            raise MeasurementError("the records of switch stress name different switches")
+        for stress in stresses:
+            kept = worst[stress.path]
+            high = stress if stress.highest > kept.highest else kept
+            low = stress if stress.junction < kept.junction else kept
+            worst[stress.path] = SwitchStress(stress.path, high.highest, high.highest_pair,
+                                              low.junction, low.junction_pair)
+    return [worst[name] for name in names]
+
+
+def worst_switches(stresses):
+    """Return the switch with the highest pair voltage and the switch with the lowest junction voltage."""
+    if not stresses:
+        raise MeasurementError("no switch stress given")
+    highest = max(stresses, key=lambda stress: stress.highest)
+    lowest = min(stresses, key=lambda stress: stress.junction)
+    return highest, lowest
+
+
 def _node(waves, name):
     if name not in waves:
         raise MeasurementError(f"vector {name} is missing from the waves")

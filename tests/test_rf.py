@@ -207,3 +207,76 @@ def test_steady_refuses_a_bad_record():
         rf.steady({"time": time, "v(out)": time}, 1.0, 8)
     with pytest.raises(MeasurementError, match="has 3 points"):
         rf.steady({"time": time, "v(out)": numpy.ones(3)}, 1.0, 2)
+
+
+def _switch_record():
+    # A shunt switch's drain swings from -0.3 to 1.7 V under a 2.7 V gate, with source and
+    # body at ground; a series switch sits at 1.2 V with its body at 0.4 V
+    time = numpy.linspace(0, 2 * PERIOD, 257)
+    return {
+        "time": time,
+        "v(x.tap)": 0.7 + 1.0 * numpy.cos(2 * math.pi * FREQUENCY * time),
+        "v(band)": numpy.full_like(time, 2.7),
+        "v(x.mid)": 1.2 + 0.1 * numpy.sin(2 * math.pi * FREQUENCY * time),
+        "v(x.out)": numpy.full_like(time, 1.2),
+        "v(x.body)": numpy.full_like(time, 0.4),
+    }
+
+
+SHUNT = ("x.xswitch_shunt", {"d": "v(x.tap)", "g": "v(band)", "s": None, "b": None})
+SERIES = ("x.xswitch_series", {"d": "v(x.mid)", "g": None, "s": "v(x.out)", "b": "v(x.body)"})
+
+
+def test_switch_stress_of_known_swing():
+    shunt, series = rf.switch_stress(_switch_record(), [SHUNT, SERIES])
+
+    # The gate to drain pair peaks where the drain is lowest, 2.7 + 0.3 V
+    assert shunt.highest == pytest.approx(3.0, abs=1e-3)
+    assert shunt.highest_pair == "d-g"
+    assert shunt.junction == pytest.approx(-0.3, abs=1e-3)
+    assert shunt.junction_pair == "d-b"
+    assert series.highest == pytest.approx(1.3, abs=1e-3)
+    assert series.highest_pair == "d-g"
+    assert series.junction == pytest.approx(0.7, abs=1e-3)
+    assert series.junction_pair == "d-b"
+
+
+def test_worst_switches_in_either_order():
+    record = _switch_record()
+    for order in ([SHUNT, SERIES], [SERIES, SHUNT]):
+        highest, lowest = rf.worst_switches(rf.switch_stress(record, order))
+        assert (highest.path, lowest.path) == ("x.xswitch_shunt", "x.xswitch_shunt")
+
+    # A body above the source forward-biases that junction, and the series switch then sets the lowest
+    raised = record | {"v(x.body)": numpy.full_like(record["time"], 1.5)}
+    for order in ([SHUNT, SERIES], [SERIES, SHUNT]):
+        highest, lowest = rf.worst_switches(rf.switch_stress(raised, order))
+        assert highest.path == "x.xswitch_shunt"
+        assert (lowest.path, lowest.junction_pair) == ("x.xswitch_series", "d-b")
+        assert lowest.junction == pytest.approx(-0.4, abs=1e-3)
+
+
+def test_switch_stress_combines_records_in_either_order():
+    calm = _switch_record()
+    swung = calm | {"v(x.tap)": 0.7 + 1.4 * numpy.cos(2 * math.pi * FREQUENCY * calm["time"])}
+    for records in ([calm, swung], [swung, calm]):
+        shunt, series = rf.combine_stress([rf.switch_stress(record, [SHUNT, SERIES]) for record in records])
+        assert shunt.highest == pytest.approx(3.4, abs=1e-3)
+        assert shunt.junction == pytest.approx(-0.7, abs=1e-3)
+        assert series.highest == pytest.approx(1.3, abs=1e-3)
+    with pytest.raises(MeasurementError, match="different switches"):
+        rf.combine_stress([rf.switch_stress(calm, [SHUNT, SERIES]), rf.switch_stress(calm, [SERIES, SHUNT])])
+
+
+@pytest.mark.parametrize("change, switches, message", [
+    (lambda record: {key: value for key, value in record.items() if key != "v(x.tap)"}, [SHUNT], "v\\(x.tap\\) is missing"),
+    (lambda record: record | {"v(band)": numpy.ones(3)}, [SHUNT], "differ in length"),
+    (lambda record: record | {"v(x.tap)": numpy.full(257, numpy.nan)}, [SHUNT], "non-finite"),
+    (lambda record: record, [("x.xswitch", {"d": "v(x.tap)", "g": None, "s": None})], "not d, g, s and b"),
+    (lambda record: record, [], "no switches"),
+])
+def test_garbled_switch_record_is_refused(change, switches, message):
+    with pytest.raises(MeasurementError, match=message):
+        rf.switch_stress(change(_switch_record()), switches)
+    with pytest.raises(MeasurementError):
+        rf.worst_switches([])
