@@ -1,9 +1,12 @@
 """Two-port stability figures."""
 
+import math
+from dataclasses import dataclass
+
 import numpy
 import skrf
 
-from lahar import MeasurementError
+from lahar import MeasurementError, real_number
 
 
 def rollett(frequency_hz, s):
@@ -79,3 +82,54 @@ def s_db(s_parameter):
         raise MeasurementError("S-parameter holds non-finite values")
     with numpy.errstate(divide="ignore"):
         return 20.0 * numpy.log10(numpy.abs(s_parameter))
+
+
+@dataclass(frozen=True)
+class Largest:
+    """The result of a search for the largest value that passes.
+
+    value is the largest value found to pass, 0 where the low end of the range already
+    fails, and the high end where that passes too. Otherwise the true limit lies between
+    value and value times ratio.
+    """
+
+    value: float
+    low_passes: bool
+    high_passes: bool
+    ratio: float
+
+
+def largest_passing(passes, low, high, steps):
+    """Find the largest value in [low, high] for which passes(value) holds, by geometric bisection.
+
+    The ends are tried first. Where the low end passes and the high end fails, steps
+    bisections of the ratio high / low follow, so the limit is bracketed within a ratio of
+    (high / low) ** (1 / 2 ** steps). passes must return a bool.
+    """
+    low = real_number(low, "low end")
+    high = real_number(high, "high end")
+    if not 0 < low < high:
+        raise MeasurementError(f"range {low!r} to {high!r} must be positive and ascending")
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
+        raise MeasurementError(f"steps must be a whole number of at least 1, got {steps!r}")
+
+    def judged(value):
+        verdict = passes(value)
+        if not isinstance(verdict, (bool, numpy.bool_)):
+            raise MeasurementError(f"the test at {value:.6g} gave {verdict!r}, not a pass or a fail")
+        return bool(verdict)
+
+    # Try both ends
+    if not judged(low):
+        return Largest(0.0, False, False, high / low)
+    if judged(high):
+        return Largest(high, True, True, 1.0)
+
+    # Halve the ratio at each step
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if judged(middle):
+            low = middle
+        else:
+            high = middle
+    return Largest(low, True, False, high / low)

@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from lahar import MeasurementError
-from lahar.stability import in_band, mu, rollett, s_db
+from lahar.stability import in_band, largest_passing, mu, rollett, s_db
 
 
 def _two_port(s11, s12, s21, s22):
@@ -98,3 +98,43 @@ def test_mu_refuses_a_bad_two_port():
         mu([1e9, 2e9], _two_port(0.6, 0.04, 4.0, 0.5))
     with pytest.raises(MeasurementError, match="non-finite"):
         mu([1e9], _two_port(numpy.nan, 0.04, 4.0, 0.5))
+
+
+def test_largest_passing_brackets_a_known_limit():
+    tried = []
+
+    def below(value):
+        tried.append(value)
+        return value < 0.37e-9
+
+    found = largest_passing(below, 1e-12, 2e-9, 10)
+    assert found.low_passes and not found.high_passes
+    assert found.value < 0.37e-9 <= found.value * found.ratio
+    assert found.value == pytest.approx(0.37e-9, rel=0.01)
+    assert found.ratio == pytest.approx(2000 ** (1 / 1024))
+    assert tried[:2] == [1e-12, 2e-9] and len(tried) == 12
+
+
+def test_largest_passing_reports_either_end():
+    # A limit above the range gives its top, one below gives zero
+    assert largest_passing(lambda value: True, 1e-12, 2e-9, 6).value == 2e-9
+    assert largest_passing(lambda value: True, 1e-12, 2e-9, 6).high_passes
+    assert largest_passing(lambda value: False, 1e-12, 2e-9, 6).value == 0.0
+
+    # A test that fails below its limit is not mistaken for one that passes
+    found = largest_passing(lambda value: value > 1e-10, 1e-12, 2e-9, 6)
+    assert found.value == 0.0 and not found.low_passes
+
+
+@pytest.mark.parametrize("passes, low, high, steps, message", [
+    (lambda value: True, 2e-9, 1e-12, 4, "ascending"),
+    (lambda value: True, 0.0, 1e-9, 4, "ascending"),
+    (lambda value: True, 1e-12, "2n", 4, "not a real number"),
+    (lambda value: True, 1e-12, 2e-9, 0, "at least 1"),
+    (lambda value: True, 1e-12, 2e-9, 2.5, "whole number"),
+    (lambda value: 1.02, 1e-12, 2e-9, 4, "not a pass or a fail"),
+    (lambda value: None, 1e-12, 2e-9, 4, "not a pass or a fail"),
+])
+def test_bad_search_is_refused(passes, low, high, steps, message):
+    with pytest.raises(MeasurementError, match=message):
+        largest_passing(passes, low, high, steps)
