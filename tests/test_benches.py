@@ -148,3 +148,18 @@ def test_dc_record_that_stops_on_a_time_step_runs_once_more(tmp_path, monkeypatc
     with pytest.raises(common.BenchError, match="exit code 1"):
         common.simulate(at, "rf", "* deck\n.option reltol=1e-4\n")
     assert len(decks) == 1
+
+
+def test_source_can_return_to_the_board():
+    def port(text):
+        return re.search(r"^vport1 rfin (\S+) ", text, re.M).group(1)
+
+    assert port(common.fixture(corner(), code=8, ramp=False, ports=True, return_henry=0.2e-9)) == "0"
+    assert port(common.fixture(corner(), code=8, ramp=False, ports=True, return_henry=0.2e-9,
+                               source_return="board")) == "board"
+    # Without a return inductance the board is the macro's ground
+    assert port(common.fixture(corner(), code=8, ramp=False, ports=True, source_return="board")) == "0"
+    with pytest.raises(common.BenchError, match="macro or the board"):
+        common.fixture(corner(), code=8, ports=True, return_henry=0.2e-9, source_return="package")
+    with pytest.raises(common.BenchError, match="only as port 1"):
+        common.fixture(corner(), code=8, return_henry=0.2e-9, source_return="board")

@@ -108,7 +108,7 @@ def bits(code):
 
 
 def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves=None, trim_open=False,
-            return_henry=None, enable_open=False, band_open=False):
+            return_henry=None, enable_open=False, band_open=False, source_return="macro"):
     """The circuit around the top cell: supplies, reference, trim pins, source and load.
 
     Supplies ramp over RAMP, or start at their level where ramp is false so that an RF
@@ -122,9 +122,15 @@ def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves
     leaves the TRIM pins unconnected, enable_open leaves EN unconnected and band_open BAND. With return_henry, the macro's ground
     reaches the board ground through that inductance. The supplies, the reference, the
     trim drivers and the load return to the board, and the RF source to the macro's
-    ground, as the transmitter that drives RFIN on the same die does. The levels vdd and
-    vbias come from the corner's header.
+    ground, as the transmitter that drives RFIN on the same die does. With source_return
+    "board", port 1 of an sp analysis returns to the board instead, as a source off the
+    die does. The levels vdd and vbias come from the corner's header.
     """
+    if source_return not in ("macro", "board"):
+        raise BenchError(f"the RF source returns to the macro or the board, not {source_return!r}")
+    if source_return == "board" and not ports:
+        raise BenchError("the RF source can return to the board only as port 1 of an sp analysis")
+
     def level(value):
         return f"pwl(0 0 {RAMP} {{{value}}})" if ramp else f"dc {{{value}}}"
 
@@ -134,6 +140,7 @@ def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves
     # return inductance is given. The macro's own ground stays node 0, because ngspice joins every
     # node named gnd to it.
     board = "board" if return_henry else "0"
+    source_ground = board if source_return == "board" else "0"
     lines = ["* supplies"] + [f"vsupply_{rail} supply_{rail} {board} {given[rail]}" for rail in RAILS]
     for rail in RAILS:
         lines += [f"vmeter_{rail} supply_{rail} fed_{rail} 0",
@@ -157,7 +164,7 @@ def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves
     if not band_open:
         lines += ["* band pin", f"vdrive_band drive_band {board} {given['band']}", "rband drive_band band 1k"]
     if ports:
-        lines += ["* ports", f"vport1 rfin 0 dc 0 ac 1 portnum 1 z0 {SOURCE_OHMS}",
+        lines += ["* ports", f"vport1 rfin {source_ground} dc 0 ac 1 portnum 1 z0 {SOURCE_OHMS}",
                   f"vport2 rfout {board} dc 0 ac 0 portnum 2 z0 {LOAD_OHMS}"]
     else:
         lines += ["* source and load", rf or "vsource source 0 0", f"rsource source rfin {SOURCE_OHMS}",

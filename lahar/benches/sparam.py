@@ -14,6 +14,11 @@ VECTORS = "s_1_1 s_2_1 s_1_2 s_2_2"
 # oscillates through its ground return and the fixture's ground is ideal.
 RETURN_HENRY = 0.2e-9
 
+# Search 1 pH to 2 nH of ground return for the largest that keeps mu above 1 to 30 GHz, in
+# ten geometric bisections, which bracket it within 0.75 %
+SEARCH_HENRY = (1e-12, 2e-9)
+SEARCH_STEPS = 10
+
 
 def matrix(record):
     return numpy.stack([numpy.stack([record["s_1_1"], record["s_1_2"]], axis=-1),
@@ -26,6 +31,44 @@ def lowest_mu(at, record, label):
     lowest, at_ghz = float(numpy.min(values)), float(record["frequency"][numpy.argmin(values)] / 1e9)
     common.say(f"{at.name}: lowest mu {label} is {lowest:.3f} at {at_ghz:.2f} GHz")
     return lowest, at_ghz
+
+
+def rollett_wide(record):
+    """The lowest K with its frequency in GHz, and the highest delta, over a whole sweep."""
+    k, delta = stability.rollett(record["frequency"], matrix(record))
+    lowest = int(numpy.argmin(k))
+    return float(k[lowest]), float(record["frequency"][lowest] / 1e9), float(numpy.max(delta))
+
+
+def returned_sweep(at, code, henry, source_return, name):
+    """Sweep to 30 GHz with this much ground return, the RF source returned to the macro or the board."""
+    body = common.fixture(at, code=code, ramp=False, ports=True, return_henry=henry, source_return=source_return)
+    control = [f"sp dec 100 {WIDE[0]:.4e} {HIGHEST:.4e}", f"wrdata {name}.dat {VECTORS}"]
+    common.simulate(at, name, common.deck(at, f"{name} at {at.name}, {henry * 1e9:.4g} nH of ground return", body,
+                                          "\n".join(control)))
+    return common.read_record(at, f"{name}.dat")
+
+
+def largest_return(at, code, source_return):
+    """The largest ground return in nH that keeps mu above 1 from 0.1 to 30 GHz."""
+    tried = []
+
+    def passes(henry):
+        record = returned_sweep(at, code, henry, source_return, f"search_{source_return}{len(tried)}")
+        tried.append(henry)
+        lowest, at_ghz = lowest_mu(at, record, f"with {henry * 1e9:.4g} nH, source to the {source_return}")
+        return lowest > 1
+
+    found = stability.largest_passing(passes, *SEARCH_HENRY, SEARCH_STEPS)
+    if not found.low_passes:
+        common.say(f"{at.name}: mu falls under 1 already with {SEARCH_HENRY[0] * 1e9:g} nH, source to the {source_return}")
+    elif found.high_passes:
+        common.say(f"{at.name}: mu stays above 1 up to {SEARCH_HENRY[1] * 1e9:g} nH, source to the {source_return}, "
+                   "so the figure is the top of the search")
+    else:
+        common.say(f"{at.name}: source to the {source_return}, mu stays above 1 up to {found.value * 1e9:.4g} nH "
+                   f"and not at {found.value * found.ratio * 1e9:.4g} nH")
+    return found.value * 1e9
 
 
 def run(at):
@@ -44,6 +87,9 @@ def run(at):
     control = [f"sp dec 100 {WIDE[0]:.4e} {HIGHEST:.4e}", f"wrdata returned.dat {VECTORS}"]
     common.simulate(at, "sparam_return", common.deck(at, f"sparam with ground return at {at.name}", body,
                                                       "\n".join(control)))
+
+    # Search for the largest ground return with the source returned to either ground
+    largest = {place: largest_return(at, result.code, place) for place in ("macro", "board")}
 
     # Sweep the band again with EN at 0
     body = common.fixture(at, code=result.code, ramp=False, ports=True, waves={"en": "dc 0"})
@@ -64,7 +110,8 @@ def run(at):
     delta = stability.in_band(wide["frequency"], delta, *WIDE)
     k_frequency = stability.in_band(wide["frequency"], wide["frequency"], *WIDE)
     mu, mu_ghz = lowest_mu(at, wide, "as fixtured")
-    returned_mu, returned_ghz = lowest_mu(at, common.read_record(at, "returned.dat"), "with the ground return")
+    returned = common.read_record(at, "returned.dat")
+    returned_mu, returned_ghz = lowest_mu(at, returned, "with the ground return")
     asleep = common.read_record(at, "asleep.dat")
     asleep_centre = int(numpy.argmin(abs(asleep["frequency"] - at.band.frequency)))
     if abs(asleep["frequency"][asleep_centre] - at.band.frequency) > 1e6:
@@ -81,6 +128,13 @@ def run(at):
     common.show("mu_min_30ghz_at_ghz", mu_ghz)
     common.show("mu_min_30ghz_return", returned_mu)
     common.show("mu_min_30ghz_return_at_ghz", returned_ghz)
+    for suffix, record in (("", wide), ("_return", returned)):
+        lowest_k, k_ghz, highest_delta = rollett_wide(record)
+        common.show(f"k_min_30ghz{suffix}", lowest_k)
+        common.show(f"k_min_30ghz{suffix}_at_ghz", k_ghz)
+        common.show(f"delta_max_30ghz{suffix}", highest_delta)
+    common.show("ground_return_max_nh", largest["macro"])
+    common.show("ground_return_max_board_nh", largest["board"])
 
     # Give the impedance that RFOUT presents, since the output is a load line and not a conjugate match
     output = common.LOAD_OHMS * (1 + s[centre, 1, 1]) / (1 - s[centre, 1, 1])
