@@ -249,6 +249,20 @@ def sine(amplitude, frequency):
     return f"vsource source 0 sin(0 {{amplitude}} {frequency})\n.param amplitude={amplitude:.6e}"
 
 
+def sweep_deck(at, name, label, body, saved, points, stop):
+    """Run the sweep points [(index, input dBm)] in one deck called label.
+
+    Each point writes NAME{index}.dat with the saved vectors.
+    """
+    lines = []
+    for index, power in points:
+        lines += [f"alterparam amplitude = {rf.source_peak(power, SOURCE_OHMS):.6e}", "reset",
+                  f"tran {at.band.step:.4e} {stop:.4e} 0 {at.band.step:.4e}", f"wrdata {name}{index}.dat {' '.join(saved)}",
+                  "destroy all"]
+    title = f"{name} sweep at {at.name}" if len(points) > 1 else f"{name} point {points[0][0]} at {at.name}"
+    simulate(at, label, deck(at, title, body, "\n".join(lines)))
+
+
 def power_sweep(at, name, body, saved, powers, first, stop, measure):
     """Run a transient at each input power until the chain has compressed by 1 dB.
 
@@ -257,20 +271,12 @@ def power_sweep(at, name, body, saved, powers, first, stop, measure):
     figure. Each point writes NAME{index}.dat with the saved vectors, and measure(index)
     returns its output power in dBm. Returns the output powers of the points that ran.
     """
-    def control(indices):
-        lines = []
-        for index in indices:
-            lines += [f"alterparam amplitude = {rf.source_peak(powers[index], SOURCE_OHMS):.6e}", "reset",
-                      f"tran {at.band.step:.4e} {stop:.4e} 0 {at.band.step:.4e}", f"wrdata {name}{index}.dat {' '.join(saved)}",
-                      "destroy all"]
-        return "\n".join(lines)
-
-    simulate(at, name, deck(at, f"{name} sweep at {at.name}", body, control(range(first))))
+    sweep_deck(at, name, name, body, saved, [(index, powers[index]) for index in range(first)], stop)
     outputs = [measure(index) for index in range(first)]
     for index in range(first, len(powers)):
         if compressed(powers[:index], outputs):
             break
-        simulate(at, f"{name}{index}", deck(at, f"{name} point {index} at {at.name}", body, control([index])))
+        sweep_deck(at, name, f"{name}{index}", body, saved, [(index, powers[index])], stop)
         outputs.append(measure(index))
     return numpy.array(outputs)
 
