@@ -57,23 +57,25 @@ def test_band_without_table_starts_from_its_gain(monkeypatch):
     # At 2 dB of gain the 1 dB point lies near +7 dBm in, far past the 2.45 GHz table
     powers, outputs, decks = run_sweep(monkeypatch, "5g4", chain(2.0, 8.0))
     assert decks[0][1] == [-30.0]
-    assert decks[1] == ("point_batch", [2.0, 3.0, 4.0, 5.0, 6.0], pytest.approx(22.05 / 5.4e9))
+    assert decks[1] == ("point_batch", [4.0, 5.0, 6.0, 7.0, 8.0, 9.0], pytest.approx(22.05 / 5.4e9))
+    assert len(decks) == 2
     found = rf.op1db(powers, outputs)
     assert found.op1db_dbm == pytest.approx(8.0, abs=0.1)
     assert found.ip1db_dbm == pytest.approx(7.0, abs=0.1)
-    assert powers[-1] >= found.ip1db_dbm > powers[-2]
+    assert numpy.any(powers >= found.ip1db_dbm)
+    assert numpy.any((powers < found.ip1db_dbm) & (powers >= found.ip1db_dbm - 1))
 
     # A high gain moves the start down by as much
     powers, outputs, decks = run_sweep(monkeypatch, "5g4", chain(21.0, 9.5))
-    assert decks[1][1] == [-17.0, -16.0, -15.0, -14.0, -13.0]
+    assert decks[1][1] == [-15.0, -14.0, -13.0, -12.0, -11.0, -10.0]
     assert rf.op1db(powers, outputs).ip1db_dbm == pytest.approx(-10.5, abs=0.1)
 
 
 def test_early_compression_is_filled_in_below(monkeypatch):
-    # A chain that compresses 4 dB under the batch's start gets points added downward
+    # A chain that compresses 5 dB under the batch's start gets points added downward
     powers, outputs, decks = run_sweep(monkeypatch, "5g4", chain(10.0, 0.3))
-    assert decks[1][1][0] == -6.0
-    assert [points for label, points, _ in decks[2:]] == [[-7.0], [-8.0], [-9.0]]
+    assert decks[1][1][0] == -4.0
+    assert [points for label, points, _ in decks[2:]] == [[-5.0], [-6.0], [-7.0], [-8.0], [-9.0]]
     found = rf.op1db(powers, outputs)
     assert found.op1db_dbm == pytest.approx(0.3, abs=0.1)
 

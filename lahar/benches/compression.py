@@ -11,12 +11,13 @@ from lahar.benches import common
 # in at the five corners. The first FIRST_POINTS run in one deck.
 TABLES = {"2g45": [-30.0, -12, -11, -10, -9, -8, -7, -6, -5]}
 FIRST_POINTS = 6
-# A band without a table reads its small-signal gain first, then starts BATCH steps where
-# the output should lie 4 dB under the lowest OP1dB of the 2.45 GHz band, since the output
-# stage compresses on its current in either band.
+# A band without a table reads its small-signal gain first, then runs BATCH steps from where
+# the output should lie near +6 dBm, as the 2.45 GHz table does from -12 dBm, since the
+# output stage compresses on its current in either band. The batch then holds an OP1dB
+# of about +7 to +10 dBm.
 SMALL_DBM = -30.0
-START_OUTPUT_DBM = 4.0
-BATCH = 5
+START_OUTPUT_DBM = 6.0
+BATCH = 6
 # Step 1 dB past the table or batch until the chain compresses, and fail at the ceiling or
 # the count. A compressed point with no point 1 dB under it gets one added below.
 STEP_DB = 1.0
