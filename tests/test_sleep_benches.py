@@ -122,3 +122,48 @@ def test_asleep_deck_tries_each_solver_until_the_operating_point_converges(tmp_p
     with pytest.raises(common.BenchError):
         powerdown.simulate_asleep(at, "window_rise", "title", "* body", "tran 1n 2n")
     assert len(tried) == 1
+
+
+def test_sleep_cases_hold_code_15_with_band_at_either_level(monkeypatch):
+    decks = {}
+    printed = {}
+
+    # Let each case draw a known current: 3 nA from VCC, IREF's own 120 uA from VBIAS when it
+    # runs, and 2 nA from the BAND driver at level 1
+    def record(at, name):
+        time = numpy.arange(0, sleep.STOP + sleep.STEP / 2, sleep.STEP)
+        flat = numpy.ones_like(time)
+        band = 1 if "vdrive_band drive_band 0 pwl(0 0 2e-07 {1*vbias})" in decks[name.removesuffix(".dat")] else 0
+        reference = 0 if "iref iref 0 dc 0" in decks[name.removesuffix(".dat")] else sleep.IREF_A
+        values = {vector: 0 * flat for vector, _ in sleep.METERS.values()}
+        values |= {"i(vmeter_vcc)": 3e-9 * flat, "i(vmeter_vbias)": reference * flat, "i(vdrive_band)": -2e-9 * band * flat}
+        return {"time": time, "v(c)": 1.5 * flat} | values
+
+    monkeypatch.setattr(common, "flat_text", lambda at, body: "")
+    monkeypatch.setattr(sleep.netlist, "npn_terminals", lambda text, instance: [("xdut.xq", "v(c)", None)])
+    monkeypatch.setattr(common, "simulate", lambda at, name, text: decks.__setitem__(name, text))
+    monkeypatch.setattr(common, "read_record", record)
+    monkeypatch.setattr(common, "show", lambda name, value: printed.__setitem__(name, value))
+    sleep.run(corner())
+
+    assert sorted(decks) == ["sleep_iref_band0", "sleep_iref_band1", "sleep_no_iref_band0", "sleep_no_iref_band1"]
+    for name, text in decks.items():
+        assert all(re.search(rf"^vdrive_trim{bit} drive_trim{bit} 0 pwl\(0 0 2e-07 {{1\*vbias}}\)$", text, re.M)
+                   for bit in range(4)), name
+        assert "vdrive_en drive_en 0 dc 0" in text
+        assert (f"{{{name[-1]}*vbias}})" in re.search(r"^vdrive_band .*$", text, re.M).group(0))
+    assert printed["iref_band1_ua"] == pytest.approx(0.005)
+    assert printed["no_iref_band0_ua"] == pytest.approx(0.003)
+    assert printed["current_ua"] == pytest.approx(0.005)
+    assert printed["vce_max_v"] == pytest.approx(1.5)
+
+
+def test_sleep_record_without_the_band_driver_fails(monkeypatch):
+    time = numpy.arange(0, sleep.STOP + sleep.STEP / 2, sleep.STEP)
+    values = {vector: numpy.zeros_like(time) for vector, _ in sleep.METERS.values() if vector != "i(vdrive_band)"}
+    monkeypatch.setattr(common, "flat_text", lambda at, body: "")
+    monkeypatch.setattr(sleep.netlist, "npn_terminals", lambda text, instance: [("xdut.xq", "v(c)", None)])
+    monkeypatch.setattr(common, "simulate", lambda at, name, text: "")
+    monkeypatch.setattr(common, "read_record", lambda at, name: {"time": time, "v(c)": time * 0} | values)
+    with pytest.raises(common.BenchError, match="no vector i\\(vdrive_band\\)"):
+        sleep.case(corner(), "sleep_iref_band1", 1, True)

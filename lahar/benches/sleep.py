@@ -10,7 +10,10 @@ WINDOW = 100e-9
 STEP = 20e-9
 # The fixture's ideal reference sinks exactly this once its ramp is over
 IREF_A = 120e-6
-CODES = (0, 15)
+# Hold TRIM at code 15, where every TRIM pin sits at VBIAS on its pull-down, and BAND at
+# either level, since BAND at 1 holds its pin and the band switches' gates at VBIAS
+CODE = 15
+BAND_LEVELS = (0, 1)
 # A reading counts as settled when it moves by less than this between the last two windows
 SETTLE_A = 10e-9
 SETTLE_FRACTION = 0.05
@@ -22,10 +25,10 @@ METERS |= {f"trim{bit}": (f"i(vdrive_trim{bit})", -1) for bit in range(4)}
 METERS |= {"en": ("i(vdrive_en)", -1), "band": ("i(vdrive_band)", -1)}
 
 
-def case(at, name, code, reference):
-    """Power up asleep at one code, with or without IREF, and read the settled pin currents and Vce."""
-    waves = {"en": "dc 0"} | ({} if reference else {"iref": "dc 0"})
-    body = common.fixture(at, code=code, waves=waves)
+def case(at, name, band, reference):
+    """Power up asleep with BAND at one level, with or without IREF, and read the settled pin currents and Vce."""
+    waves = {"en": "dc 0", "band": f"pwl(0 0 {common.RAMP} {{{band}*vbias}})"} | ({} if reference else {"iref": "dc 0"})
+    body = common.fixture(at, code=CODE, waves=waves)
     terminals = netlist.npn_terminals(common.flat_text(at, body), "xdut")
     nodes = sorted({node for _, *pair in terminals for node in pair if node})
     vectors = [vector for vector, _ in METERS.values()] + nodes
@@ -35,7 +38,7 @@ def case(at, name, code, reference):
 
     # Read the macro's own current over the last window and the one before
     def own(start):
-        currents = {pin: sign * common.window_mean(record["time"], record[vector], start, start + WINDOW)
+        currents = {pin: sign * common.window_mean(record["time"], common.read_vector(record, vector), start, start + WINDOW)
                     for pin, (vector, sign) in METERS.items()}
         return enable.own_current(currents, IREF_A if reference else 0.0)
 
@@ -49,9 +52,9 @@ def case(at, name, code, reference):
 def run(at):
     currents, vces = {}, {}
     for reference in (True, False):
-        for code in CODES:
-            name = f"sleep_{'iref' if reference else 'no_iref'}_code{code}"
-            currents[name], vces[name] = case(at, name, code, reference)
+        for band in BAND_LEVELS:
+            name = f"sleep_{'iref' if reference else 'no_iref'}_band{band}"
+            currents[name], vces[name] = case(at, name, band, reference)
 
     # Take the highest current and Vce of the four cases
     worst, current = enable.worst(currents)
