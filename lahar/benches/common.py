@@ -24,6 +24,7 @@ CODE_START = 1.2e-6
 CODE_HOLD = 150e-9
 CODE_WINDOW = 50e-9
 RAILS = {"vcc": "icc", "vccpa": "iccpa", "vbias": "ibias"}
+INDUCTOR_CELLS = ("lumped_inductor", "lumped_choke")
 RF_STEP = 1 / FREQUENCY / 64
 # Loosen the step control for DC records alone. Against the corner's reltol of 1e-4 the
 # staircase readings moved by under 0.01 % and the run took a fifth of the time.
@@ -81,13 +82,64 @@ def say(text):
 
 
 def corner(band="2g45"):
-    """Read the corner that signoff sets in the environment, in one band."""
+    """Read the corner that signoff sets in the environment, in one band.
+
+    A corner with the parameter inductor_scale, which only the crossings set, simulates
+    a copy of the netlist whose lumped inductors and choke are scaled by it.
+    """
     needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VBIAS")
     if missing := [name for name in needed if not os.environ.get(name)]:
         raise BenchError(f"run this bench through signoff; {', '.join(missing)} not set")
-    return Corner(os.environ.get("SIGNOFF_CORNER", "unnamed"), float(os.environ["SIGNOFF_VDD"]),
-                  float(os.environ["SIGNOFF_VBIAS"]), Path(os.environ["SIGNOFF_HEADER"]),
-                  Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]), top_cell(), BANDS[band])
+    name = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    scale = inductor_scale(os.environ.get("SIGNOFF_INDUCTOR_SCALE"))
+    if scale != 1.0:
+        scaled = folder / "cells_inductors_scaled.spice"
+        scaled.write_text(scale_inductors(netlist.read_text(), scale))
+        say(f"{name}: inductors at {scale:g} times their values, in {scaled.name}")
+        netlist = scaled
+    return Corner(name, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VBIAS"]),
+                  Path(os.environ["SIGNOFF_HEADER"]), netlist, folder, top_cell(), BANDS[band])
+
+
+def inductor_scale(text):
+    """The inductor scale of a corner from its parameter's text, 1 where it has none."""
+    if text is None:
+        return 1.0
+    try:
+        scale = float(text)
+    except ValueError:
+        raise BenchError(f"inductor_scale = {text!r} is not a number") from None
+    if not 0.5 <= scale <= 1.5:
+        raise BenchError(f"inductor_scale = {scale:g} lies outside 0.5 to 1.5")
+    return scale
+
+
+def scale_inductors(text, scale):
+    """A netlist whose lumped_inductor and lumped_choke present scale times their inductance.
+
+    Each definition is renamed with _nominal, and a wrapper of the old name passes l times
+    scale and every other parameter on, so the Q and the choke's DC resistance stay.
+    """
+    wrappers = ["* Inductors scaled for a crossing"]
+    for cell in INDUCTOR_CELLS:
+        definition = re.compile(rf"^(\s*\.subckt\s+){cell}(\s.*)$", re.I | re.M)
+        found = definition.findall(text)
+        if not found:
+            raise BenchError(f"the netlist defines no {cell}, so its inductors cannot be scaled")
+        text = definition.sub(rf"\g<1>{cell}_nominal\g<2>", text)
+        text = re.sub(rf"^(\s*\.ends\s+){cell}\b", rf"\g<1>{cell}_nominal", text, flags=re.I | re.M)
+        words = found[0][1].split()
+        parameters = [word.split("=")[0] for word in words if "=" in word]
+        ports = [word for word in words if "=" not in word]
+        if "l" not in [parameter.lower() for parameter in parameters]:
+            raise BenchError(f"{cell} takes no parameter l, so it cannot be scaled")
+        passed = [f"l={{l*{scale:.6g}}}" if parameter.lower() == "l" else f"{parameter}={{{parameter}}}"
+                  for parameter in parameters]
+        wrappers += [f".subckt {cell}{found[0][1]}", f"xnominal {' '.join(ports)} {cell}_nominal {' '.join(passed)}",
+                     f".ends {cell}"]
+    return text + "\n" + "\n".join(wrappers) + "\n"
 
 
 def top_cell(neighbours=()):
