@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy
 import pytest
 
+from lahar import MeasurementError
 from lahar.benches import common, twotone
 
 
@@ -97,5 +98,5 @@ def test_record_of_2g45_is_unchanged_and_5g4_is_set_by_cycles(monkeypatch):
 
 
 def test_garbled_record_fails(monkeypatch):
-    with pytest.raises(Exception, match="non-finite|not finite"):
+    with pytest.raises(MeasurementError, match="non-finite"):
         run_on_record(monkeypatch, "5g4", lambda time: numpy.full_like(time, numpy.nan))
