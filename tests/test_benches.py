@@ -5,6 +5,7 @@ import subprocess
 import re
 from pathlib import Path
 
+import numpy
 import pytest
 
 from lahar.benches import common
@@ -163,3 +164,18 @@ def test_source_can_return_to_the_board():
         common.fixture(corner(), code=8, ports=True, return_henry=0.2e-9, source_return="package")
     with pytest.raises(common.BenchError, match="only as port 1"):
         common.fixture(corner(), code=8, return_henry=0.2e-9, source_return="board")
+
+
+def test_wide_rollett_figures_take_the_worst_frequency_in_either_order():
+    from lahar.benches import sparam
+
+    # K is 1.28 with delta 0.14 and 0.127 with delta 0.41 (see the stability tests)
+    stable = {"s_1_1": 0.6, "s_1_2": 0.04, "s_2_1": 4.0, "s_2_2": 0.5}
+    marginal = {"s_1_1": 0.8, "s_1_2": 0.05, "s_2_1": 3.0, "s_2_2": 0.7}
+    for order in ((stable, marginal), (marginal, stable)):
+        record = {name: numpy.array([point[name] for point in order], dtype=complex) for name in stable}
+        record["frequency"] = numpy.array([1e9, 2e10])
+        k, k_ghz, delta = sparam.rollett_wide(record)
+        assert k == pytest.approx(0.127)
+        assert k_ghz == (1.0 if order[0] is marginal else 20.0)
+        assert delta == pytest.approx(0.41)

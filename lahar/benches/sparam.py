@@ -56,7 +56,7 @@ def largest_return(at, code, source_return):
     def passes(henry):
         record = returned_sweep(at, code, henry, source_return, f"search_{source_return}{len(tried)}")
         tried.append(henry)
-        lowest, at_ghz = lowest_mu(at, record, f"with {henry * 1e9:.4g} nH, source to the {source_return}")
+        lowest, _ = lowest_mu(at, record, f"with {henry * 1e9:.4g} nH, source to the {source_return}")
         return lowest > 1
 
     found = stability.largest_passing(passes, *SEARCH_HENRY, SEARCH_STEPS)
