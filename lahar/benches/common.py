@@ -24,6 +24,7 @@ CODE_START = 1.2e-6
 CODE_HOLD = 150e-9
 CODE_WINDOW = 50e-9
 RAILS = {"vcc": "icc", "vccpa": "iccpa", "vbias": "ibias"}
+INDUCTOR_CELLS = ("lumped_inductor", "lumped_choke")
 RF_STEP = 1 / FREQUENCY / 64
 # Loosen the step control for DC records alone. Against the corner's reltol of 1e-4 the
 # staircase readings moved by under 0.01 % and the run took a fifth of the time.
@@ -81,13 +82,64 @@ def say(text):
 
 
 def corner(band="2g45"):
-    """Read the corner that signoff sets in the environment, in one band."""
+    """Read the corner that signoff sets in the environment, in one band.
+
+    A corner with the parameter inductor_scale, which only the crossings set, simulates
+    a copy of the netlist whose lumped inductors and choke are scaled by it.
+    """
     needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VBIAS")
     if missing := [name for name in needed if not os.environ.get(name)]:
         raise BenchError(f"run this bench through signoff; {', '.join(missing)} not set")
-    return Corner(os.environ.get("SIGNOFF_CORNER", "unnamed"), float(os.environ["SIGNOFF_VDD"]),
-                  float(os.environ["SIGNOFF_VBIAS"]), Path(os.environ["SIGNOFF_HEADER"]),
-                  Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]), top_cell(), BANDS[band])
+    name = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    scale = inductor_scale(os.environ.get("SIGNOFF_INDUCTOR_SCALE"))
+    if scale != 1.0:
+        scaled = folder / "cells_inductors_scaled.spice"
+        scaled.write_text(scale_inductors(netlist.read_text(), scale))
+        say(f"{name}: inductors at {scale:g} times their values, in {scaled.name}")
+        netlist = scaled
+    return Corner(name, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VBIAS"]),
+                  Path(os.environ["SIGNOFF_HEADER"]), netlist, folder, top_cell(), BANDS[band])
+
+
+def inductor_scale(text):
+    """The inductor scale of a corner from its parameter's text, 1 where it has none."""
+    if text is None:
+        return 1.0
+    try:
+        scale = float(text)
+    except ValueError:
+        raise BenchError(f"inductor_scale = {text!r} is not a number") from None
+    if not 0.5 <= scale <= 1.5:
+        raise BenchError(f"inductor_scale = {scale:g} lies outside 0.5 to 1.5")
+    return scale
+
+
+def scale_inductors(text, scale):
+    """A netlist whose lumped_inductor and lumped_choke present scale times their inductance.
+
+    Each definition is renamed with _nominal, and a wrapper of the old name passes l times
+    scale and every other parameter on, so the Q and the choke's DC resistance stay.
+    """
+    wrappers = ["* Inductors scaled for a crossing"]
+    for cell in INDUCTOR_CELLS:
+        definition = re.compile(rf"^(\s*\.subckt\s+){cell}(\s.*)$", re.I | re.M)
+        found = definition.findall(text)
+        if not found:
+            raise BenchError(f"the netlist defines no {cell}, so its inductors cannot be scaled")
+        text = definition.sub(rf"\g<1>{cell}_nominal\g<2>", text)
+        text = re.sub(rf"^(\s*\.ends\s+){cell}\b", rf"\g<1>{cell}_nominal", text, flags=re.I | re.M)
+        words = found[0][1].split()
+        parameters = [word.split("=")[0] for word in words if "=" in word]
+        ports = [word for word in words if "=" not in word]
+        if "l" not in [parameter.lower() for parameter in parameters]:
+            raise BenchError(f"{cell} takes no parameter l, so it cannot be scaled")
+        passed = [f"l={{l*{scale:.6g}}}" if parameter.lower() == "l" else f"{parameter}={{{parameter}}}"
+                  for parameter in parameters]
+        wrappers += [f".subckt {cell}{found[0][1]}", f"xnominal {' '.join(ports)} {cell}_nominal {' '.join(passed)}",
+                     f".ends {cell}"]
+    return text + "\n" + "\n".join(wrappers) + "\n"
 
 
 def top_cell(neighbours=()):
@@ -108,7 +160,7 @@ def bits(code):
 
 
 def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves=None, trim_open=False,
-            return_henry=None, enable_open=False, band_open=False):
+            return_henry=None, enable_open=False, band_open=False, source_return="macro"):
     """The circuit around the top cell: supplies, reference, trim pins, source and load.
 
     Supplies ramp over RAMP, or start at their level where ramp is false so that an RF
@@ -122,9 +174,15 @@ def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves
     leaves the TRIM pins unconnected, enable_open leaves EN unconnected and band_open BAND. With return_henry, the macro's ground
     reaches the board ground through that inductance. The supplies, the reference, the
     trim drivers and the load return to the board, and the RF source to the macro's
-    ground, as the transmitter that drives RFIN on the same die does. The levels vdd and
-    vbias come from the corner's header.
+    ground, as the transmitter that drives RFIN on the same die does. With source_return
+    "board", port 1 of an sp analysis returns to the board instead, as a source off the
+    die does. The levels vdd and vbias come from the corner's header.
     """
+    if source_return not in ("macro", "board"):
+        raise BenchError(f"the RF source returns to the macro or the board, not {source_return!r}")
+    if source_return == "board" and not ports:
+        raise BenchError("the RF source can return to the board only as port 1 of an sp analysis")
+
     def level(value):
         return f"pwl(0 0 {RAMP} {{{value}}})" if ramp else f"dc {{{value}}}"
 
@@ -134,6 +192,7 @@ def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves
     # return inductance is given. The macro's own ground stays node 0, because ngspice joins every
     # node named gnd to it.
     board = "board" if return_henry else "0"
+    source_ground = board if source_return == "board" else "0"
     lines = ["* supplies"] + [f"vsupply_{rail} supply_{rail} {board} {given[rail]}" for rail in RAILS]
     for rail in RAILS:
         lines += [f"vmeter_{rail} supply_{rail} fed_{rail} 0",
@@ -157,7 +216,7 @@ def fixture(at, code=None, staircase=False, rf="", ramp=True, ports=False, waves
     if not band_open:
         lines += ["* band pin", f"vdrive_band drive_band {board} {given['band']}", "rband drive_band band 1k"]
     if ports:
-        lines += ["* ports", f"vport1 rfin 0 dc 0 ac 1 portnum 1 z0 {SOURCE_OHMS}",
+        lines += ["* ports", f"vport1 rfin {source_ground} dc 0 ac 1 portnum 1 z0 {SOURCE_OHMS}",
                   f"vport2 rfout {board} dc 0 ac 0 portnum 2 z0 {LOAD_OHMS}"]
     else:
         lines += ["* source and load", rf or "vsource source 0 0", f"rsource source rfin {SOURCE_OHMS}",
@@ -242,6 +301,20 @@ def sine(amplitude, frequency):
     return f"vsource source 0 sin(0 {{amplitude}} {frequency})\n.param amplitude={amplitude:.6e}"
 
 
+def sweep_deck(at, name, label, body, saved, points, stop):
+    """Run the sweep points [(index, input dBm)] in one deck called label.
+
+    Each point writes NAME{index}.dat with the saved vectors.
+    """
+    lines = []
+    for index, power in points:
+        lines += [f"alterparam amplitude = {rf.source_peak(power, SOURCE_OHMS):.6e}", "reset",
+                  f"tran {at.band.step:.4e} {stop:.4e} 0 {at.band.step:.4e}", f"wrdata {name}{index}.dat {' '.join(saved)}",
+                  "destroy all"]
+    title = f"{name} sweep at {at.name}" if len(points) > 1 else f"{name} point {points[0][0]} at {at.name}"
+    simulate(at, label, deck(at, title, body, "\n".join(lines)))
+
+
 def power_sweep(at, name, body, saved, powers, first, stop, measure):
     """Run a transient at each input power until the chain has compressed by 1 dB.
 
@@ -250,20 +323,12 @@ def power_sweep(at, name, body, saved, powers, first, stop, measure):
     figure. Each point writes NAME{index}.dat with the saved vectors, and measure(index)
     returns its output power in dBm. Returns the output powers of the points that ran.
     """
-    def control(indices):
-        lines = []
-        for index in indices:
-            lines += [f"alterparam amplitude = {rf.source_peak(powers[index], SOURCE_OHMS):.6e}", "reset",
-                      f"tran {at.band.step:.4e} {stop:.4e} 0 {at.band.step:.4e}", f"wrdata {name}{index}.dat {' '.join(saved)}",
-                      "destroy all"]
-        return "\n".join(lines)
-
-    simulate(at, name, deck(at, f"{name} sweep at {at.name}", body, control(range(first))))
+    sweep_deck(at, name, name, body, saved, [(index, powers[index]) for index in range(first)], stop)
     outputs = [measure(index) for index in range(first)]
     for index in range(first, len(powers)):
         if compressed(powers[:index], outputs):
             break
-        simulate(at, f"{name}{index}", deck(at, f"{name} point {index} at {at.name}", body, control([index])))
+        sweep_deck(at, name, f"{name}{index}", body, saved, [(index, powers[index])], stop)
         outputs.append(measure(index))
     return numpy.array(outputs)
 
