@@ -10,8 +10,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := function sparam compression quiescent drift twotone model powerup sleep powerdown
 RUN := build/signoff/lahar_drive/spec
+CORNER ?= typical
 
-.PHONY: all setup test model layout extracted typical check signoff pending plots trim-table results datasheet linearity picture crossings clean
+.PHONY: all setup test model layout extracted typical networks check signoff pending plots trim-table results datasheet linearity picture crossings clean
 
 all: setup model test extracted typical
 
@@ -45,6 +46,10 @@ $(MERGED): $(LAYOUT) lahar/parallel.py
 # Run the whole chain at the typical corner and print its figures
 typical:
 	signoff sim signoff/lahar_drive.toml $(BENCHES) --corner typical --samples 0
+
+# Check each network's efficiency and impedances in both bands, in one AC run of the chain
+networks: $(MERGED)
+	$(PYTHON) -m lahar.networks --corner $(CORNER)
 
 # Run what CI runs
 check: setup model test extracted signoff pending
