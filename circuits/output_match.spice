@@ -2,7 +2,7 @@
 
 .include inductor.spice
 
-.subckt output_match in out vccpa band vbias gnd
+.subckt output_match in out vccpa band vbias supply gnd
 
 * 10 nH choke, 0.5 ohm DC, tunes out the collector capacitance with C_out
 xchoke vccpa in lumped_choke l=10n rdc=0.5
@@ -11,9 +11,44 @@ xchoke vccpa in lumped_choke l=10n rdc=0.5
 * The stage's average current rises with drive, so it compresses on current.
 * A line of 20 ohm keeps the upper devices between about 0.35 V and 1.5 V
 * collector-emitter up to the 1 dB point at every corner.
-xcout in out cap_cmim w=43u l=43u
+* C_out is split. At 2.45 GHz the branch C_b, L_b and the block acts as about
+* 0.8 pF beside the 2.0 pF C_a. At 5.4 GHz the switch grounds the split, so
+* C_b becomes a shunt capacitor at the collectors and L_b a second shunt
+* inductor at RFOUT, and the pi of C_b, C_a and L_out with L_b presents about
+* 20 ohm again.
+xcout in out cap_cmim w=36.6u l=36.6u
+xcout_split in split cap_cmim w=20.6u l=20.6u
+xlout_split split tap lumped_inductor l=1.68n
+* 6 pF block, 5 ohm at 5.4 GHz, keeps RFOUT's 0 V off the switch
+xblock tap out cap_cmim w=63u l=63u
 xlout out gnd lumped_inductor l=2.6n
 
-* estimated wire load at RFOUT
+* Band switch
+* 300/0.45 um, 6.5 ohm on at slow_hot and VBIAS 2.7 V, about 0.14 pF off.
+* The branch carries the difference of C_b's and L_b's currents, so a larger
+* switch gains little at 5.4 GHz and its off capacitance detunes 2.45 GHz.
+xswitch_output split gate gnd gnd sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
+
+* 20 kohm holds the split at the switched supply while the switch is off, so
+* that its swing of about 0.8 V peak stays inside the switch's ratings, and
+* at 0 V while it is on, so that no current flows in either band or in sleep
+xhold split hold gnd rppd w=0.5u l=39u
+
+* Gate driver
+xband_invert_p band_n band vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xband_invert_n band_n band gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xband_drive_p gate band_n vbias vbias sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xband_drive_n gate band_n gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Hold level, the switched supply while the gate is low and 0 V while it is high
+xband_hold_p hold gate supply supply sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xband_hold_n hold gate gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* estimated wire loads
 xwire_out out gnd cparasitic c=40f
+xwire_split split gnd cparasitic c=20f
+xwire_tap tap gnd cparasitic c=10f
+xwire_gate gate gnd cparasitic c=10f
+xwire_band_n band_n gnd cparasitic c=5f
+xwire_hold hold gnd cparasitic c=5f
 .ends output_match
