@@ -29,12 +29,18 @@ xlout out gnd lumped_inductor l=2.6n
 * switch gains little at 5.4 GHz and its off capacitance detunes 2.45 GHz.
 xswitch_output split gate gnd gnd sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
 
-* 20 kohm holds the split at the switched supply while the switch is off, so
-* that its swing of about 0.8 V peak stays inside the switch's ratings, and
-* at 0 V while it is on, so that no current flows in either band or in sleep
-xhold split hold gnd rppd w=0.5u l=39u
+* 30 kohm from the hold level and 100 kohm to ground hold the split at 0.77
+* of the switched supply while the switch is off. The split follows RFOUT's
+* swing of up to 1.3 V peak, so it stays between about 0.3 and 2.9 V. While
+* the switch is on, and in sleep, the hold level is 0 V and no current flows.
+* In the 2.45 GHz band the divider draws up to 16 uA from VCC, none from VCCPA.
+xhold split hold gnd rppd w=0.5u l=58.5u
+xhold_ground split gnd gnd rppd w=0.5u l=195u
 
 * Gate driver
+* 1.5 pF holds the gate within about 0.1 V of 0 V against the split's swing
+* through the gate-drain capacitance, which kicked it to 0.4 V without it
+xgate_bypass gate gnd cap_cmim w=31.6u l=31.6u
 xband_invert_p band_n band vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xband_invert_n band_n band gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xband_drive_p gate band_n vbias vbias sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
