@@ -38,9 +38,10 @@ xhold split hold gnd rppd w=0.5u l=58.5u
 xhold_ground split gnd gnd rppd w=0.5u l=195u
 
 * Gate driver
-* 1.5 pF holds the gate within about 0.1 V of 0 V against the split's swing
-* through the gate-drain capacitance, which kicked it to 0.4 V without it
-xgate_bypass gate gnd cap_cmim w=31.6u l=31.6u
+* The split's swing kicks the gate by up to 0.43 V through the gate-drain
+* capacitance while the switch is off, under its threshold. A 1.5 pF gate
+* bypass held the gate still, but the operating point at fast_cold then
+* failed to converge, so the gate is left unbypassed.
 xband_invert_p band_n band vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xband_invert_n band_n band gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xband_drive_p gate band_n vbias vbias sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

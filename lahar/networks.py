@@ -24,7 +24,6 @@ FREQUENCIES = (2.45e9, 5.4e9)
 SWEEP = (60, 2.45e9, 5.4e9)
 # The top cell's network instances, each with its input and output port first
 NETWORKS = {"input": "xinput", "interstage": "xinterstage", "output": "xoutput"}
-CODE = 8
 
 
 @dataclass(frozen=True)
@@ -148,12 +147,12 @@ def cells(core):
     return "\n".join(texts) + "\n"
 
 
-def run_state(at, band, out):
+def run_state(at, band, code, out):
     """One AC run of the whole chain at its bias in one band, read at each network's ports."""
     from lahar.benches import common
 
     at = common.Corner(at.name, at.vdd, at.vbias, at.header, at.netlist, out, at.top, common.BANDS[band])
-    body = common.fixture(at, code=CODE, ramp=False, rf="vsource source 0 dc 0 ac 1")
+    body = common.fixture(at, code=code, ramp=False, rf="vsource source 0 dc 0 ac 1")
     vectors = []
     for network in NETWORKS:
         vectors += [f"v(xdut.{network}_in_port)", f"i(v.xdut.vmeter_{network}_in)",
@@ -187,6 +186,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="AC check of the networks in both bands")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--netlist", choices=sorted(NETLISTS), default="extracted")
+    parser.add_argument("--code", type=int, help="trim code; by default the code that trim picks at the corner")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "networks")
     options = parser.parse_args(arguments)
 
@@ -205,10 +205,16 @@ def main(arguments=None):
         top = metered_top(common.top_cell())
         at = common.Corner(options.corner, vdd, vbias, folder / "header.spice", folder / "cells.spice", folder, top)
 
+        # Trim first, so that the chain runs at the code that trim picks at the corner
+        code = options.code
+        if code is None:
+            code = common.trimmed(at)[0].code
+        common.bits(code)
+
         # Run both bands and read every network at both centres
         results = {}
         for band in common.BANDS:
-            record = run_state(at, band, folder)
+            record = run_state(at, band, code, folder)
             for network in NETWORKS:
                 for frequency in FREQUENCIES:
                     results[(network, band, frequency)] = measure(record, network, frequency)
@@ -216,7 +222,7 @@ def main(arguments=None):
         print(f"networks failed: {error}", file=sys.stderr)
         return 1
 
-    text = (f"# networks at {options.corner}, {options.netlist} core, trim code {CODE}, AC from a 50 ohm source\n"
+    text = (f"# networks at {options.corner}, {options.netlist} core, trim code {code}, AC from a 50 ohm source\n"
             + table(results))
     (folder / "networks.txt").write_text(text)
     print(text, end="", flush=True)
