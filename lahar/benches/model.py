@@ -48,10 +48,11 @@ def load_line(at):
     """The load-line figure: the parallel resistance at the collectors and the match's efficiency.
 
     The output match, loaded by 50 ohm, is driven at the collectors by a 1 A AC current at the
-    band centre, with BAND at the band's level.
+    band centre, with BAND at the band's level. Its switch hold runs from the supply, as it runs
+    from the switched supply in the chain.
     """
     body = "\n".join(["vsupply vccpa 0 {vdd}", "vbias vbias 0 {vbias}", f"vband band 0 {{{at.band.level}*vbias}}",
-                      "iprobe 0 collectors dc 0 ac 1", "xmatch collectors rfout vccpa band vbias 0 output_match",
+                      "iprobe 0 collectors dc 0 ac 1", "xmatch collectors rfout vccpa band vbias vccpa 0 output_match",
                       f"rload rfout 0 {common.LOAD_OHMS}"])
     control = [f"ac lin 1 {at.band.frequency:.6e} {at.band.frequency:.6e}",
                "let collector_real = real(v(collectors))", "let collector_imaginary = imag(v(collectors))",
