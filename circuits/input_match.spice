@@ -22,7 +22,7 @@ xlin base vbd lumped_inductor l=5.8n
 xrin base vbd gnd rppd w=10u l=3.93u
 
 * Band switch
-* 100/0.45 um, 19 ohm on at slow_hot and VBIAS 2.7 V, about 0.05 pF off
+* 100/0.45 um, about 20 ohm on at slow_hot and VBIAS 2.7 V, 0.05 pF off
 xswitch_input split gate gnd gnd sg13_hv_nmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 
 * 20 kohm holds the split at the switched supply while the switch is off and
@@ -35,11 +35,26 @@ xhold split hold gnd rppd w=0.5u l=39u
 xpull_band band en gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xkeep_band band band_n gnd gnd sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Gate driver
+* Keeper's inverter
 xband_invert_p band_n band vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xband_invert_n band_n band gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xband_drive_p gate band_n vbias vbias sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xband_drive_n gate band_n gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Gate driver
+* The NAND of BAND and EN closes the switch only while the macro runs, so the
+* gate divider draws nothing in sleep. The divider sets the gate at 0.96 of
+* VBIAS, so that the drain's swing while the switch is on (about 55 mV at
+* fast_cold in the output match) keeps the gate-drain voltage under 3.3 V
+* when VBIAS is 3.3 V. It costs about 5 % of Ron at VBIAS 2.7 V.
+xband_nand_band_p band_off band vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xband_nand_enable_p band_off en vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xband_nand_band_n band_off band stack gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xband_nand_enable_n stack en gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xband_drive_p drive band_off vbias vbias sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xband_drive_n gate band_off gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* 0.5 and 100 kohm gate divider, about 30 uA at VBIAS 3 V while the switch is on
+xband_top drive gate gnd rppd w=0.5u l=1u
+xband_bottom gate gnd gnd rhigh w=0.5u l=34u
 
 * Hold level, the switched supply while the gate is low and 0 V while it is high
 xband_hold_p hold gate supply supply sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -53,5 +68,8 @@ xwire_tap tap gnd cparasitic c=10f
 xwire_gate gate gnd cparasitic c=5f
 xwire_band band gnd cparasitic c=5f
 xwire_band_n band_n gnd cparasitic c=5f
+xwire_band_off band_off gnd cparasitic c=5f
+xwire_drive drive gnd cparasitic c=5f
+xwire_stack stack gnd cparasitic c=2f
 xwire_hold hold gnd cparasitic c=5f
 .ends input_match

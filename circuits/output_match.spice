@@ -2,7 +2,7 @@
 
 .include inductor.spice
 
-.subckt output_match in out vccpa band vbias supply gnd
+.subckt output_match in out vccpa band en vbias supply gnd
 
 * 10 nH choke, 0.5 ohm DC, tunes out the collector capacitance with C_out
 xchoke vccpa in lumped_choke l=10n rdc=0.5
@@ -24,7 +24,7 @@ xblock tap out cap_cmim w=63u l=63u
 xlout out gnd lumped_inductor l=2.6n
 
 * Band switch
-* 300/0.45 um, 6.5 ohm on at slow_hot and VBIAS 2.7 V, about 0.14 pF off.
+* 300/0.45 um, about 6.8 ohm on at slow_hot and VBIAS 2.7 V, 0.14 pF off.
 * The branch carries the difference of C_b's and L_b's currents, so a larger
 * switch gains little at 5.4 GHz and its off capacitance detunes 2.45 GHz.
 xswitch_output split gate gnd gnd sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
@@ -38,14 +38,24 @@ xhold split hold gnd rppd w=0.5u l=58.5u
 xhold_ground split gnd gnd rppd w=0.5u l=195u
 
 * Gate driver
+* The NAND of BAND and EN closes the switch only while the macro runs, so the
+* gate divider draws nothing in sleep. The divider sets the gate at 0.96 of
+* VBIAS, so that the drain's swing while the switch is on (about 55 mV at
+* fast_cold) keeps the gate-drain voltage under 3.3 V when VBIAS is 3.3 V.
 * The split's swing kicks the gate by up to 0.43 V through the gate-drain
 * capacitance while the switch is off, under its threshold. A 1.5 pF gate
 * bypass held the gate still, but the operating point at fast_cold then
 * failed to converge, so the gate is left unbypassed.
-xband_invert_p band_n band vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xband_invert_n band_n band gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xband_drive_p gate band_n vbias vbias sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xband_drive_n gate band_n gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xband_nand_band_p band_off band vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xband_nand_enable_p band_off en vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xband_nand_band_n band_off band stack gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xband_nand_enable_n stack en gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xband_drive_p drive band_off vbias vbias sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xband_drive_n gate band_off gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* 0.5 and 100 kohm gate divider, about 30 uA at VBIAS 3 V while the switch is on
+xband_top drive gate gnd rppd w=0.5u l=1u
+xband_bottom gate gnd gnd rhigh w=0.5u l=34u
 
 * Hold level, the switched supply while the gate is low and 0 V while it is high
 xband_hold_p hold gate supply supply sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -56,6 +66,8 @@ xwire_out out gnd cparasitic c=40f
 xwire_split split gnd cparasitic c=20f
 xwire_tap tap gnd cparasitic c=10f
 xwire_gate gate gnd cparasitic c=10f
-xwire_band_n band_n gnd cparasitic c=5f
+xwire_band_off band_off gnd cparasitic c=5f
+xwire_drive drive gnd cparasitic c=5f
+xwire_stack stack gnd cparasitic c=2f
 xwire_hold hold gnd cparasitic c=5f
 .ends output_match

@@ -86,6 +86,7 @@ def results_table(run, command):
 
 
 MODEL_FIGURES = [("gain_db", "Gain (dB)"), ("iq_ma", "Iq (mA)"), ("knee_v", "Knee (V)"), ("load_ohm", "Load (ohm)"),
+                 ("efficiency", "Efficiency"),
                  ("op1db_model_dbm", "Model OP1dB (dBm)"), ("op1db_transistors_dbm", "Transistor OP1dB (dBm)"),
                  ("op1db_error_db", "Error (dB)")]
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from lahar.benches import common
+from lahar.benches import common, sparam
 
 BENCHES = ["function", "sparam", "compression", "quiescent", "drift", "twotone", "powerup", "core_trim"]
 
@@ -167,7 +167,6 @@ def test_source_can_return_to_the_board():
 
 
 def test_wide_rollett_figures_take_the_worst_frequency_in_either_order():
-    from lahar.benches import sparam
 
     # K is 1.28 with delta 0.14 and 0.127 with delta 0.41 (see the stability tests)
     stable = {"s_1_1": 0.6, "s_1_2": 0.04, "s_2_1": 4.0, "s_2_2": 0.5}
@@ -179,3 +178,24 @@ def test_wide_rollett_figures_take_the_worst_frequency_in_either_order():
         assert k == pytest.approx(0.127)
         assert k_ghz == (1.0 if order[0] is marginal else 20.0)
         assert delta == pytest.approx(0.41)
+
+
+def test_nodeset_keeps_node_voltages_and_drops_branches(tmp_path):
+    path = tmp_path / "operating_point.txt"
+    path.write_text("band = 0.0000000000e+00\nxdut.vbd = 8.9000000000e-01\n"
+                    "vmeter_vcc#branch = 6.7e-03\nn.xdut.x0.nsg13_hv_pmos#bi = 2.99e+00\n\n")
+    lines = sparam.nodeset(path).splitlines()
+    assert lines == [".nodeset v(band)=0.000000000e+00", ".nodeset v(xdut.vbd)=8.900000000e-01"]
+
+
+@pytest.mark.parametrize("text", ["xdut.vbd = high\n", "xdut.vbd 0.89\n", "vmeter_vcc#branch = 1e-3\n", ""])
+def test_nodeset_refuses_a_garbled_or_empty_operating_point(tmp_path, text):
+    path = tmp_path / "operating_point.txt"
+    path.write_text(text)
+    with pytest.raises(common.BenchError):
+        sparam.nodeset(path)
+
+
+def test_nodeset_refuses_a_missing_operating_point(tmp_path):
+    with pytest.raises(common.BenchError):
+        sparam.nodeset(tmp_path / "operating_point.txt")

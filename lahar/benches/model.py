@@ -52,7 +52,7 @@ def load_line(at):
     from the switched supply in the chain.
     """
     body = "\n".join(["vsupply vccpa 0 {vdd}", "vbias vbias 0 {vbias}", f"vband band 0 {{{at.band.level}*vbias}}",
-                      "iprobe 0 collectors dc 0 ac 1", "xmatch collectors rfout vccpa band vbias vccpa 0 output_match",
+                      "iprobe 0 collectors dc 0 ac 1", "xmatch collectors rfout vccpa band vbias vbias vccpa 0 output_match",
                       f"rload rfout 0 {common.LOAD_OHMS}"])
     control = [f"ac lin 1 {at.band.frequency:.6e} {at.band.frequency:.6e}",
                "let collector_real = real(v(collectors))", "let collector_imaginary = imag(v(collectors))",
@@ -145,7 +145,7 @@ def run(at):
     # Take the four parameters from block simulations
     load, efficiency = load_line(at)
     parameters = amam.Parameters(gain_db=small_signal_gain(at, result), iq=result.current,
-                                 knee=knee(at, result.current), load=load)
+                                 knee=knee(at, result.current), load=load, efficiency=efficiency)
     common.say(f"{at.name}: model parameters {parameters.instance()}")
     common.say(f"{at.name}: the output match delivers {efficiency:.1%} of the collectors' power to RFOUT")
 

@@ -19,6 +19,14 @@ RETURN_HENRY = 0.2e-9
 SEARCH_HENRY = (1e-12, 2e-9)
 SEARCH_STEPS = 10
 
+# Start every deck after the first from the first deck's operating point. The whole chain's
+# operating point found no solution in some decks with the ground return once the band
+# switches' drivers were added, although the same circuit at DC had converged in the first.
+# KLU takes a .nodeset only on a node that has its own diagonal element, so every node also
+# gets 1 Tohm to ground, whose 1 pS moves no S-parameter.
+OPERATING_POINT = "operating_point.txt"
+SHUNT_OPTION = ".option rshunt=1e12"
+
 
 def matrix(record):
     return numpy.stack([numpy.stack([record["s_1_1"], record["s_1_2"]], axis=-1),
@@ -40,21 +48,54 @@ def rollett_wide(record):
     return float(k[lowest]), float(record["frequency"][lowest] / 1e9), float(numpy.max(delta))
 
 
-def returned_sweep(at, code, henry, source_return, name):
+def port_fixture(at, code, start="", **options):
+    """The fixture with RFIN and RFOUT as ports, started from the given .nodeset lines."""
+    return "\n".join(filter(None, [common.fixture(at, code=code, ramp=False, ports=True, **options), SHUNT_OPTION,
+                                    start]))
+
+
+def nodeset(path):
+    """The node voltages that `print all` wrote after an operating point, as .nodeset lines.
+
+    Branch currents and the devices' own internal nodes, whose names hold '#', are left out.
+    """
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise common.BenchError(f"cannot read the operating point {path}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or not name or " " in name:
+            raise common.BenchError(f"{path}: the line '{line.strip()}' is not 'name = value'")
+        try:
+            volts = float(value)
+        except ValueError:
+            raise common.BenchError(f"{path}: {value} is not a number") from None
+        if "#" not in name:
+            lines.append(f".nodeset v({name})={volts:.9e}")
+    if not lines:
+        raise common.BenchError(f"{path} holds no node voltage")
+    return "\n".join(lines)
+
+
+def returned_sweep(at, code, henry, source_return, name, start):
     """Sweep to 30 GHz with this much ground return, the RF source returned to the macro or the board."""
-    body = common.fixture(at, code=code, ramp=False, ports=True, return_henry=henry, source_return=source_return)
+    body = port_fixture(at, code, start, return_henry=henry, source_return=source_return)
     control = [f"sp dec 100 {WIDE[0]:.4e} {HIGHEST:.4e}", f"wrdata {name}.dat {VECTORS}"]
     common.simulate(at, name, common.deck(at, f"{name} at {at.name}, {henry * 1e9:.4g} nH of ground return", body,
                                           "\n".join(control)))
     return common.read_record(at, f"{name}.dat")
 
 
-def largest_return(at, code, source_return):
+def largest_return(at, code, source_return, start):
     """The largest ground return in nH that keeps mu above 1 from 0.1 to 30 GHz."""
     tried = []
 
     def passes(henry):
-        record = returned_sweep(at, code, henry, source_return, f"search_{source_return}{len(tried)}")
+        record = returned_sweep(at, code, henry, source_return, f"search_{source_return}{len(tried)}", start)
         tried.append(henry)
         lowest, _ = lowest_mu(at, record, f"with {henry * 1e9:.4g} nH, source to the {source_return}")
         return lowest > 1
@@ -75,24 +116,25 @@ def run(at):
     result, readings = common.trimmed(at)
 
     # Check the operating point, then sweep the band and up to 30 GHz
-    body = common.fixture(at, code=result.code, ramp=False, ports=True)
-    control = ["op", "print i(vmeter_vccpa)",
+    body = port_fixture(at, result.code)
+    control = ["op", f"print all > {OPERATING_POINT}", "print i(vmeter_vccpa)",
                f"sp lin 21 {at.band.low:.4e} {at.band.high:.4e}", f"wrdata band.dat {VECTORS}",
                f"sp dec 100 {WIDE[0]:.4e} {HIGHEST:.4e}", f"wrdata wide.dat {VECTORS}"]
     log = common.simulate(at, "sparam", common.deck(at, f"sparam at {at.name}", body, "\n".join(control)))
     common.check_bias(result, common.printed(log, "i(vmeter_vccpa)"))
 
     # Sweep again with the ground return inductance
-    body = common.fixture(at, code=result.code, ramp=False, ports=True, return_henry=RETURN_HENRY)
+    start = nodeset(at.folder / OPERATING_POINT)
+    body = port_fixture(at, result.code, start, return_henry=RETURN_HENRY)
     control = [f"sp dec 100 {WIDE[0]:.4e} {HIGHEST:.4e}", f"wrdata returned.dat {VECTORS}"]
     common.simulate(at, "sparam_return", common.deck(at, f"sparam with ground return at {at.name}", body,
                                                       "\n".join(control)))
 
     # Search for the largest ground return with the source returned to either ground
-    largest = {place: largest_return(at, result.code, place) for place in ("macro", "board")}
+    largest = {place: largest_return(at, result.code, place, start) for place in ("macro", "board")}
 
     # Sweep the band again with EN at 0
-    body = common.fixture(at, code=result.code, ramp=False, ports=True, waves={"en": "dc 0"})
+    body = port_fixture(at, result.code, waves={"en": "dc 0"})
     control = ["op", "print i(vmeter_vccpa)", f"sp lin 21 {at.band.low:.4e} {at.band.high:.4e}", f"wrdata asleep.dat {VECTORS}"]
     log = powerdown.simulate_asleep(at, "sparam_asleep", f"sparam asleep at {at.name}", body, "\n".join(control))
     common.say(f"{at.name}: asleep, the output draws {common.printed(log, 'i(vmeter_vccpa)') * 1e6:.4f} uA")
