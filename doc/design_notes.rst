@@ -1171,3 +1171,127 @@ mu with return  1.081      1.097
 OP1dB           +8.893 dBm +8.876 dBm
 vce_max         1.407 V    1.396 V
 ============== ========== ==========
+
+The 5.4 GHz networks
+--------------------
+
+A switch whose source is at GND cannot take series capacitance out of an arm, and
+switching shunt inductance alone cannot bring the output back to about 20 ohm at
+5.4 GHz. The input and output networks therefore split their series capacitor.
+Beside C_a runs a branch of C_b, a split node, L_b and a DC block, and the band
+switch grounds the split node. With the switch open, at 2.45 GHz, the branch acts
+as the rest of the old capacitor. With it closed, C_b becomes a shunt capacitor on
+the input side of the arm and L_b a shunt inductor on its output side, so one
+switch changes both arms. The values were first sized in a lumped model with Q = 10
+inductors and a switch of 1940 ohm um on and 0.46 fF/um off, and then checked with
+``make networks``. The interstage has no 5.4 GHz state. It is damped to a Q near
+0.3, the driver sees 38 - j20 ohm there against 45 - j5 ohm at 2.45 GHz, and S21 at
+5.4 GHz meets its row with 2.3 dB to spare at slow_hot, so no switch was put on the
+node that sets the chain's stability.
+
+``make networks`` (typical, extracted core, circuits of 8f88db4) gives these
+efficiencies and impedances. The input and interstage networks burn most of their
+power on purpose, in R_in and the 55 ohm damping.
+
+============ ============================ ============================
+Network      2.45 GHz state at 2.45 GHz   5.4 GHz state at 5.4 GHz
+============ ============================ ============================
+input        0.011, 53.3 + j0.8 ohm       0.065, 50.8 - j1.7 ohm
+interstage   0.053, 44.9 - j5.0 ohm       0.079, 38.2 - j20.2 ohm
+output       0.852, 23.0 + j1.8 ohm       0.838, 20.0 - j0.0 ohm
+============ ============================ ============================
+
+Before the switches the output network gave 0.878 and 20.5 + j1.3 ohm at 2.45 GHz.
+The open switch's 0.14 pF raises the 2.45 GHz load line to about 23 ohm, which the
+three free values of the split could not restore. S21 at 2.45 GHz rose by 0.3 dB
+and OP1dB moved by -0.14 to +0.30 dB over the corners.
+
+Three failures were met on the way.
+
+- The output split was first held at VCC through 20 kohm. At -8 dBm in (typical,
+  2.45 GHz) the open switch's drain followed RFOUT's swing from 0.76 to 3.35 V. A
+  divider of 30 and 100 kohm from the hold level now holds it at 0.77 of the
+  switched supply, and the drain stays between 0.16 and 2.99 V (fast_cold).
+- A 1.5 pF capacitor on the output switch's gate held the gate still against that
+  swing, but the whole chain's operating point at fast_cold then failed to converge.
+  The gate is left unbypassed. It kicks by up to 0.43 V, under its threshold.
+- With the gate at VBIAS, the closed output switch's drain swings about +-55 mV
+  around ground at fast_cold, which put 3.33 V across its gate and drain when VBIAS
+  is 3.3 V. The gate now sits at 0.96 of VBIAS on a 0.5 and 100 kohm divider, and
+  the highest pair voltage at 5.4 GHz reads 3.24 V (compression_5g4, fast_cold,
+  circuits of 8f88db4). The divider is driven from the NAND of BAND and EN, so it
+  draws nothing in sleep. The closed switch's drain still swings 65 to 80 mV under
+  ground, a forward bias that passes no measurable current. The project's rows
+  hold the junctions at -0.1 V or above.
+
+Operating point of the S-parameter decks
+----------------------------------------
+
+Once the band switches' drivers were added, the whole chain's operating point found
+no solution in several of the sparam bench's later decks (the one with 0.2 nH of
+ground return at typical, slow_cold and fast_cold, and the first deck of the search
+at slow_cold), although the same circuit at DC had converged in the first deck.
+Dynamic and true gmin stepping, source stepping and the transient operating point all
+failed, with singular-matrix warnings on the output array's emitters and on the
+drivers' nodes. More iterations (itl1 of 300 to 500) did not help. The fix starts
+every later deck from the first deck's operating point with a .nodeset of each node.
+KLU takes a .nodeset only on a node that has its own diagonal element, so the decks
+also give every node 1 Tohm to ground (rshunt), which moves no S-parameter. Both
+sparam benches then ran at every corner.
+
+Driver current
+--------------
+
+The driver's mirror emitter resistor had been set where the AM-AM model's error at
+the slow and the fast corners balanced. It is now 850 ohm, chosen for the driver's
+own headroom and the PAE. At the output's 1 dB point the driver's emitters come
+closest to cut-off at slow_cold, where their trough is 0.360 of the idle level
+against 0.355 at 834 ohm, and PAE at typical rises from 10.38 to 10.43 %
+(compression bench, extracted core, before the band's switches). The value stops
+there so that the driver current at fast_hot (6.03 mA) stays 2.7 % under the top of
+the project's driver_current row.
+
+AM-AM model at both bands, three attempts
+-----------------------------------------
+
+The band's switches raised the 2.45 GHz load line from 20.5 to 23 ohm. The model,
+whose clip sits at the quiescent current, then put OP1dB 0.5 dB higher, while the
+transistors moved by -0.14 to +0.30 dB, and the locked 1 dB row failed at slow_hot.
+Each attempt below ran the model bench in both bands at every corner against the
+extracted core with the circuits of 8f88db4, or swept a scratch build of the model's
+source at the same parameters (marked). The error is the model's OP1dB less the
+transistors'.
+
+=========================================== ====== ====== ====== ====== ======
+Attempt, band                               typ    s_cold s_hot  f_cold f_hot
+=========================================== ====== ====== ====== ====== ======
+1, the model before, 2.45 GHz               +0.11  +0.51  +1.08  -0.29  +0.01
+1, the model before, 5.4 GHz                +0.43  +1.23  +1.84  -0.51  -0.30
+2, with the match's efficiency, 2.45 GHz    -0.59  -0.19  +0.38  -0.99  -0.71
+2, with the match's efficiency, 5.4 GHz     -0.34  +0.48  +1.08  -1.30  -1.11
+3, 2 with a rising current (scratch), 2.45  +0.91  +1.31  +1.85  +0.51  +0.79
+3, 2 with a rising current (scratch), 5.4   +1.17  +1.99  +2.58  +0.20  +0.39
+=========================================== ====== ====== ====== ====== ======
+
+Attempt 2 is the model as built. It carries the output match's loss through the
+load-line figure, which now gives the parallel resistance at the collectors and the
+share of their power that reaches RFOUT from the same AC run (0.83 to 0.85). Attempt
+3 frees the top of the swing up to the knee and the load line, so that the mean
+current rises as the bottom clips, as the transistors' does by 6 % at slow_hot and
+17 % at fast_cold. Before the switches, three other forms were tried at 2.45 GHz
+(the clip with the match's loss, the free top, and the free top with the bottom
+following the output junction and its 25 ohm ballast at the corner's temperature),
+and their errors spread over -1.39 to +0.25, +0.11 to +1.75 and -3.28 to -1.82 dB.
+
+The transistors compress at nearly the same input power at every corner (IP1dB of
+-9.3 to -8.5 dBm at 2.45 GHz and -8.8 to -8.0 dBm at 5.4 GHz), so their OP1dB follows
+the chain's gain, which spreads by 1.9 dB at 2.45 GHz and 2.5 dB at 5.4 GHz, mostly
+with the HBT process. The compression records put nearly all of it in the output
+stage, which reaches 1 dB at about the same base drive at every corner. None of the
+four figures carries the output stage's own gain apart from the chain's, and a
+transfer whose shape is fixed in the current swing over Iq moves every corner by the
+same amount. At 5.4 GHz the load line is highest at the slow corners (21.4 ohm
+against 18.7 ohm at the fast ones, from the switch's Ron and the capacitor corner),
+so the model's OP1dB runs against the transistors'. The locked 1 dB row holds at
+2.45 GHz with attempt 2, worst at fast_cold (0.99 dB). The 5.4 GHz row and the
+project's 0.5 dB row stay in ``signoff/pending`` with these figures.
