@@ -8,7 +8,8 @@ MERGED := build/extracted/output_core_merged.spice
 MODEL := build/model/lahar_amam.osdi
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := function sparam compression quiescent drift twotone model powerup sleep powerdown
+BENCHES := function sparam compression quiescent drift twotone model powerup sleep powerdown \
+  function_5g4 sparam_5g4 compression_5g4 twotone_5g4 model_5g4
 RUN := build/signoff/lahar_drive/spec
 CORNER ?= typical
 
@@ -81,7 +82,8 @@ trim-table:
 	$(PYTHON) -m lahar.trimtable $(RUN) build/datasheet/trim_table.rst
 
 results:
-	$(PYTHON) -m lahar.results $(RUN) build/datasheet/results_table.rst --model build/datasheet/model_table.rst
+	$(PYTHON) -m lahar.results $(RUN) build/datasheet/results_table.rst --model build/datasheet/model_table.rst \
+	  --model-5g4 build/datasheet/model_table_5g4.rst
 
 datasheet: trim-table results
 	$(PYTHON) -m lahar.datasheet doc/datasheet.rst build/datasheet

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import re
 import sys
 import textwrap
@@ -42,13 +43,15 @@ def save(axes, path, source):
     print(f"wrote {path}", file=sys.stderr)
 
 
-def sparameters(folder, out, source):
-    record = waves.read_wrdata(folder / "sparam" / "typical" / "wide.dat")
+def sparameters(folder, out, source, band="2g45"):
+    bench, suffix = bench_of(band)
+    record = waves.read_wrdata(folder / f"sparam{suffix}" / "typical" / "wide.dat")
     frequency, s = record["frequency"], sparam.matrix(record)
     k, _ = stability.rollett(frequency, s)
-    axes = figure("S-parameters and Rollett K")
+    axes = figure(f"S-parameters and Rollett K, BAND at {common.BANDS[band].level}")
     for (row, column), name in {(1, 0): "S21", (0, 0): "S11", (1, 1): "S22"}.items():
         axes.semilogx(frequency / 1e9, stability.s_db(s[:, row, column]), label=name)
+    axes.axvline(common.BANDS[band].frequency / 1e9, color="gray", linestyle=":")
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("dB")
     axes.legend(loc="lower left")
@@ -56,7 +59,35 @@ def sparameters(folder, out, source):
     right.semilogx(frequency / 1e9, k, color="black", linestyle="--", label="K")
     right.set_yscale("log")
     right.set_ylabel("Rollett K")
-    save(axes, out / "sparameters.png", source)
+    save(axes, out / f"sparameters{suffix}.png", source)
+
+
+def bench_of(band):
+    """The suffix of a band's benches and their files, empty for 2.45 GHz."""
+    if band not in common.BANDS:
+        raise PlotError(f"no band named {band}")
+    suffix = "" if band == "2g45" else f"_{band}"
+    return band, suffix
+
+
+def swept_powers(corner):
+    """The available input power of each point of a compression sweep, from its decks.
+
+    Each point's deck sets the source's amplitude and then writes pointN.dat.
+    """
+    powers = {}
+    for deck in sorted(corner.glob("point*.sp")):
+        amplitude = None
+        for line in deck.read_text().splitlines():
+            if found := re.match(r"alterparam amplitude = (\S+)$", line.strip()):
+                amplitude = float(found.group(1))
+            elif found := re.match(r"wrdata point(\d+)\.dat ", line.strip()):
+                if amplitude is None:
+                    raise PlotError(f"{deck}: point {found.group(1)} has no amplitude before it")
+                powers[int(found.group(1))] = 10 * math.log10(amplitude ** 2 / (8 * common.SOURCE_OHMS) / 1e-3)
+    if not powers or sorted(powers) != list(range(len(powers))):
+        raise PlotError(f"the sweep decks in {corner} give points {sorted(powers)}, not 0 onward")
+    return [powers[index] for index in range(len(powers))]
 
 
 def corner_levels(folder):
@@ -79,23 +110,26 @@ def corner_levels(folder):
     return levels
 
 
-def compression_curve(folder, out, source):
-    corner = folder / "compression" / "typical"
+def compression_curve(folder, out, source, band="2g45"):
+    bench, suffix = bench_of(band)
+    frequency = common.BANDS[band].frequency
+    corner = folder / f"compression{suffix}" / "typical"
     levels = corner_levels(corner)
     at = common.Corner("typical", levels["vdd"], levels["vbias"], corner / "header.spice", corner / "cells.spice",
                        corner)
 
     # Measure output power and PAE at each point that the bench ran, as it does
     outputs, pae = [], []
-    swept = compression.INPUT_DBM[:compression.FIRST_POINTS]
-    while len(swept) < len(compression.INPUT_DBM) and (corner / f"point{len(swept)}.dat").exists():
-        swept = compression.INPUT_DBM[:len(swept) + 1]
-    for index, power in enumerate(swept):
+    powers = swept_powers(corner)
+    order = numpy.argsort(powers)
+    swept = numpy.array(powers)[order]
+    for index in order:
+        power = powers[index]
         record = waves.read_wrdata(corner / f"point{index}.dat")
         time = record["time"]
-        peak = abs(rf.phasor(time, record["v(rfout)"], common.FREQUENCY, compression.CYCLES))
+        peak = abs(rf.phasor(time, record["v(rfout)"], frequency, compression.CYCLES))
         outputs.append(rf.dbm(peak, common.LOAD_OHMS))
-        currents = {label: rf.mean(time, record[f"i(vmeter_{rail})"], common.FREQUENCY, compression.CYCLES)
+        currents = {label: rf.mean(time, record[f"i(vmeter_{rail})"], frequency, compression.CYCLES)
                     for rail, label in common.RAILS.items()}
         input_w = 10 ** (power / 10) * 1e-3
         output_w = 10 ** (outputs[-1] / 10) * 1e-3
@@ -104,7 +138,7 @@ def compression_curve(folder, out, source):
     point = rf.op1db(swept, outputs)
     pae_there = float(numpy.interp(point.ip1db_dbm, swept, pae))
 
-    axes = figure(f"Compression, OP1dB {point.op1db_dbm:+.1f} dBm, PAE {pae_there:.1f} % there")
+    axes = figure(f"Compression at {frequency / 1e9:g} GHz, OP1dB {point.op1db_dbm:+.1f} dBm, PAE {pae_there:.1f} % there")
     axes.plot(swept, outputs, marker="o", label="output power (dBm)")
     axes.plot(swept, outputs - swept, marker="s", label="gain (dB)")
     axes.axvline(point.ip1db_dbm, color="gray", linestyle=":")
@@ -116,7 +150,7 @@ def compression_curve(folder, out, source):
     lines, labels = axes.get_legend_handles_labels()
     more_lines, more_labels = right.get_legend_handles_labels()
     axes.legend(lines + more_lines, labels + more_labels, loc="center left")
-    save(axes, out / "compression.png", f"steady state, last {compression.CYCLES} cycles of each point, {source}")
+    save(axes, out / f"compression{suffix}.png", f"steady state, last {compression.CYCLES} cycles of each point, {source}")
     return point, pae_there
 
 
@@ -218,8 +252,9 @@ def wake_up(folder, out, source):
     save(axes, out / "wakeup.png", source.replace("typical corner", f"typical and {slowest} corners"))
 
 
-PLOTS = {"sparameters": sparameters, "compression": compression_curve, "trim": trim_line, "model": model_curve,
-         "wakeup": wake_up}
+PLOTS = {"sparameters": sparameters, "sparameters_5g4": lambda *given: sparameters(*given, band="5g4"),
+         "compression": compression_curve, "compression_5g4": lambda *given: compression_curve(*given, band="5g4"),
+         "trim": trim_line, "model": model_curve, "wakeup": wake_up}
 
 
 def main():

@@ -105,3 +105,22 @@ def test_slowest_wake_refuses_a_run_without_wake_time(tmp_path):
 def test_slowest_wake_refuses_a_garbled_figure(tmp_path):
     with pytest.raises(plots.PlotError, match="garbled"):
         plots.slowest_wake(write_values(tmp_path, ["wake_time,typical,fast,us,schematic"]))
+
+
+def test_swept_powers_read_each_point_from_its_deck(tmp_path):
+    # 0.632456 V peak from 50 ohm is 0 dBm available, and 0.02 V is -30 dBm
+    (tmp_path / "point.sp").write_text("alterparam amplitude = 2.000000e-02\nreset\nwrdata point0.dat v(rfout)\n"
+                                       "alterparam amplitude = 6.324555e-01\nreset\nwrdata point1.dat v(rfout)\n")
+    (tmp_path / "point2.sp").write_text("alterparam amplitude = 2.000000e-01\nwrdata point2.dat v(rfout)\n")
+    assert plots.swept_powers(tmp_path) == pytest.approx([-30.0, 0.0, -10.0], abs=1e-4)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("wrdata point0.dat v(rfout)\n", "no amplitude"),
+    ("alterparam amplitude = 2e-2\nwrdata point1.dat v(rfout)\n", "not 0 onward"),
+    ("", "not 0 onward"),
+])
+def test_swept_powers_refuse_a_garbled_sweep(tmp_path, text, message):
+    (tmp_path / "point.sp").write_text(text)
+    with pytest.raises(plots.PlotError, match=message):
+        plots.swept_powers(tmp_path)
