@@ -396,8 +396,8 @@ Review of the plan for sleep, the second band and every block drawn
 One reviewer read the specification, the plan's part on sleep, the 5.4 GHz band and
 the drawing of the remaining blocks, the built circuits, benches and design notes,
 and worked each case by hand against the kit's model cards, with no simulation.
-Sleep and wake-up are built. E2, E3, E7 and E8 belong to the 5.4 GHz band, which is
-not built yet, so their fixes and tests are not in place.
+Sleep, wake-up and the 5.4 GHz band are built, and each finding below names the row
+or test that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -424,14 +424,22 @@ not built yet, so their fixes and tests are not in place.
      - Keeping C_out and switching only the shunt inductors costs the 2.45 GHz
        band 0.8 to 1.9 dB.
      - Serious
-     - Not built yet. The networks are to keep their 2.45 GHz sizes and switch in
-       parallel inductance or part of a split series capacitor.
-     - Rows s21, op1db and model_op1db_error, once the band is built.
+     - The networks keep their 2.45 GHz sizes. The input and output networks split
+       their series capacitor, and one grounded switch a network turns the split
+       branch into a shunt capacitor and a parallel inductor at 5.4 GHz, both arms
+       at once. The switches are open at 2.45 GHz. The interstage is not switched.
+       The AM-AM model carries the output match's loss, whose share of the
+       collectors' power comes with the load line.
+     - Rows s21, op1db and model_op1db_error at 2.45 GHz, their _5g4 twins, and
+       the ``make networks`` check of each network's efficiency in both states.
+       model_op1db_error_5g4 is not met and stands in ``signoff/pending``.
    * - E3
      - A band switch whose source sits on VCCPA cannot turn on at slow_hot.
      - Serious
-     - Not built yet. Every band switch is to have its source at GND.
-     - Rows s21 and op1db in both bands at slow_hot, once the band is built.
+     - Every band switch is an sg13_hv NMOS with its source at GND, its gate at
+       0 or 0.96 of VBIAS, sized for its on resistance at VBIAS 2.7 V and
+       slow_hot (100/0.45 um in the input match, 300/0.45 um in the output match).
+     - Rows s21, op1db, s21_5g4 and op1db_5g4 at slow_hot.
    * - E4
      - A mode-change bench through a whole sleep and wake cycle under RF needs
        37 minutes to 3.4 hours a corner on the extracted core.
@@ -444,9 +452,10 @@ not built yet, so their fixes and tests are not in place.
      - Each TRIM pull-down draws up to 10 uA from a pin held at VBIAS, so TRIM at
        code 15 in sleep draws up to 40 uA against 1 uA.
      - Serious
-     - EN gates the TRIM pull-downs. A keeper of 0.5/20 um on each pin holds a
-       pin that reads 0 at 0, so an open pin does not float in sleep.
-     - Row sleep_current, with TRIM at codes 0 and 15.
+     - EN gates the TRIM and BAND pull-downs. A keeper of 0.5/20 um on each pin
+       holds a pin that reads 0 at 0, so an open pin does not float in sleep. The
+       band switches' gate dividers run only while EN is 1.
+     - Row sleep_current, with TRIM at code 15 and BAND at 0 and at 1.
    * - E6
      - At wake-up QF turns on within about 2 ns, but the bleed sink's 7 pF gate
        charges in about 20 ns, so the array overshoots to about 45 mA.
@@ -462,14 +471,21 @@ not built yet, so their fixes and tests are not in place.
      - The inductor models' Q at 5.4 GHz is 4.5 for the choke and 22 for the
        others, not 10.
      - Minor
-     - Not built yet. Both models are to be fitted to a Q of 10 at both bands.
-     - A test of each model's Q at both frequencies, once the band is built.
+     - Both models hold a Q of 10 at 2.45 and 5.4 GHz. The series-loss inductor
+       gets a parallel resistor, and the choke a resistor that a fifth of its coil
+       shunts, so that its DC resistance stays at 0.5 ohm.
+     - tests/test_inductor.py, which checks each model's Q at both frequencies,
+       its inductance at 2.45 GHz and the choke's DC resistance.
    * - E8
      - A collector swing of 1.2 V would put the band switches' upper terminals at
        2.05 V.
      - Minor
-     - Not built yet. The plan uses the measured swing of about 0.7 V.
-     - The switch voltages that the compression benches are to print.
+     - Each switch's drain is held at a DC level, 0.77 of the switched supply in
+       the output match and the switched supply in the input match, so that the
+       open switch's drain stays between about 0.2 and 3.0 V over RFOUT's swing.
+     - The project's rows switch_voltage and switch_junction in both bands, from
+       the highest terminal-pair voltage and the lowest junction voltage of every
+       band switch that the compression benches print.
 
 Review of the built sleep mode
 ------------------------------
