@@ -11,16 +11,21 @@ xchoke vccpa in lumped_choke l=10n rdc=0.5
 * The stage's average current rises with drive, so it compresses on current.
 * A line of 20 ohm keeps the upper devices between about 0.35 V and 1.5 V
 * collector-emitter up to the 1 dB point at every corner.
-* C_out is split. At 2.45 GHz the branch C_b, L_b and the block acts as about
-* 0.8 pF beside the 2.0 pF C_a. At 5.4 GHz the switch grounds the split, so
-* C_b becomes a shunt capacitor at the collectors and L_b a second shunt
-* inductor at RFOUT, and the pi of C_b, C_a and L_out with L_b presents about
-* 20 ohm again.
-xcout in out cap_cmim w=36.6u l=36.6u
-xcout_split in split cap_cmim w=20.6u l=20.6u
-xlout_split split tap lumped_inductor l=1.68n
-* 6 pF block, 5 ohm at 5.4 GHz, keeps RFOUT's 0 V off the switch
-xblock tap out cap_cmim w=63u l=63u
+* C_out is split. With the switch open, at 2.45 GHz, C_a and the branch of
+* C_b, L_b and C_c act as the 2.8 pF, and the network alone presents
+* 20.8 + j3.9 ohm (19.9 + j3.5 ohm before the split, AC runs at slow_cold).
+* The branch's values also set the harmonics at the collectors, 40.5 + j8.8 ohm
+* at 4.9 GHz and 41.9 + j0.7 ohm at 7.35 GHz (34.3 + j12.3 and 41.9 + j9.7 ohm
+* before), because under a -5 dBm tone they set the upper devices' peak Vce.
+* A branch tuned near 5 GHz put 63 ohm on the second harmonic and 1.64 V on
+* them at slow_cold. At 5.4 GHz the switch grounds the split, so C_b becomes
+* a shunt capacitor at the collectors and L_b with C_c a second shunt arm at
+* RFOUT, and the pi presents 20.3 + j4.5 ohm.
+xcout in out cap_cmim w=42u l=42u
+xcout_split in split cap_cmim w=17u l=17u
+xlout_split split tap lumped_inductor l=3.26n
+* C_c, 0.4 pF, also keeps RFOUT's 0 V off the switch
+xblock tap out cap_cmim w=16u l=16u
 xlout out gnd lumped_inductor l=2.6n
 
 * Band switch

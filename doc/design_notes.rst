@@ -1224,6 +1224,43 @@ Three failures were met on the way.
   ground, a forward bias that passes no measurable current. The project's rows
   hold the junctions at -0.1 V or above.
 
+Harmonics at the collectors
+---------------------------
+
+The first whole run with the band's networks (``.ci/run`` of ab34b3d) missed
+mode_change_vce at slow_cold, 1.641 V against 1.481 V before the band, although the
+compression bench's vce_max still met its row. The upper cascode devices reached it
+in the steady state of the -5 dBm tone, before the turn-off began, and the collectors
+then peaked at 2.78 V against 2.62 V before. The open switch was not the cause: the
+same run with the switch replaced by its 0.14 pF off capacitance gave 2.82 V. An AC
+run of the output match alone showed it. Its branch of C_b, L_b and the 6 pF DC
+block resonated in series near 5.1 GHz, so that the second harmonic at 4.9 GHz saw
+63 ohm at the collectors, where it had seen 34 + j12 ohm.
+
+The branch's values were then searched in AC runs of the output match alone, and
+each candidate was judged by the highest Vce of any npn13G2 in the first 40 ns of
+the powerdown bench's fall window at slow_cold and fast_cold, the steady state of
+the tone (scratch runs on the extracted core). The peak Vce moves by up to 0.25 V
+between candidates whose impedances differ by a few ohm, so every candidate was run.
+
+=============================== ======================= ========= =========
+C_a, C_b, L_b, C_c (um, nH)     At 2.45 GHz, parallel   slow_cold fast_cold
+=============================== ======================= ========= =========
+36.6, 20.6, 1.68, 63 (first)    23.2 ohm                1.641 V   1.555 V
+34, 20.6, 2.8, 34               23.3 ohm                1.509 V   1.620 V
+36.6, 14, 3.26, 16              22.7 ohm                1.495 V   1.767 V
+39.9, 17, 3.26, 16              21.4 ohm                1.475 V   1.596 V
+42, 17, 3.26, 20                22.0 ohm                1.588 V   1.549 V
+42, 17, 3.26, 16 (built)        21.5 ohm                1.539 V   1.511 V
+=============================== ======================= ========= =========
+
+The sides are those of the square cap_cmim devices, and L_b is in nH. The built
+network puts 40.5 + j8.8 ohm on the second harmonic and 41.9 + j0.7 ohm on the
+third, close to the 34.3 + j12.3 and 41.9 + j9.7 ohm before the split, and
+presents 20.3 + j4.5 ohm at 5.4 GHz with the switch closed. Every candidate with a
+load line near 23 ohm at 2.45 GHz, where the AM-AM model with the match's loss
+would meet its row (next note), put one of the two corners at or over 1.6 V.
+
 Operating point of the S-parameter decks
 ----------------------------------------
 

@@ -16,17 +16,12 @@ CYCLES = 4
 
 @dataclass(frozen=True)
 class Parameters:
-    """The four block figures of the model, in dB, A, V and ohm.
-
-    The load line comes with its efficiency, the share of the collectors' power that the
-    output match delivers to RFOUT, from the same run.
-    """
+    """The four block figures of the model, in dB, A, V and ohm."""
 
     gain_db: float
     iq: float
     knee: float
     load: float
-    efficiency: float = 1.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -37,13 +32,10 @@ class Parameters:
             if value <= 0:
                 raise MeasurementError(f"model parameter {field.name} must be positive, got {value!r}")
             object.__setattr__(self, field.name, value)
-        if self.efficiency > 1:
-            raise MeasurementError(f"model parameter efficiency must be at most 1, got {self.efficiency!r}")
 
     def instance(self):
         """The parameters as they go on the model card."""
-        return (f"gain_db={self.gain_db:.6g} iq={self.iq:.6g} knee={self.knee:.6g} load={self.load:.6g} "
-                f"efficiency={self.efficiency:.6g}")
+        return f"gain_db={self.gain_db:.6g} iq={self.iq:.6g} knee={self.knee:.6g} load={self.load:.6g}"
 
 
 def load_figure(collectors, output, load_ohms):
@@ -132,7 +124,7 @@ def op1db_dbm(parameters, supply):
         else:
             high = middle
     current = fundamental(low, upper, lower)
-    return 10 * math.log10(0.5 * current * current * parameters.load * parameters.efficiency / 1e-3)
+    return 10 * math.log10(0.5 * current * current * parameters.load / 1e-3)
 
 
 def sweep(parameters, supply, powers, folder, library):

@@ -36,8 +36,7 @@ def parameters(folder):
     if not supply:
         raise MeasurementError(f"{header_path} gives no vdd")
     given = amam.Parameters(gain_db=figure(log, "gain_db"), iq=figure(log, "iq_ma") * 1e-3,
-                            knee=figure(log, "knee_v"), load=figure(log, "load_ohm"),
-                            efficiency=figure(log, "efficiency"))
+                            knee=figure(log, "knee_v"), load=figure(log, "load_ohm"))
     return given, float(supply.group(1))
 
 

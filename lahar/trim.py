@@ -33,8 +33,8 @@ class TrimResult:
     in_range: bool
 
 
-def parse_reading(text, name="iccpa"):
-    """Return the value of one ngspice measure line, in amps.
+def parse_reading(text, name="iccpa", least=0.0):
+    """Return the value of one ngspice measure line, in amps, refusing a value under least.
 
     The bench measures the supply current with its sign turned, so the
     reading is positive when the supply sources current, for example
@@ -73,10 +73,10 @@ def parse_reading(text, name="iccpa"):
         raise TrimError(f"reading {name}: value '{fields[0]}' is not a number")
     if math.isinf(value):
         raise TrimError(f"reading {name}: value '{fields[0]}' is not finite")
-    if value < 0:
+    if value < least:
         raise TrimError(
             f"reading {name}: value {value:.6g} A is negative, expected the supply current "
-            "as a positive number")
+            "as a positive number" + (f" or at least {least:.3g} A" if least else ""))
 
     # Check the window
     window = re.fullmatch(r"\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)\s*", lines[0])

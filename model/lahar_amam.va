@@ -11,7 +11,6 @@ module lahar_amam(in, out, supply);
     parameter real iq = 24m from (0:inf);
     parameter real knee = 1.2 from (0:inf);
     parameter real load = 20.0 from (0:inf);
-    parameter real efficiency = 1.0 from (0:1];
 
     // Ports
     parameter real port = 50.0 from (0:inf);
@@ -26,9 +25,8 @@ module lahar_amam(in, out, supply);
         // Matched input
         I(in) <+ V(in) / port;
 
-        // Set the swing so that gain times the available power, less the match's loss,
-        // lands in the load line
-        transconductance = sqrt(pow(10.0, gain_db / 10.0) / (efficiency * load * port));
+        // Set the swing so that gain times the available power lands in the load line
+        transconductance = sqrt(pow(10.0, gain_db / 10.0) / (load * port));
         swing = transconductance * V(in);
 
         // Clip at zero and at twice iq, and hold the collector off the knee
@@ -38,7 +36,7 @@ module lahar_amam(in, out, supply);
             limit = iq;
         current = swing / pow(1.0 + pow(abs(swing) / limit, sharpness), 1.0 / sharpness);
 
-        // Deliver the load line's power, less the match's loss, to the output port
-        I(out) <+ -current * sqrt(efficiency * load / port);
+        // Deliver the load line's power to the output port
+        I(out) <+ -current * sqrt(load / port);
     end
 endmodule

@@ -21,18 +21,6 @@ def test_closed_form_symmetric():
     assert amam.op1db_dbm(SYMMETRIC, 2.0) == pytest.approx(expected, abs=0.01)
 
 
-def test_closed_form_carries_the_match_loss():
-    # Half the collectors' power reaching the port costs 3.01 dB at the 1 dB point
-    lossy = amam.Parameters(gain_db=18.0, iq=24e-3, knee=1.1, load=20.0, efficiency=0.5)
-    assert amam.op1db_dbm(lossy, 2.0) == pytest.approx(amam.op1db_dbm(SYMMETRIC, 2.0) - 3.0103, abs=1e-3)
-
-
-@pytest.mark.parametrize("value", [None, float("nan"), 0.0, -0.5, 1.2, "most"])
-def test_bad_efficiency_fails(value):
-    with pytest.raises(MeasurementError, match="efficiency"):
-        amam.Parameters(gain_db=18.0, iq=24e-3, knee=1.1, load=20.0, efficiency=value)
-
-
 def test_closed_form_knee_lowers_the_point():
     assert amam.upper_limit(KNEE_BOUND, 2.0) == pytest.approx(0.35 / 20.0)
     assert amam.op1db_dbm(KNEE_BOUND, 2.0) < amam.op1db_dbm(SYMMETRIC, 2.0) - 0.5
@@ -68,10 +56,7 @@ def library(tmp_path_factory):
     return path
 
 
-LOSSY = amam.Parameters(gain_db=18.0, iq=24e-3, knee=1.1, load=20.0, efficiency=0.85)
-
-
-@pytest.mark.parametrize("name, parameters", [("symmetric", SYMMETRIC), ("knee_bound", KNEE_BOUND), ("lossy", LOSSY)])
+@pytest.mark.parametrize("name, parameters", [("symmetric", SYMMETRIC), ("knee_bound", KNEE_BOUND)])
 def test_model_meets_closed_form(library, tmp_path, name, parameters):
     outputs = amam.sweep(parameters, 2.0, POWERS, tmp_path / name, library)
     print(f"{name}: small-signal gain {outputs[0] - POWERS[0]:.3f} dB", flush=True)

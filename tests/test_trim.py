@@ -179,3 +179,12 @@ def test_trim_error_is_a_measurement_error():
     with pytest.raises(TrimError, match="first codes"):
         trim(_linear(), first_codes=(4, 4))
     assert TARGET_A == pytest.approx(24e-3)
+
+
+def test_parse_reading_takes_a_small_negative_value_only_when_allowed():
+    log = _log(-2e-8)
+    with pytest.raises(TrimError, match="negative"):
+        parse_reading(log)
+    assert parse_reading(log, least=-1e-6) == pytest.approx(-2e-8)
+    with pytest.raises(TrimError, match="at least"):
+        parse_reading(_log(-3e-6), least=-1e-6)

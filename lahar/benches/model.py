@@ -145,7 +145,7 @@ def run(at):
     # Take the four parameters from block simulations
     load, efficiency = load_line(at)
     parameters = amam.Parameters(gain_db=small_signal_gain(at, result), iq=result.current,
-                                 knee=knee(at, result.current), load=load, efficiency=efficiency)
+                                 knee=knee(at, result.current), load=load)
     common.say(f"{at.name}: model parameters {parameters.instance()}")
     common.say(f"{at.name}: the output match delivers {efficiency:.1%} of the collectors' power to RFOUT")
 

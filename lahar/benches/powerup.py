@@ -13,20 +13,29 @@ WINDOW = 100e-9
 KICK_STEP = 10e-12
 KICK_STOP = 30e-9
 KICK_WINDOW = 5e-9
+# Read a stage that should be off as the magnitude of its current. With IREF missing the
+# switched supply creeps up on leakage and pushes a few tens of nA back into VCCPA through
+# the output match's band capacitor, so a reading down to -1 uA still counts as off.
+OFF_LEAST_A = -1e-6
 
 
 def ramp(level, span):
     return f"pwl(0 0 {span[0]:.4e} 0 {span[1]:.4e} {{{level}}})"
 
 
-def settled(at, name, code, **options):
-    """Run one start-up case and return its record and the settled output current."""
+def settled(at, name, code, off=False, **options):
+    """Run one start-up case and return its record and the settled output current.
+
+    With off, the current is that of a stage that should be off, and its magnitude is returned.
+    """
     body = common.fixture(at, code=code, **options) + "\n" + common.DC_OPTIONS
     control = [f"tran 1n {STOP:.4e} 0 2n", f"wrdata {name}.dat v(rfout) i(vmeter_vcc) i(vmeter_vccpa)",
                f"meas tran iccpa avg i(vmeter_vccpa) from={STOP - WINDOW:.4e} to={STOP:.4e}"]
     log = common.simulate(at, name, common.deck(at, f"{name} at {at.name}", body, "\n".join(control)))
-    current = trim.parse_reading(log)
-    common.say(f"{at.name}: {name} settles at {current * 1e3:.3f} mA")
+    current = trim.parse_reading(log, least=OFF_LEAST_A if off else 0.0)
+    if off:
+        current = abs(current)
+    common.say(f"{at.name}: {name} settles at {current * 1e3:.6f} mA")
     return common.read_record(at, f"{name}.dat"), current
 
 
@@ -52,13 +61,13 @@ def run(at):
     reverse = sum(max(0.0, -float(numpy.min(record[f"i(vmeter_{rail})"][before]))) for rail in ("vcc", "vccpa"))
 
     # Leave IREF out, then leave the TRIM pins open
-    _, missing = settled(at, "no_iref", result.code, waves={"iref": "dc 0"})
+    _, missing = settled(at, "no_iref", result.code, off=True, waves={"iref": "dc 0"})
     _, opened = settled(at, "trim_open", result.code, trim_open=True)
     code_zero = trim.parse_reading(readings[0])
 
     # Hold EN at 0 with both rails up, then leave EN open
-    _, asleep = settled(at, "enable_low", result.code, waves={"en": "dc 0"})
-    _, floating = settled(at, "enable_open", result.code, enable_open=True)
+    _, asleep = settled(at, "enable_low", result.code, off=True, waves={"en": "dc 0"})
+    _, floating = settled(at, "enable_open", result.code, off=True, enable_open=True)
 
     # Kick VCCPA by 20 mV from the operating point and watch the output ring down
     kick = {"vccpa": "pwl(0 {vdd} 1n {vdd} 1.02n {vdd+0.02})"}

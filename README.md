@@ -6,7 +6,8 @@ output stage, and both run from the 1.9 to 2.1 V main supply. The output stage r
 backed off, with a quiescent current that is trimmed in production. A diode-stack
 mirror sets that current, so that it holds over temperature, and a 4-bit PMOS mirror
 on a separate 2.7 to 3.3 V bias rail trims it from 70 to 130 % of nominal in 4 %
-steps.
+steps. A static pin, BAND, moves the macro to a second band from 5.3 to 5.5 GHz, and
+EN puts it to sleep.
 
 ```
         input_match         driver            interstage          output_core            output_match
@@ -134,6 +135,7 @@ A missing corner or a garbled log stops the trim table with an error.
 | IREF | input | about VBIAS minus 1 V | 120 uA sunk by the test system from a PMOS diode |
 | TRIM0 to TRIM3 | input | 0 V or VBIAS, static | trim code, TRIM3 the most significant bit. An open pin reads 0 |
 | EN | input | 0 V or VBIAS, edges down to 10 ns | 1 runs the macro, 0 puts it to sleep. An open pin reads 0, so an unconnected macro sleeps |
+| BAND | input | 0 V or VBIAS, changed only while EN is 0 | 0 selects 2.4 to 2.5 GHz, 1 selects 5.3 to 5.5 GHz. An open pin reads 0 |
 | GND | ground | | one ground for RF and DC |
 
 ## Blocks
@@ -143,14 +145,14 @@ each size beside the device.
 
 | File | Contents |
 |---|---|
-| `input_match.spice` | C_in in series at RFIN, L_in from the driver base to VBD, R_in across the base |
+| `input_match.spice` | C_in in series at RFIN, split into C_a and a branch that the band switch turns into a shunt capacitor and a second shunt inductor, L_in from the driver base to VBD, R_in across the base, and the BAND pin's pull-down, keeper and gate driver |
 | `driver.spice` | four Nx = 6 npn13G2 cells in common emitter with 150 ohm degeneration, and the diode mirror that sets VBD from IDRV |
 | `interstage.spice` | L_is to VCD with its damping resistor, R_drop from VCC, and C_is to the output bases |
 | `output_array.spice` | sixteen cascode cells of Nx = 4 npn13G2 with 25 ohm ballast, the 625 ohm base feed R_B, and the cascode base network |
 | `bias.spice` | the trim mirror with its EN-gated drain switches, the diode stack D1 over D2, the follower QF with its tracking bleed, held sink gate and own collector switch, the sleep switch with its Miller capacitor, the sequencing that orders both EN edges, and the IDRV resistor |
 | `output_core.spice` | the output array and its bias, the cell that will be drawn |
-| `output_match.spice` | the choke L_ch from VCCPA, C_out in series and L_out at RFOUT |
-| `inductor.spice` | the lumped inductor with a Q of 10 at 2.45 GHz, and the choke with at most 1 ohm DC resistance |
+| `output_match.spice` | the choke L_ch from VCCPA, C_out in series, split as in the input match, L_out at RFOUT, and the band switch with its hold and gate driver |
+| `inductor.spice` | the lumped inductor and the choke, each with a Q of 10 at 2.45 and at 5.4 GHz, the choke with 0.5 ohm DC resistance |
 | `lahar_drive.spice` | the top cell, which only wires the blocks |
 
 ## Trim
@@ -289,21 +291,27 @@ at typical and at the corner with the longest wake time.
 ## Testbenches
 
 Every bench drives RFIN from a 50 ohm sine source and loads RFOUT with 50 ohm. The
-supplies reach the pins through 1 nH and 0.5 ohm, and TRIM and EN are driven through
-1 kohm, EN to VBIAS unless a case puts the macro to sleep. Each bench but sleep trims
-first at its own corner and mismatch sample.
+supplies reach the pins through 1 nH and 0.5 ohm, and TRIM, EN and BAND are driven
+through 1 kohm, EN to VBIAS unless a case puts the macro to sleep. Each bench but
+sleep trims first at its own corner and mismatch sample. A bench whose name ends in
+_5g4 is its 2.45 GHz twin, the same file run with `--band 5g4`, so BAND is at VBIAS
+and its frequencies move to the 5.4 GHz band. Its records are set by cycle count, so
+they hold as many cycles as its twin's.
 
 | Bench | Prints | Rows |
 |---|---|---|
 | function | gain_db of a -40 dBm tone in transient | function_typical, function |
-| sparam | s21_db, s11_db, s22_db, k_min and delta_max from ngspice's sp analysis, mu to 30 GHz with and without the ground return, and isolation_db, S21 at 2.45 GHz with EN at 0 | s21, s11, rollett_k, rollett_delta, mu_30ghz, mu_30ghz_return, sleep_isolation |
-| compression | op1db_dbm, pae_pct, vce_max_v and the steady vce_steady_max_v and vce_steady_min_v from a power sweep in transient | op1db, vce_max, pae |
+| sparam | s21_db, s11_db, s22_db, k_min and delta_max from ngspice's sp analysis, K, delta and mu to 30 GHz with and without the ground return, ground_return_max_nh and ground_return_max_board_nh, the largest ground return that keeps mu above 1 with the RF source returned to the macro's ground and to the board, and isolation_db, S21 at the band centre with EN at 0 | s21, s11, rollett_k, rollett_delta, mu_30ghz, mu_30ghz_return, sleep_isolation |
+| sparam_5g4 | the same with BAND at 1, from 5.3 to 5.5 GHz | s21_5g4, s11_5g4, rollett_k_5g4, rollett_delta_5g4, mu_30ghz_5g4, mu_30ghz_return_5g4, sleep_isolation_5g4 |
+| compression | op1db_dbm, pae_pct, vce_max_v and the steady vce_steady_max_v and vce_steady_min_v from a power sweep in transient, and switch_vmax_v and switch_junction_min_v, the highest voltage across any pair of a band switch's terminals and its lowest junction voltage | op1db, vce_max, pae, switch_voltage, switch_junction |
+| compression_5g4 | the same with BAND at 1, swept from where the output nears +6 dBm until the gain has fallen 1 dB | op1db_5g4, vce_max_5g4, pae_5g4, switch_voltage_5g4, switch_junction_5g4 |
+| function_5g4 | gain_db of a -40 dBm tone at 5.4 GHz | function_5g4 |
 | quiescent | iq_ma, iq_untrimmed_ma, pdc_mw, driver_ma, driver_vce_v and largest_step_pct | iq_trimmed, iq_trimmed_mismatch, dc_power, iq_untrimmed, iq_untrimmed_spread |
 | drift | drift_pct with the code trimmed at 27 C held at 0 and 70 C | iq_drift |
-| twotone | oip3_dbm from two tones 24.5 MHz apart | oip3 |
-| model | the AM-AM model's four parameters from block simulations, op1db_model_dbm and op1db_transistors_dbm from two power sweeps, and op1db_error_db | model_op1db_error |
+| twotone, twotone_5g4 | oip3_dbm from two tones 24.5 MHz apart, on one 12.25 MHz grid (centred on 2.45 GHz, and on 5.40225 GHz in the 5.4 GHz band) | oip3, oip3_5g4 |
+| model, model_5g4 | the AM-AM model's four parameters from block simulations, the load line with its efficiency, op1db_model_dbm and op1db_transistors_dbm from two power sweeps, and op1db_error_db | model_op1db_error, model_op1db_error_tight, model_op1db_error_5g4 |
 | powerup | settling after both rail orders, IREF missing, TRIM open, EN at 0 or open with both rails up, and output with no input | powerup rows of the project |
-| sleep | current_ua, the macro's own current from every pin with EN at 0, the highest of IREF on (less IREF) or off and TRIM at code 0 or 15, each read 3 us after the rails ramp up, and vce_max_v, the highest Vce of any npn13G2 in sleep. It does not trim | sleep_current |
+| sleep | current_ua, the macro's own current from every pin with EN at 0 and TRIM at code 15, the highest of IREF on (less IREF) or off and BAND at 0 or 1, each read 3 us after the rails ramp up, and vce_max_v, the highest Vce of any npn13G2 in sleep. It does not trim | sleep_current |
 | powerdown | wake_time_us and wake_overshoot_pct from two wake-ups without RF at 2 ns steps, one after a short sleep and one after a power-up asleep, and vce_max_v of every npn13G2 carrying at least 10 uA in RF windows round EN falling and EN rising under a -5 dBm tone | wake_time, mode_change_vce, wake_overshoot |
 | core_trim | iq_ma of the extracted core, trimmed, in `signoff/output_core.toml` | core_iq_trimmed |
 
@@ -311,8 +319,11 @@ The sparam bench prints mu twice. mu_min_30ghz uses the fixture as it is, with a
 ideal ground. mu_min_30ghz_return puts 0.2 nH between the macro's ground and the
 board ground, to which the supplies, the trim drivers, the reference and the load
 return. The RF source returns to the macro's ground, as the transmitter that drives
-RFIN on the same die does. Driven from the board, as on a probe station, the macro
-needs a ground return well under 25 pH (see `doc/design_notes.rst`).
+RFIN on the same die does. The bench also searches, in ten geometric bisections from
+1 pH to 2 nH, for the largest ground return that keeps mu above 1 to 30 GHz, once
+with the RF source returned to the macro's ground and once with it returned to the
+board. The S-parameter decks after the first start from the first deck's operating
+point (see `doc/design_notes.rst`).
 
 The measurements that the benches use are in `lahar/`, with unit tests in `tests/`.
 vce_max_v is the highest collector-emitter voltage of every npn13G2 instance in the
@@ -394,6 +405,7 @@ fail.
 | reference_ratio | lahar_drive | D2's four emitter resistors given the cell's 25 ohm ballast in the schematic and the drawing script, where each should be 100 ohm | iq_trimmed |
 | load_line | lahar_drive | C_out given a side of 4.3 um in place of 43 um, about 28 fF in place of 2.8 pF | s21 |
 | sleep_leak | lahar_drive | the TRIM pull-downs' gates tied to VBIAS in place of the EN-gated enable, in the schematic and the drawing script, so a TRIM pin held at VBIAS draws current in sleep | sleep_current |
+| band_select | lahar_drive | the band switches driven from the inverted BAND, in the input match's gate driver and at the output match's switch | s11_5g4 |
 
 In the faults check of the run that the results come from, every planted fault was
 caught. reference_ratio put iq_trimmed at 20.35 to 23.32 mA, outside the band at four
