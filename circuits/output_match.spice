@@ -29,10 +29,12 @@ xblock tap out cap_cmim w=16u l=16u
 xlout out gnd lumped_inductor l=2.6n
 
 * Band switch
-* 300/0.45 um, about 6.8 ohm on at slow_hot and VBIAS 2.7 V, 0.14 pF off.
+* 400/0.45 um, about 5.1 ohm on at slow_hot and VBIAS 2.7 V, 0.19 pF off.
 * The branch carries the difference of C_b's and L_b's currents, so a larger
 * switch gains little at 5.4 GHz and its off capacitance detunes 2.45 GHz.
-xswitch_output split gate gnd gnd sg13_hv_nmos w=300u l=0.45u ng=30 as=60p ad=57p ps=332u pd=311.4u
+* At 300 um the closed switch's drain swung 0.102 V under ground at the 1 dB
+* point at fast_hot.
+xswitch_output split gate gnd gnd sg13_hv_nmos w=400u l=0.45u ng=40 as=80p ad=76p ps=442.7u pd=415.2u
 
 * 30 kohm from the hold level and 100 kohm to ground hold the split at 0.77
 * of the switched supply while the switch is off. The split follows RFOUT's

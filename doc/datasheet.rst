@@ -6,7 +6,8 @@ wearable medical patch radio. A common-emitter driver feeds a sixteen-cell casco
 output stage into a lumped output match. The output stage runs backed off, with a
 quiescent current of 24 mA that is trimmed in production. A temperature-compensated
 diode-stack mirror sets that current, and a 4-bit PMOS mirror on a separate bias rail
-trims it from 70 to 130 % of nominal in 4 % steps.
+trims it from 70 to 130 % of nominal in 4 % steps. The BAND pin moves the macro to a
+second band from 5.3 to 5.5 GHz, and the EN pin puts it to sleep.
 
 This guide gives you the pins, the operating conditions, the figures that sign-off
 measured, the trim, the curves, the layout and the behaviour at start-up. Every
@@ -83,6 +84,10 @@ Pins
      - 0 V or VBIAS, edges down to 10 ns
      - 1 runs the macro, 0 puts it to sleep. An open pin reads 0, so an
        unconnected macro sleeps.
+   * - BAND
+     - input
+     - 0 V or VBIAS, changed only while EN is 0
+     - 0 selects 2.4 to 2.5 GHz, 1 selects 5.3 to 5.5 GHz. An open pin reads 0.
    * - GND
      - ground
      -
@@ -97,7 +102,7 @@ Operating conditions
    * - Condition
      - Range
    * - Frequency
-     - 2.4 to 2.5 GHz
+     - 2.4 to 2.5 GHz with BAND at 0, 5.3 to 5.5 GHz with BAND at 1
    * - VCC and VCCPA
      - 1.9 to 2.1 V
    * - VBIAS

@@ -1189,24 +1189,27 @@ inductors and a switch of 1940 ohm um on and 0.46 fF/um off, and then checked wi
 5.4 GHz meets its row with 2.3 dB to spare at slow_hot, so no switch was put on the
 node that sets the chain's stability.
 
-``make networks`` (typical, extracted core, circuits of 8f88db4) gives these
-efficiencies and impedances. The input and interstage networks burn most of their
-power on purpose, in R_in and the 55 ohm damping.
+``make networks`` (typical, extracted core, circuits of 5c9d971) gives these
+efficiencies and impedances, each the impedance that the source, the driver's
+collector or the output collectors see. The input and interstage networks burn most
+of their power on purpose, in R_in and the 55 ohm damping.
 
 ============ ============================ ============================
 Network      2.45 GHz state at 2.45 GHz   5.4 GHz state at 5.4 GHz
 ============ ============================ ============================
-input        0.011, 53.3 + j0.8 ohm       0.065, 50.8 - j1.7 ohm
-interstage   0.053, 44.9 - j5.0 ohm       0.079, 38.2 - j20.2 ohm
-output       0.852, 23.0 + j1.8 ohm       0.838, 20.0 - j0.0 ohm
+input        0.011, 53.3 + j0.8 ohm       0.066, 50.8 - j1.8 ohm
+interstage   0.053, 45.0 - j5.0 ohm       0.070, 38.4 - j20.4 ohm
+output       0.870, 21.2 + j1.8 ohm       0.672, 17.4 + j3.0 ohm
 ============ ============================ ============================
 
 Before the switches the output network gave 0.878 and 20.5 + j1.3 ohm at 2.45 GHz.
-The open switch's 0.14 pF raises the 2.45 GHz load line to about 23 ohm, which the
-three free values of the split could not restore. S21 at 2.45 GHz rose by 0.3 dB
-and OP1dB moved by -0.14 to +0.30 dB over the corners.
+With the branch values first chosen, the open switch's 0.14 pF raised the 2.45 GHz
+load line to about 23 ohm, and the output network passed 0.838 of its power at
+5.4 GHz. The values that hold the harmonics (see Harmonics at the collectors) bring
+the load line back to about 21 ohm, at the cost of 0.7 dB more loss at 5.4 GHz,
+where the closed switch carries the branch's resonant current.
 
-Three failures were met on the way.
+Four failures were met on the way.
 
 - The output split was first held at VCC through 20 kohm. At -8 dBm in (typical,
   2.45 GHz) the open switch's drain followed RFOUT's swing from 0.76 to 3.35 V. A
@@ -1223,6 +1226,13 @@ Three failures were met on the way.
   draws nothing in sleep. The closed switch's drain still swings 65 to 80 mV under
   ground, a forward bias that passes no measurable current. The project's rows
   hold the junctions at -0.1 V or above.
+- With the branch values that hold the harmonics (see Harmonics at the
+  collectors), the closed output switch carries more of the branch's resonant
+  current at 5.4 GHz, and its drain swung 0.102 V under ground at fast_hot in the
+  ``.ci/run`` of 5c9d971, which missed switch_junction_5g4. The switch is now
+  400/0.45 um in place of 300/0.45 um. A scratch compression_5g4 run at fast_hot
+  then read -0.078 V, and the upper devices' peak Vce under the -5 dBm tone at
+  2.45 GHz moved by under 3 mV at slow_cold and fast_cold.
 
 Harmonics at the collectors
 ---------------------------
