@@ -26,7 +26,7 @@ RFIN ── C_in ──┬── 4 x npn13G2 CE ──┬── C_is ──┬�
 The user guide, with pins, operating conditions, every row with its margin, the
 trim table, the AM-AM model and the curves, is the datasheet, `doc/datasheet.rst`.
 
-Every figure below comes from one `.ci/run` of commit 94c8411 on a clean clone with an
+Every figure below comes from one `.ci/run` of commit 7a746b7 on a clean clone with an
 empty HOME, which runs `make check`, with the output core extracted from its layout
 (capacitance only) and the input match, driver, interstage and output match at
 schematic. signoff's own table marks these rows "on the schematic", because four of
@@ -34,76 +34,98 @@ the five blocks stay at schematic. The netlist that it simulates for output_core
 the one that Magic extracted, with its parallel MOS fingers merged
 (`build/extracted/output_core_merged.spice`, see Layout). Each bench trims first at
 its own corner and sample. The worst value over the five corners is given, with the
-corner where it lies. That run ended in `SIGNOFF OPEN` on `signoff/lahar_drive.toml`,
-where every failing item is on the list in `signoff/pending`, and in `SIGNOFF PASS`
-on `signoff/output_core.toml`.
+corner where it lies and its margin to the limit. Rows of the 5.4 GHz band end in
+_5g4. That run ended in `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, where every
+failing item is on the list in `signoff/pending`, and in `SIGNOFF PASS` on
+`signoff/output_core.toml`.
 
-| Row | Limit | Worst | Where | Netlist | Status |
+| Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
-| function_typical, gain of a -40 dBm tone | at least 14 dB | 18.76 dB | typical | extracted core | met |
-| function, the same at every corner | at least 14 dB | 17.66 dB | slow_hot | extracted core | met |
-| s21 at 2.45 GHz | at least 14 dB | 17.64 dB | slow_hot | extracted core | met |
-| s11 from 2.4 to 2.5 GHz | at most -10 dB | -19.76 dB | slow_hot | extracted core | met |
-| rollett_k from 0.1 to 10 GHz | above 1 | 15.3 | slow_cold | extracted core | met |
-| rollett_delta from 0.1 to 10 GHz | below 1 | 0.838 | slow_hot | extracted core | met |
-| op1db | at least +5 dBm | +7.92 dBm | slow_hot | extracted core | met |
-| vce_max, every npn13G2 up to compression | at most 1.6 V | 1.526 V | fast_cold | extracted core | met |
-| dc_power, no RF | at most 130 mW | 67.3 mW | typical | extracted core | met |
-| iq_trimmed | 22.8 to 25.2 mA | 23.82 to 24.48 mA | fast_hot, fast_cold | extracted core | met |
-| iq_trimmed_mismatch, 20 samples | 22.8 to 25.2 mA | 23.60 to 24.42 mA | typical | extracted core | met |
-| iq_drift, 0 to 70 C at a fixed code | at most 8 % | 0.88 % | fast_cold | extracted core | met |
-| model_op1db_error | at most 1 dB | 0.85 dB | slow_hot | model against extracted core | met |
-| sleep_current, every pin with EN at 0 | at most 1 uA | 0.015 uA | fast_hot | extracted core | met |
-| wake_time, to within 1 % | at most 1 us | 0.442 us | fast_hot | extracted core | met |
-| sleep_isolation, S21 with EN at 0 | at most -25 dB | -71.0 dB | slow_hot | extracted core | met |
-| mode_change_vce, while EN falls and rises under a -5 dBm tone | at most 1.6 V | 1.582 V | fast_cold | extracted core | met |
-| iq_untrimmed, code 8 | reported | 23.26 to 24.77 mA | slow_hot, fast_hot | extracted core | measured |
-| iq_untrimmed_spread | reported | 3.65 % sigma/mean over 20 samples | typical | extracted core | measured |
-| pae at OP1dB (stretch) | at least 6 % | 10.38 % | typical | extracted core | met |
-| oip3 (stretch) | at least +14 dBm | +19.20 dBm | typical | extracted core | met |
-| core_iq_trimmed, the core alone | 22.8 to 25.2 mA | 23.82 to 24.46 mA | fast_hot, fast_cold | extracted core | met |
+| function_typical, gain of a -40 dBm tone at 2.45 GHz | at least 14 dB | 18.87 dB | typical | +4.87 dB | met |
+| function, the same at every corner | at least 14 dB | 17.8 dB | slow_hot | +3.8 dB | met |
+| s21 at 2.45 GHz | at least 14 dB | 17.78 dB | slow_hot | +3.78 dB | met |
+| op1db at 2.45 GHz | at least 5 dBm | 8.081 dBm | slow_hot | +3.08 dBm | met |
+| vce_max, every npn13G2 up to compression | at most 1.6 V | 1.535 V | fast_cold | +0.0653 V | met |
+| s11 from 2.4 to 2.5 GHz | at most -10 dB | -19.39 dB | slow_hot | +9.39 dB | met |
+| rollett_k from 0.1 to 10 GHz | at least 1 | 22.25 | slow_cold | +21.2 | met |
+| rollett_delta from 0.1 to 10 GHz | at most 1 | 0.8805 | slow_hot | +0.12 | met |
+| dc_power, no RF | at most 130 mW | 67.48 mW | typical | +62.5 mW | met |
+| iq_trimmed | at least 22.8, at most 25.2 mA | 23.83 to 24.49 mA | fast_cold | +0.711 mA | met |
+| iq_trimmed_mismatch, 20 samples | at least 22.8, at most 25.2 mA | 23.56 to 24.48 mA | typical sample 19 | +0.725 mA | met |
+| iq_drift, 0 to 70 C at a fixed code | at most 8 % | 0.8741 % | fast_cold | +7.13 % | met |
+| model_op1db_error at 2.45 GHz | at most 1 dB | 0.9135 dB | slow_hot | +0.0865 dB | met |
+| iq_untrimmed, code 8 | reported | 23.26 to 24.77 mA | typical |  | measured |
+| iq_untrimmed_spread | reported | 0.03266 | typical, sigma/mean of 20 samples |  | measured |
+| pae at OP1dB, 2.45 GHz (stretch) | at least 6 % | 10.63 % | typical | +4.63 % | met |
+| oip3 at 2.45 GHz (stretch) | at least 14 dBm | 19.32 dBm | typical | +5.32 dBm | met |
+| sleep_current, every pin with EN at 0, BAND at 0 and 1 | at most 1 uA | 0.01553 uA | fast_hot | +0.984 uA | met |
+| wake_time, to within 1 % | at most 1 us | 0.4509 us | fast_hot | +0.549 us | met |
+| mode_change_vce, while EN falls and rises under a -5 dBm tone at 2.45 GHz | at most 1.6 V | 1.54 V | slow_cold | +0.0597 V | met |
+| sleep_isolation, S21 at 2.45 GHz with EN at 0 | at most -25 dB | -70.82 dB | slow_hot | +45.8 dB | met |
+| function_5g4, gain of a -40 dBm tone at 5.4 GHz | at least 14 dB | 15.16 dB | fast_hot | +1.16 dB | met |
+| s21_5g4 at 5.4 GHz | at least 14 dB | 15.04 dB | fast_hot | +1.04 dB | met |
+| s11_5g4 from 5.3 to 5.5 GHz | at most -10 dB | -19.58 dB | slow_hot | +9.58 dB | met |
+| rollett_k_5g4 from 0.1 to 10 GHz | at least 1 | 39.54 | fast_cold | +38.5 | met |
+| rollett_delta_5g4 from 0.1 to 10 GHz | at most 1 | 0.8874 | slow_cold | +0.113 | met |
+| sleep_isolation_5g4, S21 at 5.4 GHz with EN at 0 | at most -25 dB | -58 dB | slow_hot | +33 dB | met |
+| op1db_5g4 at 5.4 GHz | at least 5 dBm | 6.201 dBm | fast_hot | +1.2 dBm | met |
+| vce_max_5g4, every npn13G2 up to compression | at most 1.6 V | 1.434 V | slow_cold | +0.166 V | met |
+| model_op1db_error_5g4 at 5.4 GHz | at most 1 dB | 1.998 dB | slow_hot | -0.998 dB | missed, in signoff/pending |
+| pae_5g4 at OP1dB, 5.4 GHz (stretch) | at least 6 % | 6.832 % | typical | +0.832 % | met |
+| oip3_5g4 at 5.4 GHz (stretch) | at least 14 dBm | 17.5 dBm | typical | +3.5 dBm | met |
 
-The rows of the 5.4 GHz band stand in `signoff/pending`, since the band is not built.
+model_op1db_error_5g4 is missed at two corners and stands in `signoff/pending` with
+its three recorded attempts (see The 5.4 GHz band, and `doc/design_notes.rst`).
 
 The drawn core passes the kit's DRC deck with no violation and matches its
 schematic in LVS (315 devices and 13 ports), and LVS catches the planted layout fault. Its area is
-124,430 um2 (412.7 x 301.5 um), as signoff's lvs gives it, against 104,181 um2 before
-the ordered sleep sequencing and 85,042 um2 before sleep was added. The three planted circuit faults are caught
-too (see Planted faults).
+124,430 um2 (412.7 x 301.5 um), as signoff's lvs gives it. The band did not change
+the core. The planted circuit faults are caught too (see Planted faults).
 
-The project adds rows of its own for stability, start-up, the driver's idle point and the wake-up's overshoot.
+The project adds rows of its own for stability, start-up, the driver's idle point,
+the wake-up's overshoot, the band switches' voltages and a tighter hold on the
+AM-AM model.
 
-| Row | Limit | Worst | Where | Netlist | Status |
+| Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
-| mu_30ghz, 0.1 to 30 GHz, ideal ground | above 1 | 1.017 | slow_hot | extracted core | met |
-| mu_30ghz_return, 0.1 to 30 GHz, 0.2 nH ground return | above 1 | 1.056 | fast_cold | extracted core | met |
-| driver_idle_vce | 1.0 to 1.2 V | 1.056 to 1.108 V | slow_hot, fast_cold | extracted core | met |
-| driver_current | 3.8 to 6.2 mA | 3.89 to 5.96 mA | slow_cold, fast_hot | extracted core | met |
-| powerup_settle, after either rail order | at most 1 % | 0.088 % | fast_hot | extracted core | met |
-| powerup_unbiased, VCC up and VBIAS down | at most 0.5 mA | 0.030 mA | slow_hot | extracted core | met |
-| powerup_no_iref | at most 0.5 mA | 0.00001 mA | slow_hot | extracted core | met |
-| powerup_trim_open, against code 0 | at most 1 % | 0.038 % | slow_cold | extracted core | met |
-| powerup_idle_output, after a 20 mV VCCPA step | at most -60 dBm | -89.6 dBm | fast_cold | extracted core | met |
-| powerup_vcc_reverse, VBIAS up first | at most 2 mA | 0.019 mA | slow_cold | extracted core | met |
-| powerup_sleep, output current with EN at 0 | at most 1 uA | 0.0096 uA | slow_hot | extracted core | met |
-| powerup_enable_open, output current with EN open | at most 1 uA | 0.0094 uA | slow_hot | extracted core | met |
-| wake_overshoot, without RF | at most 10 % | 4.37 % | slow_cold | extracted core | met |
+| powerup_settle, after either rail order | at most 1 % | 0.09005 % | fast_hot | +0.91 % | met |
+| powerup_no_iref | at most 0.5 mA | 1.06e-05 mA | slow_hot | +0.5 mA | met |
+| powerup_trim_open, against code 0 | at most 1 % | 0.04897 % | slow_cold | +0.951 % | met |
+| powerup_idle_output, after a 20 mV VCCPA step | at most -60 dBm | -107.2 dBm | fast_cold | +47.2 dBm | met |
+| powerup_vcc_reverse, VBIAS up first | at most 2 mA | 0.0187 mA | slow_cold | +1.98 mA | met |
+| powerup_unbiased, VCC up and VBIAS down | at most 0.5 mA | 0.03465 mA | typical | +0.465 mA | met |
+| powerup_sleep, output current with EN at 0 | at most 1 uA | 0.009637 uA | slow_hot | +0.99 uA | met |
+| powerup_enable_open, output current with EN open | at most 1 uA | 0.009609 uA | slow_hot | +0.99 uA | met |
+| wake_overshoot, without RF | at most 10 % | 4.298 % | slow_cold | +5.7 % | met |
+| mu_30ghz, 0.1 to 30 GHz, ideal ground | at least 1 | 1.019 | slow_hot | +0.0188 | met |
+| mu_30ghz_return, 0.1 to 30 GHz, 0.2 nH ground return | at least 1 | 1.078 | fast_cold | +0.0783 | met |
+| mu_30ghz_5g4, the same with BAND at 1 | at least 1 | 1.038 | fast_cold | +0.0376 | met |
+| mu_30ghz_return_5g4, the same with BAND at 1 | at least 1 | 1.083 | fast_cold | +0.0832 | met |
+| switch_voltage, band switches open, up to compression at 2.45 GHz | at most 3.3 V | 2.372 V | fast_cold | +0.928 V | met |
+| switch_voltage_5g4, band switches closed, up to compression at 5.4 GHz | at most 3.3 V | 3.238 V | fast_cold | +0.0619 V | met |
+| switch_junction, band switches open, at 2.45 GHz | at least -0.1 V | 0 V | typical | +0.1 V | met |
+| switch_junction_5g4, band switches closed, at 5.4 GHz | at least -0.1 V | -0.07752 V | fast_hot | +0.0225 V | met |
+| model_op1db_error_tight at 2.45 GHz | at most 0.5 dB | 0.9135 dB | slow_hot | -0.413 dB | missed, in signoff/pending |
+| driver_idle_vce | at least 1, at most 1.2 V | 1.047 to 1.111 V | slow_hot | +0.0474 V | met |
+| driver_current | at least 3.8, at most 6.2 mA | 3.971 to 6.039 mA | fast_hot | +0.161 mA | met |
 
-mu is lowest at the top of its sweep near 29.5 GHz with the ideal ground, and near
-0.9 GHz, the choke's resonance with C_out, with the ground return. The same run
-prints the lowest Vce, which no row limits. In the steady state the upper cascode
-devices reach 0.127 to 0.209 V collector-emitter at the 1 dB point (0.087 to 0.157 V
-at the onset of the tone), which is under the 0.4 to 2.0 V valid range in the header
-of the kit's npn13G2 model card, so this case is listed as open in
-`signoff/pending`. The highest Vce in the steady state is 1.30 to 1.41 V.
+mu is lowest at the top of its sweep near 29.5 GHz with the ideal ground in both
+modes. The same run prints the lowest Vce, which no row limits. In the steady state
+the upper cascode devices reach 0.119 to 0.199 V collector-emitter at the 1 dB point at
+2.45 GHz (0.085 to 0.146 V at the onset of the tone), which is under the 0.4 to 2.0 V
+valid range in the header of the kit's npn13G2 model card, so this case is listed as
+open in `signoff/pending`. The highest Vce in the steady state is 1.30 to 1.41 V.
 
 ![S-parameters](doc/figures/sparameters.png)
+![S-parameters in the 5.4 GHz band](doc/figures/sparameters_5g4.png)
 ![Compression](doc/figures/compression.png)
+![Compression in the 5.4 GHz band](doc/figures/compression_5g4.png)
 ![Trim line](doc/figures/trim.png)
 ![AM-AM model against the transistors](doc/figures/model.png)
 
 `doc/plots.py` makes these plots from the typical corner's records of a signoff run
-(`make plots` after `make check`). The ones here come from the run above. The
+(`make plots` after `make check`), the S-parameter and compression plots once for
+each band. The ones here come from the run above. The
 compression plot also gives PAE at each point, from the supply currents over the
 same last eight cycles as the output power. `make plots` also draws
 `doc/figures/model.png`, the AM-AM model's output power against the transistors'
@@ -117,7 +139,7 @@ lines name the command, the run folder and the netlists that the run simulated.
 | Target | Reads | Writes |
 |---|---|---|
 | `make trim-table` | each corner's `quiescent/CORNER/staircase.log` | `build/datasheet/trim_table.rst`, the current at every code and corner, the code that trim picks, and the spread at code 8 |
-| `make results` | signoff's own `table.md` and the model bench's logs | `build/datasheet/results_table.rst`, each row's limit, worst figure, corner, margin and signoff's verdict, and `build/datasheet/model_table.rst`, the model's parameters and OP1dB at each corner |
+| `make results` | signoff's own `table.md` and the model benches' logs | `build/datasheet/results_table.rst`, each row's limit, worst figure, corner, margin and signoff's verdict, and `build/datasheet/model_table.rst` and `model_table_5g4.rst`, the model's parameters and OP1dB at each corner in each band |
 | `make datasheet` | the three tables above | the tables spliced into `doc/datasheet.rst` between its marked lines |
 | `make linearity` | the model bench's parameters at each corner | `doc/figures/linearity.png`, the model's AM-AM curve at every corner |
 
@@ -197,21 +219,22 @@ a 2-core machine still finishes inside CI's 120 minutes.
 | `.ci/run` of 56abdc0, with the powerdown windows' extension | 13.1 min | 64.9 min | the same verdicts, and the same 160 figures in signoff's `values.csv` |
 | `.ci/run` of 94c8411, with the ordered sleep sequencing | 24.1 min | 100.9 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml` |
 | `.ci/run` of 0713faa, the same circuits with comments and docs mended | 24.1 min | not recorded | the same verdicts, and every figure in signoff's `values.csv` equal to that of 94c8411. Its wall time comes from file times, since its `time` report was lost |
+| `.ci/run` of ab34b3d, with the 5.4 GHz band | 17.6 min | 88.0 min | `SIGNOFF FAIL` on `signoff/lahar_drive.toml`: mode_change_vce missed at slow_cold, the powerup bench stopped on a negative off-state reading, and the load_line fault's patch no longer applied |
+| `.ci/run` of 5c9d971, with the band branch retuned | 18.2 min | 97.1 min | `SIGNOFF FAIL` on `signoff/lahar_drive.toml`: switch_junction_5g4 missed at fast_hot (-0.102 V) |
+| `.ci/run` of 7a746b7, with the output band switch widened | 17.9 min | 94.1 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml` |
 
-The CPU time is the user and system time of `.ci/run` and everything it started. The
-run of 58ad337 spent 13.5 minutes in the rows of `signoff/lahar_drive.toml`, 1.9 in
-its faults check and about 2 in `signoff/output_core.toml`. The powerdown bench is the
-longest path, at 6.5 to 9.1 minutes a corner, and took 38.5 of the run's CPU-minutes.
-The sleep bench took under 40 s a corner. At 84 CPU-minutes, a 2-core machine needs
-roughly 45 minutes. The run of 56abdc0 was about a quarter faster in every bench,
-with the same figures, on the same machine and with no other run of the project going, so expect the
-time to move by that much between runs. In the run of 94c8411, the rows of
-`signoff/lahar_drive.toml` took 21.0 minutes, its faults check 1.9 and
-`signoff/output_core.toml` about 1.5. The powerdown bench is now the longest path, at
-12.2 to 12.8 minutes a corner, over the 10 CPU-minutes a corner that the plan allows a
-new bench, because its rise window now lasts until the wake-up is over (about 0.46 us
-of RF). It took about 62 of the run's CPU-minutes. At 101 CPU-minutes, a 2-core
-machine needs roughly 55 minutes. While you work on one bench,
+The CPU time is the user and system time of `.ci/run` and everything it started.
+The figures of this README come from the run of 7a746b7. In that run the rows of
+`signoff/lahar_drive.toml` took 15.3 minutes, its faults check 1.9 and
+`signoff/output_core.toml` about 1 minute. The powerdown bench is the longest path,
+at 11 to 12 minutes a corner, and took about 58 of the run's CPU-minutes. The five
+benches of the 5.4 GHz band took about 10.5 CPU-minutes over the five corners, each
+under 40 s a corner (times from the benches' file times). At 94 CPU-minutes, a
+2-core machine needs roughly 50 minutes. The earlier runs above show how the time
+grew: a408634 before sleep, 58ad337 after the core's fingers were merged, 94c8411
+with the ordered sleep sequencing, which lengthened the powerdown bench. Expect the
+time to move by about a quarter between runs on the same machine.
+While you work on one bench,
 run it alone at one corner, for example
 `signoff sim signoff/lahar_drive.toml function --corner typical`.
 
@@ -265,28 +288,105 @@ value, and is the longer of a wake-up after a short sleep and one after a power-
 asleep. The overshoot is the peak output current during wake-up, above its final
 value.
 
-| Corner | Sleep current | Wake time | Overshoot | Isolation | Vce in sleep | Mode-change Vce, fall and rise |
-|---|---|---|---|---|---|---|
-| typical | 0.0063 uA | 0.424 us | 4.2 % | -72.9 dB | 1.59 V | 1.421 V, 1.398 V |
-| slow_cold | 0.0064 uA | 0.406 us | 4.4 % | -71.3 dB | 1.42 V | 1.481 V, 1.456 V |
-| slow_hot | 0.0073 uA | 0.429 us | 3.5 % | -71.0 dB | 1.57 V | 1.356 V, 1.307 V |
-| fast_cold | 0.0053 uA | 0.408 us | 4.2 % | -74.9 dB | 1.64 V | 1.582 V, 1.563 V |
-| fast_hot | 0.0154 uA | 0.442 us | 3.6 % | -74.7 dB | 1.80 V | 1.475 V, 1.516 V |
+| Corner | Sleep current | Wake time | Overshoot | Isolation, 2.45 GHz | Isolation, 5.4 GHz | Vce in sleep | Mode-change Vce, fall and rise |
+|---|---|---|---|---|---|---|---|
+| typical | 0.0064 uA | 0.433 us | 4.2 % | -72.8 dB | -58.5 dB | 1.59 V | 1.470 V, 1.456 V |
+| slow_cold | 0.0065 uA | 0.413 us | 4.3 % | -71.1 dB | -58.2 dB | 1.42 V | 1.540 V, 1.525 V |
+| slow_hot | 0.0074 uA | 0.433 us | 3.5 % | -70.8 dB | -58.0 dB | 1.57 V | 1.384 V, 1.368 V |
+| fast_cold | 0.0054 uA | 0.419 us | 4.1 % | -74.8 dB | -59.5 dB | 1.64 V | 1.508 V, 1.495 V |
+| fast_hot | 0.0155 uA | 0.451 us | 3.5 % | -74.6 dB | -59.3 dB | 1.80 V | 1.476 V, 1.515 V |
 
 The limits are 1 uA, 1 us, 10 % for the project's overshoot row, -25 dB and 1.6 V,
-each met at every corner. The Vce in sleep is reached by the output array's lower
-devices, whose bases are held as above. At four corners the mode-change Vce is
-reached in the tone's steady state, by the upper cascode devices (the driver at
-slow_hot), 9 to 10 ns after EN starts to fall and as the wake-up ends. At fast_hot
-the output array's lower devices reach it during the change, 57 ns into the turn-off
-and 159 ns into the wake-up, as the array current goes and comes while their
-collectors are still high. Without RF every npn13G2 is off 113 to 203 ns after EN
-falls.
+each met at every corner. The sleep current is the highest of IREF on (less IREF)
+or off and BAND at 0 or 1, at TRIM code 15. The Vce in sleep is reached by the
+output array's lower devices, whose bases are held as above. At four corners the
+mode-change Vce is reached in the tone's steady state at 2.45 GHz by the upper
+cascode devices, 9 to 10 ns after EN starts to fall and as the wake-up ends. At
+fast_hot the output array's lower devices reach it during the change, 135 ns into the
+turn-off and 158 ns into the wake-up, as the array current goes and comes while their
+collectors are still high.
 
 ![Wake-up](doc/figures/wakeup.png)
 
 `make plots` draws this plot from the powerdown bench's records of a power-up asleep,
 at typical and at the corner with the longest wake time.
+
+## The 5.4 GHz band
+
+BAND at 0 keeps the macro in the 2.4 to 2.5 GHz band, and BAND at VBIAS moves it to
+5.3 to 5.5 GHz. Change BAND only while EN is 0. An open BAND reads 0. Its pull-down
+is gated by EN and a keeper holds a pin that reads 0 at 0, as on the TRIM pins, so a
+BAND held at VBIAS draws nothing in sleep.
+
+The networks keep their 2.45 GHz sizes. A switch with its source at ground cannot
+take series capacitance out of an arm, so the input and output networks split their
+series capacitor. Beside C_a runs a branch of C_b, a split node, L_b and C_c, and one
+band switch grounds the split node. With the switch open, at 2.45 GHz, the branch
+acts as the rest of the 2.45 GHz capacitor. With it closed, C_b becomes a shunt
+capacitor on one side of the arm and L_b a second shunt inductor on the other, so
+one switch changes both arms of the match. The interstage is damped to a Q near 0.3
+and has no 5.4 GHz state, so no switch sits on the node that sets the chain's
+stability. The switches are open at 2.45 GHz and in sleep.
+
+| Switch | Block | Size | On, slow_hot, VBIAS 2.7 V | Off | Drain held at |
+|---|---|---|---|---|---|
+| xswitch_input | input_match | 100/0.45 um | about 20 ohm | about 0.05 pF | the switched VCC through 20 kohm |
+| xswitch_output | output_match | 400/0.45 um | about 5 ohm | about 0.19 pF | 0.77 of the switched VCC through 30 and 100 kohm |
+
+Each switch is an sg13_hv NMOS with its source at ground. Its gate driver sits in
+its own block and drives the gate from the NAND of BAND and EN to 0.96 of VBIAS
+through a divider, so that the closed switch's drain swing keeps the gate-drain
+voltage under 3.3 V at VBIAS 3.3 V, and the divider draws nothing in sleep. The drain
+holds come from the switched VCC, so they draw nothing from VCCPA, which trim reads,
+and nothing in sleep. Over the compression sweep up to the 1 dB point, the highest
+voltage across any pair of a switch's terminals is 2.37 V at 2.45 GHz and 3.24 V at
+5.4 GHz, and the lowest junction voltage is 0.000 V and -0.078 V (rows switch_voltage
+and switch_junction, a negative figure being forward bias).
+
+`make networks` runs an AC check of each network in both states at its real bias,
+with the switches as the kit's devices. It prints each network's efficiency and the
+impedance that its source sees at 2.45 and at 5.4 GHz (`make networks
+CORNER=slow_hot` at another corner). `doc/design_notes.rst` keeps its figures.
+
+The 2.45 GHz band lost little to the switches. Against the whole run of 0713faa
+before the band, at the same corners:
+
+| Corner | S21 before | S21 now | OP1dB before | OP1dB now |
+|---|---|---|---|---|
+| typical | 18.73 dB | 18.85 dB | +8.89 dBm | +8.99 dBm |
+| slow_cold | 18.71 dB | 18.85 dB | +8.50 dBm | +8.67 dBm |
+| slow_hot | 17.64 dB | 17.78 dB | +7.92 dBm | +8.08 dBm |
+| fast_cold | 19.60 dB | 19.69 dB | +9.80 dBm | +9.81 dBm |
+| fast_hot | 18.43 dB | 18.52 dB | +9.37 dBm | +9.34 dBm |
+
+S21 moved by +0.09 to +0.14 dB and OP1dB by -0.03 to +0.17 dB over the corners,
+so the band cost at most 0.03 dB of OP1dB (fast_hot), within the 0.5 dB that it may
+cost. These differences also hold the inductor models, now fitted to a Q of 10 at
+both band centres, which moved S21 at typical by under 0.001 dB and OP1dB by
+-0.017 dB, and the driver's mirror resistor, now 850 ohm (`doc/design_notes.rst`).
+
+The sparam benches search for the largest ground return that keeps mu above 1 to
+30 GHz. With the RF source returned to the macro's ground, as the transmitter on the
+same die does, the return may be up to 0.43 nH at 2.45 GHz and 0.43 nH
+at 5.4 GHz at the worst corner. With the RF source returned to the board, as on a
+probe station, it must stay under 17 pH and 18 pH, because the return is then
+common to the input loop and the output current.
+
+| Band | Source returned to | Largest ground return, worst corner |
+|---|---|---|
+| 2.45 GHz | the macro's ground | 0.43 nH at fast_cold |
+| 2.45 GHz | the board | 17 pH at fast_cold |
+| 5.4 GHz | the macro's ground | 0.43 nH at fast_cold |
+| 5.4 GHz | the board | 18 pH at fast_cold |
+
+The AM-AM model meets its 1 dB row at 2.45 GHz, with its worst error 0.91 dB at
+slow_hot, but not at 5.4 GHz, where it lies 0.65 to 2.00 dB from the transistors. The transistors
+compress at nearly the same input power at every corner in both bands, so their
+OP1dB follows the chain's gain, which spreads with the HBT process by 2 dB and more.
+The model's four figures do not carry that spread. Carrying the output match's loss,
+which the load-line run now also gives, or letting the mean current rise under
+drive, moved every corner alike and missed the 1 dB row at 2.45 GHz. Both rows on
+the model stand in `signoff/pending` with their three recorded attempts.
 
 ## Testbenches
 
@@ -310,7 +410,7 @@ they hold as many cycles as its twin's.
 | drift | drift_pct with the code trimmed at 27 C held at 0 and 70 C | iq_drift |
 | twotone, twotone_5g4 | oip3_dbm from two tones 24.5 MHz apart, on one 12.25 MHz grid (centred on 2.45 GHz, and on 5.40225 GHz in the 5.4 GHz band) | oip3, oip3_5g4 |
 | model, model_5g4 | the AM-AM model's four parameters from block simulations, the load line with its efficiency, op1db_model_dbm and op1db_transistors_dbm from two power sweeps, and op1db_error_db | model_op1db_error, model_op1db_error_tight, model_op1db_error_5g4 |
-| powerup | settling after both rail orders, IREF missing, TRIM open, EN at 0 or open with both rails up, and output with no input | powerup rows of the project |
+| powerup | settling after both rail orders, IREF missing, TRIM open, EN at 0 or open with both rails up, and output with no input. A stage that should be off is read as the magnitude of its current, and a reading under -1 uA stops the bench | powerup rows of the project |
 | sleep | current_ua, the macro's own current from every pin with EN at 0 and TRIM at code 15, the highest of IREF on (less IREF) or off and BAND at 0 or 1, each read 3 us after the rails ramp up, and vce_max_v, the highest Vce of any npn13G2 in sleep. It does not trim | sleep_current |
 | powerdown | wake_time_us and wake_overshoot_pct from two wake-ups without RF at 2 ns steps, one after a short sleep and one after a power-up asleep, and vce_max_v of every npn13G2 carrying at least 10 uA in RF windows round EN falling and EN rising under a -5 dBm tone | wake_time, mode_change_vce, wake_overshoot |
 | core_trim | iq_ma of the extracted core, trimmed, in `signoff/output_core.toml` | core_iq_trimmed |
@@ -403,18 +503,24 @@ fail.
 |---|---|---|---|
 | cascode_base_open | output_core | the cascode base taps of the first cell of each row left out of the drawing | lvs |
 | reference_ratio | lahar_drive | D2's four emitter resistors given the cell's 25 ohm ballast in the schematic and the drawing script, where each should be 100 ohm | iq_trimmed |
-| load_line | lahar_drive | C_out given a side of 4.3 um in place of 43 um, about 28 fF in place of 2.8 pF | s21 |
+| load_line | lahar_drive | C_a of the split C_out given a side of 4.2 um in place of 42 um, about 30 fF in place of 2.6 pF | s21 |
 | sleep_leak | lahar_drive | the TRIM pull-downs' gates tied to VBIAS in place of the EN-gated enable, in the schematic and the drawing script, so a TRIM pin held at VBIAS draws current in sleep | sleep_current |
 | band_select | lahar_drive | the band switches driven from the inverted BAND, in the input match's gate driver and at the output match's switch | s11_5g4 |
 
 In the faults check of the run that the results come from, every planted fault was
-caught. reference_ratio put iq_trimmed at 20.35 to 23.32 mA, outside the band at four
-of the five corners, against 23.82 to 24.48 mA on the clean design. sleep_leak drew
-15.4 to 39.9 uA in sleep at the five corners, against 0.005 to 0.015 uA. load_line put
-s21 at 2.04 to 3.18 dB, against 17.64 to 19.60 dB. LVS found cascode_base_open's
-open bases as three nets of the layout where the schematic has one. A first
-sleep_leak slip, on the stack mirror's enable switch, is no longer planted, because
-its faulted sleep bench made no progress (see `doc/design_notes.rst`).
+caught. reference_ratio put iq_trimmed at 20.35 to 23.33 mA, outside the band at four
+of the five corners, against 23.83 to 24.49 mA on the clean design. sleep_leak drew
+15.4 to 39.9 uA in sleep at the five corners, against 0.005 to 0.016 uA. load_line put
+s21 at 13.23 to 14.52 dB, under 14 dB at two corners, against 17.77 to 19.68 dB. Since
+C_out is split, the band branch still passes part of the load when C_a is lost, so S21
+falls by about 4.5 dB rather than by 15 dB as it did before the band. band_select put
+s11_5g4 at -9.82 to -7.97 dB at the five corners, against -27.3 to -19.6 dB. With the
+switches open the chain still has gain to spare at 5.4 GHz, and S21 there stays over
+14 dB (16.8 dB at slow_hot in a scratch run of the fault), so S11 is the row that
+catches the inverted BAND. LVS
+found cascode_base_open's open bases as three nets of the layout where the schematic
+has one. A first sleep_leak slip, on the stack mirror's enable switch, is no longer
+planted, because its faulted sleep bench made no progress (see `doc/design_notes.rst`).
 
 ## Crossings
 
