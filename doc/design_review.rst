@@ -455,7 +455,8 @@ or test that now covers it.
      - EN gates the TRIM and BAND pull-downs. A keeper of 0.5/20 um on each pin
        holds a pin that reads 0 at 0, so an open pin does not float in sleep. The
        band switches' gate dividers run only while EN is 1.
-     - Row sleep_current, with TRIM at code 15 and BAND at 0 and at 1.
+     - Row sleep_current, with TRIM at code 15 and BAND at 0 and at 1, and the
+       project's row powerup_band_open, the band switches' gates with BAND open.
    * - E6
      - At wake-up QF turns on within about 2 ns, but the bleed sink's 7 pF gate
        charges in about 20 ns, so the array overshoots to about 45 mA.

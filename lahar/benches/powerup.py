@@ -2,7 +2,7 @@
 
 import numpy
 
-from lahar import rf, trim
+from lahar import netlist, rf, trim
 from lahar.benches import common
 
 EARLY = (0, 200e-9)
@@ -23,13 +23,14 @@ def ramp(level, span):
     return f"pwl(0 0 {span[0]:.4e} 0 {span[1]:.4e} {{{level}}})"
 
 
-def settled(at, name, code, off=False, **options):
+def settled(at, name, code, off=False, saved=(), **options):
     """Run one start-up case and return its record and the settled output current.
 
     With off, the current is that of a stage that should be off, and its magnitude is returned.
+    saved names more vectors for the record.
     """
     body = common.fixture(at, code=code, **options) + "\n" + common.DC_OPTIONS
-    control = [f"tran 1n {STOP:.4e} 0 2n", f"wrdata {name}.dat v(rfout) i(vmeter_vcc) i(vmeter_vccpa)",
+    control = [f"tran 1n {STOP:.4e} 0 2n", f"wrdata {name}.dat v(rfout) i(vmeter_vcc) i(vmeter_vccpa) {' '.join(saved)}",
                f"meas tran iccpa avg i(vmeter_vccpa) from={STOP - WINDOW:.4e} to={STOP:.4e}"]
     log = common.simulate(at, name, common.deck(at, f"{name} at {at.name}", body, "\n".join(control)))
     current = trim.parse_reading(log, least=OFF_LEAST_A if off else 0.0)
@@ -65,6 +66,17 @@ def run(at):
     _, opened = settled(at, "trim_open", result.code, trim_open=True)
     code_zero = trim.parse_reading(readings[0])
 
+    # Leave BAND open and read the band switches' gates at the end
+    body = common.fixture(at, code=result.code, band_open=True)
+    gates = sorted({pins["g"] for _, pins in netlist.switch_terminals(common.flat_text(at, body), "xdut")})
+    if not gates:
+        raise common.BenchError("the netlist has no band switch whose gate BAND drives")
+    band_record, _ = settled(at, "band_open", result.code, band_open=True, saved=gates)
+    time = band_record["time"]
+    last = time > STOP - WINDOW
+    gate_high = max(float(numpy.max(common.read_vector(band_record, gate)[last])) for gate in gates)
+    common.say(f"{at.name}: with BAND open the band switches' gates sit at up to {gate_high:.4f} V")
+
     # Hold EN at 0 with both rails up, then leave EN open
     _, asleep = settled(at, "enable_low", result.code, off=True, waves={"en": "dc 0"})
     _, floating = settled(at, "enable_open", result.code, off=True, enable_open=True)
@@ -87,6 +99,7 @@ def run(at):
     common.show("trim_open_error_pct", abs(opened - code_zero) / code_zero * 100)
     common.show("iq_sleep_ua", asleep * 1e6)
     common.show("iq_enable_open_ua", floating * 1e6)
+    common.show("band_open_gate_v", gate_high)
     common.show("idle_output_dbm", rf.dbm(rest, common.LOAD_OHMS))
     common.show("idle_decay_db", 20 * numpy.log10(rest / kicked))
     common.show("code", result.code)

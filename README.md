@@ -410,7 +410,7 @@ they hold as many cycles as its twin's.
 | drift | drift_pct with the code trimmed at 27 C held at 0 and 70 C | iq_drift |
 | twotone, twotone_5g4 | oip3_dbm from two tones 24.5 MHz apart, on one 12.25 MHz grid (centred on 2.45 GHz, and on 5.40225 GHz in the 5.4 GHz band) | oip3, oip3_5g4 |
 | model, model_5g4 | the AM-AM model's four parameters from block simulations, the load line with its efficiency, op1db_model_dbm and op1db_transistors_dbm from two power sweeps, and op1db_error_db | model_op1db_error, model_op1db_error_tight, model_op1db_error_5g4 |
-| powerup | settling after both rail orders, IREF missing, TRIM open, EN at 0 or open with both rails up, and output with no input. A stage that should be off is read as the magnitude of its current, and a reading under -1 uA stops the bench | powerup rows of the project |
+| powerup | settling after both rail orders, IREF missing, TRIM open, EN at 0 or open with both rails up, the band switches' gates with BAND open, and output with no input. A stage that should be off is read as the magnitude of its current, and a reading under -1 uA stops the bench | powerup rows of the project |
 | sleep | current_ua, the macro's own current from every pin with EN at 0 and TRIM at code 15, the highest of IREF on (less IREF) or off and BAND at 0 or 1, each read 3 us after the rails ramp up, and vce_max_v, the highest Vce of any npn13G2 in sleep. It does not trim | sleep_current |
 | powerdown | wake_time_us and wake_overshoot_pct from two wake-ups without RF at 2 ns steps, one after a short sleep and one after a power-up asleep, and vce_max_v of every npn13G2 carrying at least 10 uA in RF windows round EN falling and EN rising under a -5 dBm tone | wake_time, mode_change_vce, wake_overshoot |
 | core_trim | iq_ma of the extracted core, trimmed, in `signoff/output_core.toml` | core_iq_trimmed |
