@@ -1189,7 +1189,7 @@ inductors and a switch of 1940 ohm um on and 0.46 fF/um off, and then checked wi
 5.4 GHz meets its row with 2.3 dB to spare at slow_hot, so no switch was put on the
 node that sets the chain's stability.
 
-``make networks`` (typical, extracted core, circuits of 5c9d971) gives these
+``make networks`` (typical, extracted core, circuits of 7a746b7) gives these
 efficiencies and impedances, each the impedance that the source, the driver's
 collector or the output collectors see. The input and interstage networks burn most
 of their power on purpose, in R_in and the 55 ohm damping.
@@ -1198,8 +1198,8 @@ of their power on purpose, in R_in and the 55 ohm damping.
 Network      2.45 GHz state at 2.45 GHz   5.4 GHz state at 5.4 GHz
 ============ ============================ ============================
 input        0.011, 53.3 + j0.8 ohm       0.066, 50.8 - j1.8 ohm
-interstage   0.053, 45.0 - j5.0 ohm       0.070, 38.4 - j20.4 ohm
-output       0.870, 21.2 + j1.8 ohm       0.672, 17.4 + j3.0 ohm
+interstage   0.053, 45.0 - j5.0 ohm       0.070, 38.5 - j20.4 ohm
+output       0.868, 21.4 + j1.7 ohm       0.677, 17.2 + j3.1 ohm
 ============ ============================ ============================
 
 Before the switches the output network gave 0.878 and 20.5 + j1.3 ohm at 2.45 GHz.
