@@ -42,8 +42,8 @@ xband_invert_n band_n band gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.
 * Gate driver
 * The NAND of BAND and EN closes the switch only while the macro runs, so the
 * gate divider draws nothing in sleep. The divider sets the gate at 0.96 of
-* VBIAS, so that the drain's swing while the switch is on (about 55 mV at
-* fast_cold in the output match) keeps the gate-drain voltage under 3.3 V
+* VBIAS, so that the drain's swing while the switch is on (up to about 80 mV at
+* the 1 dB point in the output match) keeps the gate-drain voltage under 3.3 V
 * when VBIAS is 3.3 V. It costs about 5 % of Ron at VBIAS 2.7 V.
 xband_nand_band_p band_off band vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xband_nand_enable_p band_off en vbias vbias sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -47,8 +47,8 @@ xhold_ground split gnd gnd rppd w=0.5u l=195u
 * Gate driver
 * The NAND of BAND and EN closes the switch only while the macro runs, so the
 * gate divider draws nothing in sleep. The divider sets the gate at 0.96 of
-* VBIAS, so that the drain's swing while the switch is on (about 55 mV at
-* fast_cold) keeps the gate-drain voltage under 3.3 V when VBIAS is 3.3 V.
+* VBIAS, so that the drain's swing while the switch is on (up to about 80 mV at
+* the 1 dB point) keeps the gate-drain voltage under 3.3 V when VBIAS is 3.3 V.
 * The split's swing kicks the gate by up to 0.43 V through the gate-drain
 * capacitance while the switch is off, under its threshold. A 1.5 pF gate
 * bypass held the gate still, but the operating point at fast_cold then
