@@ -1356,8 +1356,10 @@ the chain's gain, which spreads with the HBT process. The compression records pu
 nearly all of the compression in the output stage, which reaches 1 dB at about the
 same base drive at every corner. None of the four figures carries the output
 stage's own gain apart from the chain's, and a transfer whose shape is fixed in the
-current swing over Iq moves every corner by the same amount. At 5.4 GHz the load
-line also runs against the transistors, highest at the slow corners (21.1 to 21.3
-ohm) and lowest at the fast ones (13.9 to 14.2 ohm). The locked 1 dB row holds at
+current swing over Iq moves every corner by the same amount. At 5.4 GHz the model
+also leaves out a larger match loss (0.58 to 0.74 of the collectors' power reaches
+RFOUT, where the closed switch carries the branch's resonant current), so it lies
+above the transistors at every corner, most at the slow corners, where its load line
+is highest (21.1 to 21.3 ohm against 13.9 to 14.2 ohm at the fast ones). The locked 1 dB row holds at
 2.45 GHz with the model as built. The 5.4 GHz row and the project's 0.5 dB row stay
 in ``signoff/pending`` with these figures.

@@ -388,6 +388,17 @@ which the load-line run now also gives, or letting the mean current rise under
 drive, moved every corner alike and missed the 1 dB row at 2.45 GHz. Both rows on
 the model stand in `signoff/pending` with their three recorded attempts.
 
+The model benches of the same run took these parameters, and the error is the
+model's OP1dB less the transistors'. Iq and the knee are the same in both bands.
+
+| Corner | Iq | Knee | Gain, 2.45 GHz | Load, 2.45 GHz | Error, 2.45 GHz | Gain, 5.4 GHz | Load, 5.4 GHz | Error, 5.4 GHz |
+|---|---|---|---|---|---|---|---|---|
+| typical | 23.88 mA | 1.095 V | 18.87 dB | 21.4 ohm | -0.15 dB | 16.73 dB | 17.7 ohm | +0.93 dB |
+| slow_cold | 24.26 mA | 0.989 V | 18.87 dB | 21.6 ohm | +0.35 dB | 17.25 dB | 21.1 ohm | +1.39 dB |
+| slow_hot | 24.19 mA | 1.042 V | 17.80 dB | 21.6 ohm | +0.91 dB | 16.07 dB | 21.3 ohm | +2.00 dB |
+| fast_cold | 24.46 mA | 1.162 V | 19.71 dB | 21.8 ohm | -0.70 dB | 16.42 dB | 13.9 ohm | +0.65 dB |
+| fast_hot | 23.82 mA | 1.214 V | 18.55 dB | 21.8 ohm | -0.46 dB | 15.16 dB | 14.2 ohm | +0.82 dB |
+
 ## Testbenches
 
 Every bench drives RFIN from a 50 ohm sine source and loads RFOUT with 50 ohm. The
