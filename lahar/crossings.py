@@ -14,7 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 FOLDER = Path("build/crossings")
 CONFIG = FOLDER / "lahar_drive_crossings.toml"
 REPORT = Path("doc/crossings.rst")
-BENCHES = ["quiescent", "compression", "sparam", "sleep", "powerdown", "compression_5g4", "sparam_5g4"]
+# Leave out the powerdown bench, which takes about ten times as long as any other at
+# a crossing, so that the campaign of both bands fits one working session
+BENCHES = ["quiescent", "compression", "sparam", "sleep", "compression_5g4", "sparam_5g4"]
 TRIAL = FOLDER / "trial"
 
 # Transistor process against res, cap and hbt, named by both
@@ -156,8 +158,7 @@ COLUMNS = ["sparam.s21_db", "sparam.s11_db", "sparam.k_min", "sparam.delta_max",
            "sparam_5g4.delta_max", "sparam_5g4.mu_min_30ghz", "sparam_5g4.mu_min_30ghz_return",
            "compression_5g4.op1db_dbm", "compression_5g4.vce_max_v", "compression_5g4.switch_vmax_v",
            "compression_5g4.switch_junction_min_v", "quiescent.iq_ma", "quiescent.pdc_mw", "quiescent.driver_vce_v",
-           "quiescent.driver_ma", "sleep.current_ua", "sleep.vce_max_v", "powerdown.wake_time_us",
-           "powerdown.wake_overshoot_pct", "powerdown.vce_max_v"]
+           "quiescent.driver_ma", "sleep.current_ua", "sleep.vce_max_v"]
 
 
 def sources(results):

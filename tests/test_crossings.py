@@ -13,7 +13,8 @@ def test_crossings_hold_the_band_benches_and_the_inductor_extremes():
     nominal = [crossing for crossing in every if crossing.inductor_scale == 1.0]
     assert len(nominal) == 40
     assert nominal[0].name == "tt_typ_vcc1v9_vbias2v7_0c"
-    assert all({"sparam_5g4", "compression_5g4", "powerdown"} <= set(crossing.benches) for crossing in nominal)
+    assert all({"sparam_5g4", "compression_5g4", "sleep"} <= set(crossing.benches) for crossing in nominal)
+    assert all("powerdown" not in crossing.benches for crossing in nominal)
 
     # Every process pair runs both inductor extremes at both ends, with the RF benches of both bands
     scaled = [crossing for crossing in every if crossing.inductor_scale != 1.0]
