@@ -207,6 +207,11 @@ Two commands do all the set-up on a fresh machine:
 | `make` | installs the Python packages, compiles the AM-AM model, runs the unit tests, draws and extracts the core, and runs every bench at the typical corner with its figures printed |
 | `make check` | runs what CI runs: the model's compilation, the unit tests, the core's drawing and extraction, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
+On a fresh clone of 074fd03 with an empty HOME, `make` took 17.4 minutes of wall time
+and 21.1 CPU-minutes, while a crossings campaign shared the machine's cores, and every
+row that it printed at typical was met. Its longest bench is powerdown, at about
+12 minutes, which the other benches run beside.
+
 `make check` is the test command, and `.ci/run` calls it after installing what it
 needs. CI aims at 30 minutes on 8 cores and must stay within 200 CPU-minutes, so that
 a 2-core machine still finishes inside CI's 120 minutes.
