@@ -38,8 +38,10 @@ The driver runs four Nx = 6 npn13G2 cells in common emitter with 150 ohm emitter
 resistors, mirrored from IDRV. The interstage tunes the driver's collector with L_is
 and feeds the output bases through C_is. Each output cell is an Nx = 4 common-emitter
 device with a 25 ohm ballast under an Nx = 4 common-base device. The output match
-presents about 20 ohm to the collectors, which sets the load line. The inductors are
-lumped models with a Q of 10 at 2.45 GHz and lie outside the drawn core.
+presents about 21 ohm to the collectors, which sets the load line. The inductors are
+lumped models with a Q of 10 at 2.45 and at 5.4 GHz and lie outside the drawn core.
+With BAND at 1, one switch in the input match and one in the output match retune
+their networks to the 5.4 GHz band (see The 5.4 GHz band).
 
 Pins
 ----
@@ -247,7 +249,7 @@ Output impedance
 ----------------
 
 The output is a load line, not a conjugate match. The output match turns the 50 ohm
-load into about 20 ohm at the collectors, which keeps the collector swing inside the
+load into about 21 ohm at the collectors, which keeps the collector swing inside the
 npn13G2's voltage limit at the 1 dB point. Seen from RFOUT, the macro is therefore
 far from 50 ohm. The sparam bench of the same run gives these figures at 2.45 GHz.
 

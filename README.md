@@ -172,7 +172,7 @@ each size beside the device.
 | `interstage.spice` | L_is to VCD with its damping resistor, R_drop from VCC, and C_is to the output bases |
 | `output_array.spice` | sixteen cascode cells of Nx = 4 npn13G2 with 25 ohm ballast, the 625 ohm base feed R_B, and the cascode base network |
 | `bias.spice` | the trim mirror with its EN-gated drain switches, the diode stack D1 over D2, the follower QF with its tracking bleed, held sink gate and own collector switch, the sleep switch with its Miller capacitor, the sequencing that orders both EN edges, and the IDRV resistor |
-| `output_core.spice` | the output array and its bias, the cell that will be drawn |
+| `output_core.spice` | the output array and its bias, the drawn cell |
 | `output_match.spice` | the choke L_ch from VCCPA, C_out in series, split as in the input match, L_out at RFOUT, and the band switch with its hold and gate driver |
 | `inductor.spice` | the lumped inductor and the choke, each with a Q of 10 at 2.45 and at 5.4 GHz, the choke with 0.5 ohm DC resistance |
 | `lahar_drive.spice` | the top cell, which only wires the blocks |
