@@ -1186,8 +1186,8 @@ switch changes both arms. The values were first sized in a lumped model with Q =
 inductors and a switch of 1940 ohm um on and 0.46 fF/um off, and then checked with
 ``make networks``. The interstage has no 5.4 GHz state. It is damped to a Q near
 0.3, the driver sees 38 - j20 ohm there against 45 - j5 ohm at 2.45 GHz, and S21 at
-5.4 GHz meets its row with 2.3 dB to spare at slow_hot, so no switch was put on the
-node that sets the chain's stability.
+5.4 GHz meets its row with 1.0 dB to spare at its worst corner, fast_hot (whole run
+of 7a746b7), so no switch was put on the node that sets the chain's stability.
 
 ``make networks`` (typical, extracted core, circuits of 7a746b7) gives these
 efficiencies and impedances, each the impedance that the source, the driver's
