@@ -26,7 +26,7 @@ RFIN ── C_in ──┬── 4 x npn13G2 CE ──┬── C_is ──┬�
 The user guide, with pins, operating conditions, every row with its margin, the
 trim table, the AM-AM model and the curves, is the datasheet, `doc/datasheet.rst`.
 
-Every figure below comes from one `.ci/run` of commit 7a746b7 on a clean clone with an
+Every figure below comes from one `.ci/run` of commit 5826266 on a clean clone with an
 empty HOME, which runs `make check`, with the output core extracted from its layout
 (capacitance only) and the input match, driver, interstage and output match at
 schematic. signoff's own table marks these rows "on the schematic", because four of
@@ -92,6 +92,7 @@ AM-AM model.
 | powerup_no_iref | at most 0.5 mA | 1.06e-05 mA | slow_hot | +0.5 mA | met |
 | powerup_trim_open, against code 0 | at most 1 % | 0.04897 % | slow_cold | +0.951 % | met |
 | powerup_idle_output, after a 20 mV VCCPA step | at most -60 dBm | -107.2 dBm | fast_cold | +47.2 dBm | met |
+| powerup_band_open, band switches' gates with BAND open | at most 0.1 V | 4.123e-08 V | fast_hot | +0.1 V | met |
 | powerup_vcc_reverse, VBIAS up first | at most 2 mA | 0.0187 mA | slow_cold | +1.98 mA | met |
 | powerup_unbiased, VCC up and VBIAS down | at most 0.5 mA | 0.03465 mA | typical | +0.465 mA | met |
 | powerup_sleep, output current with EN at 0 | at most 1 uA | 0.009637 uA | slow_hot | +0.99 uA | met |
@@ -227,9 +228,10 @@ a 2-core machine still finishes inside CI's 120 minutes.
 | `.ci/run` of ab34b3d, with the 5.4 GHz band | 17.6 min | 88.0 min | `SIGNOFF FAIL` on `signoff/lahar_drive.toml`: mode_change_vce missed at slow_cold, the powerup bench stopped on a negative off-state reading, and the load_line fault's patch no longer applied |
 | `.ci/run` of 5c9d971, with the band branch retuned | 18.2 min | 97.1 min | `SIGNOFF FAIL` on `signoff/lahar_drive.toml`: switch_junction_5g4 missed at fast_hot (-0.102 V) |
 | `.ci/run` of 7a746b7, with the output band switch widened | 17.9 min | 94.1 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml` |
+| `.ci/run` of 5826266, with the powerup bench's BAND-open case | 17.4 min | 92.2 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml`, and every figure in signoff's `values.csv` equal to that of 7a746b7 but the new row powerup_band_open |
 
 The CPU time is the user and system time of `.ci/run` and everything it started.
-The figures of this README come from the run of 7a746b7. In that run the rows of
+The figures of this README come from the run of 5826266. In the run of 7a746b7 the rows of
 `signoff/lahar_drive.toml` took 15.3 minutes, its faults check 1.9 and
 `signoff/output_core.toml` about 1 minute. The powerdown bench is the longest path,
 at 11 to 12 minutes a corner, and took about 58 of the run's CPU-minutes. The five
