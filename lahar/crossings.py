@@ -109,11 +109,18 @@ def read_figures(text):
     return figures, missed, unmeasured
 
 
-def read_logs(default_source):
-    """Read back the last campaign from its logs in build/crossings."""
-    results = []
+def read_logs(default_source, partial=False):
+    """Read back the last campaign from its logs in build/crossings.
+
+    With partial, a crossing without a log is left out, and the names of those left out
+    are returned beside the results. Without it, a missing log stops the report.
+    """
+    results, missing = [], []
     for crossing in crossings():
         log = ROOT / FOLDER / f"{crossing.name}.log"
+        if not log.exists() and partial:
+            missing.append(crossing.name)
+            continue
         if not log.exists():
             raise SystemExit(f"crossings: {log} is missing, so the campaign has not run in full")
         figures, missed, unmeasured = read_figures(log.read_text())
@@ -129,6 +136,8 @@ def read_logs(default_source):
         if source is None:
             raise SystemExit(f"crossings: no commit is recorded for {log}; give it with --commit")
         results.append((crossing, code, figures, missed, unmeasured, source))
+    if partial:
+        return results, missing
     return results
 
 
@@ -173,7 +182,7 @@ def sources(results):
     return text
 
 
-def write_report(results):
+def write_report(results, missing=()):
     rows = row_figures()
     lines = [".. Written by lahar/crossings.py (make crossings). Do not edit by hand.", "",
              "Crossings", "=========", "",
@@ -193,6 +202,9 @@ def write_report(results):
              "A figure in bold missed a row of the configuration at that crossing, and a bench that a",
              "crossing does not run reads \"not run\". The last column names every row missed there, and",
              "every row that got no figure because its bench failed.", ""]
+    if missing:
+        lines += [f"The campaign was stopped before {len(missing)} of its {len(results) + len(missing)} crossings ran, so",
+                  "these have no figures and no row of theirs was judged: " + ", ".join(missing) + ".", ""]
     # Name a figure by its bench too where two benches print the same name
     short = [column.split(".")[1] for column in COLUMNS]
     header = ["Crossing"] + [column if short.count(name) > 1 else name for column, name in zip(COLUMNS, short)]
@@ -227,12 +239,15 @@ def main():
     parser.add_argument("--report", action="store_true",
                         help="write the report again from the last campaign's logs, without running")
     parser.add_argument("--commit", help="with --report, the commit of any crossing whose log has none recorded")
+    parser.add_argument("--partial", action="store_true",
+                        help="with --report, report the crossings that have logs and name those that have none")
     parser.add_argument("--benches", nargs="+", help="run only these benches, into build/crossings/trial, without a report")
     options = parser.parse_args()
     if options.report:
-        results = read_logs(options.commit)
-        write_report(results)
-        print(f"crossings: wrote {REPORT} from the logs of {len(results)} crossings")
+        results, missing = read_logs(options.commit, partial=True) if options.partial else (read_logs(options.commit), [])
+        write_report(results, missing)
+        print(f"crossings: wrote {REPORT} from the logs of {len(results)} crossings"
+              + (f", {len(missing)} without a log named as not run" if missing else ""))
         return 0
 
     # Take the commit first, since the tree may move on while the campaign runs

@@ -100,3 +100,23 @@ def test_unknown_crossing_or_bench_is_refused(tmp_path, monkeypatch, arguments, 
     monkeypatch.setattr("sys.argv", ["crossings", *arguments])
     with pytest.raises(SystemExit, match=message):
         crossings.main()
+
+
+def test_partial_report_names_the_crossings_without_a_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    (tmp_path / crossings.FOLDER).mkdir(parents=True)
+    (tmp_path / "doc").mkdir()
+    first, second, *rest = list(crossings.crossings())
+    (tmp_path / crossings.FOLDER / f"{first.name}.log").write_text(LOG)
+    (tmp_path / crossings.FOLDER / f"{first.name}.exit").write_text("0\n")
+    (tmp_path / crossings.FOLDER / f"{first.name}.commit").write_text("abc1234\n")
+    with pytest.raises(SystemExit, match="has not run in full"):
+        crossings.read_logs(None)
+    results, missing = crossings.read_logs(None, partial=True)
+    assert [item[0].name for item in results] == [first.name]
+    assert missing == [second.name] + [item.name for item in rest]
+    monkeypatch.setattr(crossings, "row_figures", lambda: {"s21_5g4": "sparam_5g4.s21_db"})
+    crossings.write_report(results, missing)
+    text = (tmp_path / crossings.REPORT).read_text()
+    assert f"stopped before {len(missing)} of its {len(missing) + 1} crossings" in text
+    assert second.name in text
