@@ -398,7 +398,7 @@ The output match presents a load line of 13.9 to 21.3 ohm at 5.4 GHz over the co
 (model_5g4 bench), against 21.4 to 21.8 ohm at 2.45 GHz.
 
 Ground return
-~~~~~~~~~~~~
+~~~~~~~~~~~~~
 
 The sparam benches give the largest inductance in series with the macro's ground
 that keeps mu above 1 from 0.1 to 30 GHz, at the worst corner.

@@ -1159,18 +1159,18 @@ The fit moved the 2.45 GHz figures at typical only a little (``signoff sim
 signoff/lahar_drive.toml sparam compression function --corner typical``, extracted
 core, before any band switch, against the whole run of 0713faa).
 
-============== ========== ==========
-Figure          Before     After
-============== ========== ==========
-S21             18.733 dB  18.733 dB
-S11             -30.12 dB  -30.25 dB
-K, lowest       15.84      19.09
-delta, highest  0.837      0.880
-mu to 30 GHz    1.020      1.024
-mu with return  1.081      1.097
-OP1dB           +8.893 dBm +8.876 dBm
-vce_max         1.407 V    1.396 V
-============== ========== ==========
+=============== =========== ===========
+Figure          Before      After
+=============== =========== ===========
+S21             18.733 dB   18.733 dB
+S11             -30.12 dB   -30.25 dB
+K, lowest       15.84       19.09
+delta, highest  0.837       0.880
+mu to 30 GHz    1.020       1.024
+mu with return  1.081       1.097
+OP1dB           +8.893 dBm  +8.876 dBm
+vce_max         1.407 V     1.396 V
+=============== =========== ===========
 
 The 5.4 GHz networks
 --------------------
