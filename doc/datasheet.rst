@@ -686,4 +686,7 @@ margin near 30 GHz (1.019 at slow_hot). Drive RFIN from the macro's own ground, 
 same die does (see Ground return).
 
 The crossings of process, passives, supply, bias rail and temperature beyond the
-five corners were run on the schematics, not on the extracted core.
+five corners were run on the schematics, not on the extracted core. At those crossings with
+every inductor 10 % under its value and the passives at bcs, the 5.4 GHz band
+misses its S21 and OP1dB rows (12.6 dB and +3.50 dBm at worst), so hold the
+inductors of the 5.4 GHz band closer than 10 % (``doc/crossings.rst``).

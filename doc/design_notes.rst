@@ -1283,6 +1283,22 @@ The bench now reads the cases whose stage should be off (IREF missing, EN at 0 o
 open) as the magnitude of their current, and still stops on a reading under -1 uA,
 which a reversed meter would give.
 
+The band at the crossings
+-------------------------
+
+The crossings campaign of the band (``make crossings`` on the circuits of 7a746b7,
+schematics) found the 5.4 GHz band sensitive to its off-core inductors. With every
+inductor at 0.9 of its value and the passives at bcs, S21 at 5.4 GHz fell to 12.6 to
+13.9 dB and OP1dB to +3.50 to +3.88 dBm at four crossings, where the five corners
+give at least 15.0 dB and +6.2 dBm. The switched networks tune more sharply at
+5.4 GHz, since the split branch resonates near the band and the closed switch
+carries its current. The same campaign put the closed output switch's drain at
+-0.100 to -0.114 V at three ss_bcs crossings. These cases are listed in
+``signoff/pending`` as band_crossings and not mended yet. A mend would widen the
+band's networks (a lower Q in the branch, or the branch's resonance further from
+5.4 GHz) and must be checked again against the harmonics at the collectors at
+2.45 GHz (see Harmonics at the collectors).
+
 Operating point of the S-parameter decks
 ----------------------------------------
 

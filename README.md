@@ -543,29 +543,46 @@ planted, because its faulted sleep bench made no progress (see `doc/design_notes
 ## Crossings
 
 The five corners move process, passives, supply, bias rail and temperature together.
-`make crossings` runs the quiescent, compression, sparam, sleep and powerdown benches at the other 40
-crossings that the specification's ranges allow, each transistor process with its
-own passives and against the other extreme, on the schematics, and writes
-`doc/crossings.rst`. It is not part of CI. `python3 -m lahar.crossings --only NAME ...`
-reruns some crossings and joins them to the rest of the last campaign, and `--report`
-writes the report again from the campaign's logs.
+`make crossings` runs the quiescent, compression, sparam, sleep, compression_5g4 and
+sparam_5g4 benches at the other 40 crossings that the specification's ranges allow,
+each transistor process with its own passives and against the other extreme, on the
+schematics, and writes `doc/crossings.rst`. Because the lumped inductors and the
+choke sit off the core, 20 more crossings run the compression and sparam benches of
+both bands with every inductor at 0.9 and 1.1 times its value, against each process
+pair when hot at the low supply and bias rail and when cold at the high ones. The
+campaign leaves out the powerdown bench, which takes about ten times as long as any
+other bench at a crossing. It is not part of CI. `python3 -m lahar.crossings --only
+NAME ...` reruns some crossings and joins them to the rest of the last campaign,
+`--report` writes the report again from the campaign's logs, and `--report --partial`
+writes it from a campaign that was stopped, naming the crossings that it did not
+reach.
 
-The campaign in `doc/crossings.rst` ran on commit 58ad337 and took 60 minutes of
-wall time with 8 workers and 448 CPU-minutes. At ten crossings, all with VBIAS at
-2.7 V, the powerdown bench refused its own RF windows as too short. Those ten ran
-again on commit 0d1757d, which runs such a window again 50 ns longer (see
-`doc/design_notes.rst`), in 30 minutes and 191 CPU-minutes. Every crossing then met
-every row but mode_change_vce, which it missed at all 40 (1.83 to 2.08 V). Over the
-crossings the sleep current stays at 0.017 to 0.066 uA, the wake time at 0.228 to
-0.354 us, S21 at 17.9 to 20.2 dB and OP1dB at +7.99 to +10.0 dBm.
+The campaign in `doc/crossings.rst` ran the first 11 crossings on 42e74b3 (with the
+powerdown bench already left out of the working tree) and the other 49 on bc4c05b,
+both with the circuits of 7a746b7, in about 20 and 48 minutes of wall time with 8
+workers. Every crossing ran. At 10 of them a bench stopped on a convergence failure
+of ngspice (sparam at 6, compression_5g4 at 5, compression at 4, quiescent at 1), so
+its rows have no figure there, and the report names them.
 
-That campaign predates the ordered sleep sequencing of commit 94c8411, so its sleep
-and powerdown figures describe the earlier bias, and it has not been run on the
-present one. Note also that on the schematics the -5 dBm tone alone puts the upper
-cascode devices at 1.66 to 1.69 V in the steady state at fast_cold, against 1.56 to
-1.58 V on the extracted core, so a campaign on the schematics reads mode_change_vce
-above 1.6 V at the fast crossings whatever the sequencing does (scratch runs of the
-powerdown bench's windows, in `doc/design_notes.rst`).
+Over the crossings that ran, the 2.45 GHz band kept every row: S21 17.2 to 21.0 dB,
+OP1dB +7.59 to +10.2 dBm, S11 at most -17.3 dB, vce_max at most 1.55 V, mu at least
+1.05 and 1.08 with the return, and the sleep current 0.005 to 0.016 uA. The 5.4 GHz
+band did not. With every inductor at 0.9 of its value and the passives at bcs, at
+four of the crossings, S21 at 5.4 GHz fell to 12.6 to 13.9 dB and OP1dB to +3.50 to
++3.88 dBm, under the rows' 14 dB and +5 dBm, because the band's switched networks
+tune sharply with their inductors. The closed output switch's drain went to -0.100
+to -0.114 V at three ss_bcs crossings, just past the project's -0.1 V, the driver
+idled at 0.9995 V at ss_bcs_vcc1v9_vbias2v7_70c against the project's 1.0 V, and
+the stretch row pae_5g4 read 5.1 to 5.8 % at 25 crossings. These cases are not
+mended, and `signoff/pending` lists them as band_crossings.
+
+The powerdown bench's crossings were last run on commits 58ad337 and 0d1757d, before
+the ordered sleep sequencing and the band, and are not repeated here. On the
+schematics the -5 dBm tone alone put the upper cascode devices at 1.66 to 1.69 V in
+the steady state at fast_cold, against 1.56 to 1.58 V on the extracted core at that
+time, so a campaign of the powerdown bench on the schematics reads mode_change_vce
+above 1.6 V at the fast crossings whatever the sequencing does (see
+`doc/design_notes.rst`).
 
 ## Design documents
 
