@@ -229,6 +229,7 @@ a 2-core machine still finishes inside CI's 120 minutes.
 | `.ci/run` of 5c9d971, with the band branch retuned | 18.2 min | 97.1 min | `SIGNOFF FAIL` on `signoff/lahar_drive.toml`: switch_junction_5g4 missed at fast_hot (-0.102 V) |
 | `.ci/run` of 7a746b7, with the output band switch widened | 17.9 min | 94.1 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml` |
 | `.ci/run` of 5826266, with the powerup bench's BAND-open case | 17.4 min | 92.2 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml`, and every figure in signoff's `values.csv` equal to that of 7a746b7 but the new row powerup_band_open |
+| `.ci/run` of 032719f, with the crossings report and documents | 18.0 min | 94.0 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml`, and every figure in signoff's `values.csv` equal to that of 5826266 |
 
 The CPU time is the user and system time of `.ci/run` and everything it started.
 The figures of this README come from the run of 5826266. In the run of 7a746b7 the rows of
