@@ -686,7 +686,11 @@ margin near 30 GHz (1.019 at slow_hot). Drive RFIN from the macro's own ground, 
 same die does (see Ground return).
 
 The crossings of process, passives, supply, bias rail and temperature beyond the
-five corners were run on the schematics, not on the extracted core. At those crossings with
-every inductor 10 % under its value and the passives at bcs, the 5.4 GHz band
-misses its S21 and OP1dB rows (12.6 dB and +3.50 dBm at worst), so hold the
-inductors of the 5.4 GHz band closer than 10 % (``doc/crossings.rst``).
+five corners were run on the schematics, not on the extracted core. The hbt corner
+moved together with res and cap there, so the HBTs were not crossed against the
+passives. At those crossings with every inductor 10 % under its value and the
+passives at bcs, the 5.4 GHz band misses its S21 and OP1dB rows (12.6 dB and
++3.50 dBm at worst). The 5.4 GHz band also fails its S21 and OP1dB rows where slow
+HBTs (hbt wcs) meet fast passives (res and cap bcs), with every inductor at its
+value, so holding the band's inductors closer than 10 % does not keep the band
+within its rows.

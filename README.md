@@ -546,17 +546,18 @@ planted, because its faulted sleep bench made no progress (see `doc/design_notes
 The five corners move process, passives, supply, bias rail and temperature together.
 `make crossings` runs the quiescent, compression, sparam, sleep, compression_5g4 and
 sparam_5g4 benches at the other 40 crossings that the specification's ranges allow,
-each transistor process with its own passives and against the other extreme, on the
-schematics, and writes `doc/crossings.rst`. Because the lumped inductors and the
-choke sit off the core, 20 more crossings run the compression and sparam benches of
-both bands with every inductor at 0.9 and 1.1 times its value, against each process
-pair when hot at the low supply and bias rail and when cold at the high ones. The
-campaign leaves out the powerdown bench, which takes about ten times as long as any
-other bench at a crossing. It is not part of CI. `python3 -m lahar.crossings --only
-NAME ...` reruns some crossings and joins them to the rest of the last campaign,
-`--report` writes the report again from the campaign's logs, and `--report --partial`
-writes it from a campaign that was stopped, naming the crossings that it did not
-reach.
+each MOS process with its own passives and against the other extreme, on the
+schematics, and writes `doc/crossings.rst`. The hbt corner moves together with res
+and cap, so the campaign does not cross the HBTs against the passives. Because the
+lumped inductors and the choke sit off the core, 20 more crossings run the
+compression and sparam benches of both bands with every inductor at 0.9 and 1.1
+times its value, against each process pair when hot at the low supply and bias rail
+and when cold at the high ones. The campaign leaves out the powerdown bench, which
+takes about ten times as long as any other bench at a crossing. It is not part of
+CI. `python3 -m lahar.crossings --only NAME ...` reruns some crossings and joins
+them to the rest of the last campaign, `--report` writes the report again from the
+campaign's logs, and `--report --partial` writes it from a campaign that was
+stopped, naming the crossings that it did not reach.
 
 The campaign in `doc/crossings.rst` ran the first 11 crossings on 42e74b3 (with the
 powerdown bench already left out of the working tree) and the other 49 on bc4c05b,
@@ -570,12 +571,15 @@ OP1dB +7.59 to +10.2 dBm, S11 at most -17.3 dB, vce_max at most 1.55 V, mu at le
 1.05 and 1.08 with the return, and the sleep current 0.005 to 0.016 uA. The 5.4 GHz
 band did not. With every inductor at 0.9 of its value and the passives at bcs, at
 four of the crossings, S21 at 5.4 GHz fell to 12.6 to 13.9 dB and OP1dB to +3.50 to
-+3.88 dBm, under the rows' 14 dB and +5 dBm, because the band's switched networks
-tune sharply with their inductors. The closed output switch's drain went to -0.100
-to -0.114 V at three ss_bcs crossings, just past the project's -0.1 V, the driver
-idled at 0.9995 V at ss_bcs_vcc1v9_vbias2v7_70c against the project's 1.0 V, and
-the stretch row pae_5g4 read 5.1 to 5.8 % at 25 crossings. These cases are not
-mended, and `signoff/pending` lists them as band_crossings.
++3.88 dBm, under the rows' 14 dB and +5 dBm. The 5.4 GHz band also fails its S21 and
+OP1dB rows where slow HBTs (hbt wcs) meet fast passives (res and cap bcs), with
+every inductor at its value. The band's gain is lowest with slow HBTs, and fast
+passives move the tuning of its switched networks, so the two together cost more
+than either alone. The closed output switch's drain went to -0.100 to -0.114 V at
+three ss_bcs crossings, just past the project's -0.1 V, the driver idled at 0.9995 V
+at ss_bcs_vcc1v9_vbias2v7_70c against the project's 1.0 V, and the stretch row
+pae_5g4 read 5.1 to 5.8 % at 25 crossings. These cases are not mended, and
+`signoff/pending` lists them as band_crossings.
 
 The powerdown bench's crossings were last run on commits 58ad337 and 0d1757d, before
 the ordered sleep sequencing and the band, and are not repeated here. On the
