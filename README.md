@@ -230,6 +230,7 @@ a 2-core machine still finishes inside CI's 120 minutes.
 | `.ci/run` of 7a746b7, with the output band switch widened | 17.9 min | 94.1 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml` |
 | `.ci/run` of 5826266, with the powerup bench's BAND-open case | 17.4 min | 92.2 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml`, and every figure in signoff's `values.csv` equal to that of 7a746b7 but the new row powerup_band_open |
 | `.ci/run` of 032719f, with the crossings report and documents | 18.0 min | 94.0 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml`, and every figure in signoff's `values.csv` equal to that of 5826266 |
+| `.ci/run` of 5f3f257, with the band's crossings documented, on a 2.0 GHz host | 32.2 min | 187.5 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml`. The worst figure of each row in the result tables above agrees with that of 5826266 within its last printed digit. No circuit or bench changed since 032719f, so the longer times come from the machine |
 
 The CPU time is the user and system time of `.ci/run` and everything it started.
 The figures of this README come from the run of 5826266. In the run of 7a746b7 the rows of
@@ -238,7 +239,9 @@ The figures of this README come from the run of 5826266. In the run of 7a746b7 t
 at 11 to 12 minutes a corner, and took about 58 of the run's CPU-minutes. The five
 benches of the 5.4 GHz band took about 10.5 CPU-minutes over the five corners, each
 under 40 s a corner (times from the benches' file times). At 94 CPU-minutes, a
-2-core machine needs roughly 50 minutes. The earlier runs above show how the time
+2-core machine needs roughly 50 minutes. The run of 5f3f257 took twice that CPU time
+on a slower machine, which leaves 12.5 of the 200 CPU-minutes and misses the
+30-minute aim. The earlier runs above show how the time
 grew: a408634 before sleep, 58ad337 after the core's fingers were merged, 94c8411
 with the ordered sleep sequencing, which lengthened the powerdown bench. Expect the
 time to move by about a quarter between runs on the same machine.
