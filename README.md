@@ -230,21 +230,21 @@ a 2-core machine still finishes inside CI's 120 minutes.
 | `.ci/run` of 7a746b7, with the output band switch widened | 17.9 min | 94.1 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml` |
 | `.ci/run` of 5826266, with the powerup bench's BAND-open case | 17.4 min | 92.2 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml`, and every figure in signoff's `values.csv` equal to that of 7a746b7 but the new row powerup_band_open |
 | `.ci/run` of 032719f, with the crossings report and documents | 18.0 min | 94.0 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml`, and every figure in signoff's `values.csv` equal to that of 5826266 |
-| `.ci/run` of 5f3f257, with the band's crossings documented, on a 2.0 GHz host | 32.2 min | 187.5 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml`. The worst figure of each row in the result tables above agrees with that of 5826266 within its last printed digit. No circuit or bench changed since 032719f, so the longer times come from the machine |
+| `.ci/run` of 5f3f257, with the band's crossings documented | 32.2 min | 187.5 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml`. The worst figure of each row in the result tables above agrees with that of 5826266 within its last printed digit |
 
-The CPU time is the user and system time of `.ci/run` and everything it started.
-The figures of this README come from the run of 5826266. In the run of 7a746b7 the rows of
-`signoff/lahar_drive.toml` took 15.3 minutes, its faults check 1.9 and
+The CPU time is the user and system time of `.ci/run` and everything it started. The
+figures of this README come from the run of 5826266. In the run of 7a746b7 the rows
+of `signoff/lahar_drive.toml` took 15.3 minutes, its faults check 1.9 and
 `signoff/output_core.toml` about 1 minute. The powerdown bench is the longest path,
 at 11 to 12 minutes a corner, and took about 58 of the run's CPU-minutes. The five
 benches of the 5.4 GHz band took about 10.5 CPU-minutes over the five corners, each
 under 40 s a corner (times from the benches' file times). At 94 CPU-minutes, a
 2-core machine needs roughly 50 minutes. The run of 5f3f257 took twice that CPU time
-on a slower machine, which leaves 12.5 of the 200 CPU-minutes and misses the
-30-minute aim. The earlier runs above show how the time
-grew: a408634 before sleep, 58ad337 after the core's fingers were merged, 94c8411
-with the ordered sleep sequencing, which lengthened the powerdown bench. Expect the
-time to move by about a quarter between runs on the same machine.
+on a slower machine (2.0 GHz) with no circuit or bench changed, which leaves 12.5 of
+the 200 CPU-minutes and misses the 30-minute aim. The earlier runs above show how
+the time grew: a408634 before sleep, 58ad337 after the core's fingers were merged,
+94c8411 with the ordered sleep sequencing, which lengthened the powerdown bench.
+Expect the time to move by about a quarter between runs on the same machine.
 While you work on one bench,
 run it alone at one corner, for example
 `signoff sim signoff/lahar_drive.toml function --corner typical`.
@@ -575,14 +575,12 @@ OP1dB +7.59 to +10.2 dBm, S11 at most -17.3 dB, vce_max at most 1.55 V, mu at le
 band did not. With every inductor at 0.9 of its value and the passives at bcs, at
 four of the crossings, S21 at 5.4 GHz fell to 12.6 to 13.9 dB and OP1dB to +3.50 to
 +3.88 dBm, under the rows' 14 dB and +5 dBm. The 5.4 GHz band also fails its S21 and
-OP1dB rows where slow HBTs (hbt wcs) meet fast passives (res and cap bcs), with
-every inductor at its value. The band's gain is lowest with slow HBTs, and fast
-passives move the tuning of its switched networks, so the two together cost more
-than either alone. The closed output switch's drain went to -0.100 to -0.114 V at
-three ss_bcs crossings, just past the project's -0.1 V, the driver idled at 0.9995 V
-at ss_bcs_vcc1v9_vbias2v7_70c against the project's 1.0 V, and the stretch row
-pae_5g4 read 5.1 to 5.8 % at 25 crossings. These cases are not mended, and
-`signoff/pending` lists them as band_crossings.
+OP1dB rows at a crossing outside the campaign, where slow HBTs (hbt wcs) meet fast
+passives (res and cap bcs), with every inductor at its value. The closed output
+switch's drain went to -0.100 to -0.114 V at three ss_bcs crossings, just past the
+project's -0.1 V, the driver idled at 0.9995 V at ss_bcs_vcc1v9_vbias2v7_70c against
+the project's 1.0 V, and the stretch row pae_5g4 read 5.1 to 5.8 % at 25 crossings.
+These cases are not mended, and `signoff/pending` lists them as band_crossings.
 
 The powerdown bench's crossings were last run on commits 58ad337 and 0d1757d, before
 the ordered sleep sequencing and the band, and are not repeated here. On the
