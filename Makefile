@@ -13,9 +13,9 @@ BENCHES := function sparam compression quiescent drift twotone model powerup sle
 RUN := build/signoff/lahar_drive/spec
 CORNER ?= typical
 
-.PHONY: all setup test model layout extracted typical networks check signoff pending plots trim-table results datasheet linearity picture crossings clean
+.PHONY: all setup test model layout latchup extracted typical networks check signoff pending plots trim-table results datasheet linearity picture crossings clean
 
-all: setup model test extracted typical
+all: setup model test extracted latchup typical
 
 # Install the Python packages that the benches and tests import
 setup:
@@ -37,6 +37,11 @@ layout: $(LAYOUT)
 $(LAYOUT): $(wildcard layout/*.py)
 	$(PYTHON_EXE) layout/output_core.py $@
 
+# Check every part of the core's N+ Activ against the substrate ties' reach, since the kit's LU.b
+# passes a device once any part of it is within reach
+latchup: $(LAYOUT)
+	$(PYTHON_EXE) layout/latchup.py $(LAYOUT)
+
 # Extract the drawn core and merge its parallel MOS fingers, which the benches simulate
 extracted: $(MERGED)
 
@@ -53,7 +58,7 @@ networks: $(MERGED)
 	$(PYTHON) -m lahar.networks --corner $(CORNER)
 
 # Run what CI runs
-check: setup model test extracted signoff pending
+check: setup model test extracted latchup signoff pending
 
 signoff:
 	@for config in $(CONFIGS); do \

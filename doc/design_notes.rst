@@ -1379,3 +1379,16 @@ above the transistors at every corner, most at the slow corners, where its load 
 is highest (21.1 to 21.3 ohm against 13.9 to 14.2 ohm at the fast ones). The locked 1 dB row holds at
 2.45 GHz with the model as built. The 5.4 GHz row and the project's 0.5 dB row stay
 in ``signoff/pending`` with these figures.
+
+Long NMOS beyond the substrate ties' reach
+------------------------------------------
+
+The trim mirror's long NMOS (0.5/20 um, drawn along x) stand in a staggered column
+inside a ring of substrate ties. In the core drawn from 2cccb31, the far ends of the
+two NMOS at the column's middle, 3.8 and 4.4 um2 of N+ Activ, lay beyond LU.b's
+reach of every tie. The kit's KLayout deck passed them, because it flags an N+ Activ
+shape only when no part of it comes within reach. The fix adds a column of substrate
+ties right of the column's lower devices, up to the step where the upper devices
+move right. ``make latchup`` checks every part of N+ Activ outside NWell against the
+ties and reports none beyond reach, and the planted fault substrate_tie_column
+removes the column and fails that check with the same two parts.

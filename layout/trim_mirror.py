@@ -135,6 +135,9 @@ LONG_NMOS = (
 )
 PULL_STEP = (1.2, 3.2)
 
+# Clearance of the substrate tie column beside the long NMOS
+TIE_CLEARANCE = 1.0
+
 # NMOS row right of the column as (parameters, source, drain, gate): the enable and trim
 # inverters, the sequencing devices with each series pair side by side, the sleep clamp,
 # the bleed switch inverter and the hold switch
@@ -531,9 +534,11 @@ def clear_of(lines, taken):
 def place_column(layout, cell, x, y, drops):
     """Stack the long NMOS one step up each, and each at least one step right of the one below.
 
-    A device moves further right until its drops pass those of every device below it.
+    A device moves further right until its drops pass those of every device below it. Returns
+    the column's right edge, its top and its transistors from the bottom up.
     """
     taken = []
+    transistors = []
     right = x
     left = snap(x - PULL_STEP[0])
     for index, (parameters, source, drain, gate) in enumerate(LONG_NMOS):
@@ -543,11 +548,26 @@ def place_column(layout, cell, x, y, drops):
         while not clear_of([(nets[role], left + x1, left + x2) for role, x1, x2 in places], taken):
             left = snap(left + 0.1)
         transistor = Transistor(layout, cell, "nmosHV", parameters, left, snap(y + index * PULL_STEP[1]))
+        transistors.append(transistor)
         found = []
         right = max(right, wire_device(layout, cell, transistor, source, drain, gate, found))
         taken += [(net, x1, x2) for net, x1, x2, _ in found]
         drops += found
-    return right, snap(transistor.top + SOURCE_BAR[1])
+    return right, snap(transistor.top + SOURCE_BAR[1]), transistors
+
+
+def inner_tie(transistors):
+    """The x and the top of a substrate tie column right of the column's lower devices.
+
+    The lower devices are those up to the first that starts right of all below it. The column
+    stands TIE_CLEARANCE right of them and stops TIE_CLEARANCE under that device's gate bar.
+    """
+    reach = transistors[0].right
+    for transistor in transistors[1:]:
+        if transistor.left > reach:
+            return snap(reach + TIE_CLEARANCE), snap(transistor.bottom + BAR[0] - TIE_CLEARANCE)
+        reach = max(reach, transistor.right)
+    raise ValueError("the long NMOS column has no step to stand a tie column under")
 
 
 def free_place(desired, width, taken):
@@ -592,7 +612,7 @@ def draw(layout):
 
     # Device row, NMOS on the left
     nmos_column = snap(stack_left - 1.0)
-    pull_right, pull_top = place_column(layout, cell, nmos_column + 2.0, device_bottom, drops)
+    pull_right, pull_top, pulls = place_column(layout, cell, nmos_column + 2.0, device_bottom, drops)
     logic_nmos = [("nmosHV", parameters, source, drain, gate) for parameters, source, drain, gate in LOGIC_NMOS]
     nmos_right = place_devices(layout, cell, logic_nmos, pull_right + DEVICE_GAP, device_bottom, drops)
     nmos_end = snap(nmos_right + 1.0)
@@ -690,6 +710,11 @@ def draw(layout):
         vertical_tap(layout, cell, "ptap1", column, device_bottom - 0.9, ring_top - 0.6)
         rectangle(layout, cell, "Metal1", column + 0.08, substrate_row + 0.5, column + 0.92, ring_top + 0.5)
     horizontal_tap(layout, cell, "ptap1", nmos_column, well_right, substrate_row)
+
+    # Tie column inside the ring, which brings the long NMOS column's middle within LU.b's reach
+    tie_x, tie_top = inner_tie(pulls)
+    vertical_tap(layout, cell, "ptap1", tie_x, device_bottom - 0.9, tie_top)
+    rectangle(layout, cell, "Metal1", tie_x + 0.08, substrate_row + 0.5, tie_x + 0.92, tie_top)
 
     # Tie the substrate row to gnd at free places
     taken = [(x1, x2) for _, x1, x2, _ in drops]

@@ -206,7 +206,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, compiles the AM-AM model, runs the unit tests, draws and extracts the core, and runs every bench at the typical corner with its figures printed |
-| `make check` | runs what CI runs: the model's compilation, the unit tests, the core's drawing and extraction, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` | runs what CI runs: the model's compilation, the unit tests, the core's drawing and extraction, the substrate tie check, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 On a fresh clone of 074fd03 with an empty HOME, `make` took 17.4 minutes of wall time
 and 21.1 CPU-minutes, while a crossings campaign shared the machine's cores, and every
@@ -489,6 +489,14 @@ Each part keeps to Metal1 to Metal4 outside its MIM capacitors, and the top
 script joins the parts on Metal5 and TopMetal1. The core has one ground, which
 ties the substrate.
 
+Every part of N+ Activ outside NWell must lie within 20 um of a substrate tie
+(LU.b). The kit's KLayout deck flags an N+ Activ shape only when no part of it comes
+within that reach, so the far end of a long device can pass it. `make latchup`, part
+of `make check`, runs `layout/latchup.py` on the GDS. It grows every substrate tie by
+the reach that it reads from the kit's rule values and fails on any part of N+ Activ
+left outside. The trim mirror has a column of substrate ties beside its long NMOS for
+this rule.
+
 ![Layout](doc/figures/output_core.png)
 
 `make picture` redraws this picture from the GDS with `layout/picture.py`.
@@ -519,11 +527,13 @@ inductors and leave out the inductance of the core's own wiring.
 Each planted fault is a patch in `tests/faults/`, a slip that a designer could
 make. The faults check of `signoff run` applies it to a copy of the project,
 rebuilds what it names, and reruns the check or row it names, which must then
-fail.
+fail. For substrate_tie_column it runs `make latchup`, which must fail, since the
+kit's deck passes that slip.
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
 | cascode_base_open | output_core | the cascode base taps of the first cell of each row left out of the drawing | lvs |
+| substrate_tie_column | output_core | the substrate tie column beside the trim mirror's long NMOS left out of the drawing | `make latchup` |
 | reference_ratio | lahar_drive | D2's four emitter resistors given the cell's 25 ohm ballast in the schematic and the drawing script, where each should be 100 ohm | iq_trimmed |
 | load_line | lahar_drive | C_a of the split C_out given a side of 4.2 um in place of 42 um, about 30 fF in place of 2.6 pF | s21 |
 | sleep_leak | lahar_drive | the TRIM pull-downs' gates tied to VBIAS in place of the EN-gated enable, in the schematic and the drawing script, so a TRIM pin held at VBIAS draws current in sleep | sleep_current |
