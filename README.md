@@ -231,6 +231,7 @@ a 2-core machine still finishes inside CI's 120 minutes.
 | `.ci/run` of 5826266, with the powerup bench's BAND-open case | 17.4 min | 92.2 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml`, and every figure in signoff's `values.csv` equal to that of 7a746b7 but the new row powerup_band_open |
 | `.ci/run` of 032719f, with the crossings report and documents | 18.0 min | 94.0 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml`, and every figure in signoff's `values.csv` equal to that of 5826266 |
 | `.ci/run` of 5f3f257, with the band's crossings documented | 32.2 min | 187.5 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml`. The worst figure of each row in the result tables above agrees with that of 5826266 within its last printed digit |
+| `.ci/run` of d6721fe, with the trim mirror's substrate tie column | 22.7 min | 116.6 min | `SIGNOFF OPEN` on `signoff/lahar_drive.toml`, `SIGNOFF PASS` on `signoff/output_core.toml` with both of its planted faults caught, and `make latchup` passed. The verdict of each row in the result tables above is unchanged |
 
 The CPU time is the user and system time of `.ci/run` and everything it started. The
 figures of this README come from the run of 5826266. In the run of 7a746b7 the rows
@@ -241,7 +242,18 @@ benches of the 5.4 GHz band took about 10.5 CPU-minutes over the five corners, e
 under 40 s a corner (times from the benches' file times). At 94 CPU-minutes, a
 2-core machine needs roughly 50 minutes. The run of 5f3f257 took twice that CPU time
 on a slower machine (2.0 GHz) with no circuit or bench changed, which leaves 12.5 of
-the 200 CPU-minutes and misses the 30-minute aim. The earlier runs above show how
+the 200 CPU-minutes and misses the 30-minute aim. The run of d6721fe took 116.6
+CPU-minutes and 22.7 minutes on 8 cores, inside both.
+
+The run of d6721fe adds a column of substrate ties to the drawn core, which moves
+the extracted core's capacitance a little. Its worst figures agree with the result
+tables above within one unit of the last printed digit, except powerup_settle
+(0.0898 % at fast_hot), powerup_trim_open (0.04872 % at slow_cold),
+powerup_band_open (4.133e-08 V at fast_hot) and model_op1db_error and
+model_op1db_error_tight (0.9130 dB at slow_hot). The tables keep the run of
+5826266.
+
+The earlier runs above show how
 the time grew: a408634 before sleep, 58ad337 after the core's fingers were merged,
 94c8411 with the ordered sleep sequencing, which lengthened the powerdown bench.
 Expect the time to move by about a quarter between runs on the same machine.
