@@ -37,8 +37,7 @@ layout: $(LAYOUT)
 $(LAYOUT): $(wildcard layout/*.py)
 	$(PYTHON_EXE) layout/output_core.py $@
 
-# Check every part of the core's N+ Activ against the substrate ties' reach, since the kit's LU.b
-# passes a device once any part of it is within reach
+# Check the substrate ties' reach over every part of N+ Activ
 latchup: $(LAYOUT)
 	$(PYTHON_EXE) layout/latchup.py $(LAYOUT)
 

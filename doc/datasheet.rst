@@ -538,8 +538,7 @@ the core, and the input match, driver and interstage are not drawn.
 In the ``.ci/run`` of d6721fe, the core with the trim mirror's substrate tie column
 again passed DRC and LVS (315 devices and 13 ports) with the same area, and
 ``make latchup`` found every part of its N+ Activ outside NWell within LU.b's reach
-of a substrate tie. The kit's DRC deck does not test every part of a shape against
-that reach. The figures of the other sections still come from the run of 5826266,
+of a substrate tie. The figures of the other sections still come from the run of 5826266,
 before the tie column. In the run of d6721fe the worst figure of each row differs
 from that of 5826266 by less than 0.6 %, and every row keeps its verdict.
 

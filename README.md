@@ -242,8 +242,7 @@ benches of the 5.4 GHz band took about 10.5 CPU-minutes over the five corners, e
 under 40 s a corner (times from the benches' file times). At 94 CPU-minutes, a
 2-core machine needs roughly 50 minutes. The run of 5f3f257 took twice that CPU time
 on a slower machine (2.0 GHz) with no circuit or bench changed, which leaves 12.5 of
-the 200 CPU-minutes and misses the 30-minute aim. The run of d6721fe took 116.6
-CPU-minutes and 22.7 minutes on 8 cores, inside both.
+the 200 CPU-minutes and misses the 30-minute aim.
 
 The run of d6721fe adds a column of substrate ties to the drawn core, which moves
 the extracted core's capacitance a little. Its worst figures agree with the result
